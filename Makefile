@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# Makefile    Netlists, logic build, tests and sign-off of copquad
+# ----------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+LEAVES   := bias_gen follower_trim level_shifter wake_switch
+NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
+
+.PHONY: all netlists rtl main test unit signoff clean
+
+all: netlists rtl
+
+# ============================================================================
+# Netlists
+# ============================================================================
+netlists: $(NETLISTS)
+
+xschem/cfoa.sch: xschem/cfoa_sch.py
+	$(PYTHON) $< > $@
+
+build/xschem/cfoa.spice: xschem/cfoa.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+build/spice/cfoa.spice: build/xschem/cfoa.spice spice/wireloads.txt scripts/wireload.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/wireload.py cfoa $< spice/wireloads.txt > $@
+
+build/spice/%.spice: spice/%.spice spice/wireloads.txt scripts/wireload.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/wireload.py $* $< spice/wireloads.txt > $@
+
+# ============================================================================
+# Main job: typical-corner filter response and its plot
+# ============================================================================
+main: netlists rtl
+	signoff sim signoff/copquad.toml biquad_ac --corner tt
+	$(PYTHON) scripts/plot_ac.py build/signoff/copquad.sim.biquad_ac/spec/biquad_ac/tt/ac.dat build/plots/biquad_ac_tt.png
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+test: unit signoff
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	signoff run signoff/copquad.toml
+
+clean:
+	rm -rf build
+
+rtl:
+	@mkdir -p build/rtl

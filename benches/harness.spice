@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* harness.spice    Supplies, reference and loads around copquad
+* ----------------------------------------------------------------------------
+* The deck places XDUT and its own VIN source into vin_src. EN_L and HOLD_L
+* come from the deck too, through en_src and hold_src.
+
+VDD    vdd       0         {vdd}
+VDDL   vddl      0         {vddl}
+VREF   vmid_src  0         {vdd/2}
+RREF   vmid_src  vmid      50
+CREF   vmid      0         100p
+RIN    vin_src   vin       50
+REN    en_src    en_l      1k
+RHOLD  hold_src  hold_l    1k
+CLOAD  lp        0         1p
+CRDY   rdy_l     0         5f

@@ -1,0 +1,26 @@
+power: active supply power of the whole circuit
+* ----------------------------------------------------------------------------
+* power.sp    Enabled and released, current averaged after settling
+* ----------------------------------------------------------------------------
+* Taken from a transient, since an operating point that fails falls back to
+* a transient of its own and can leave the shifter latches undecided.
+.include spice/copquad.spice
+.include benches/harness.spice
+XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
+.option num_threads=1 reltol=1e-4 method=gear
+
+VIN  vin_src  0  {vdd/2}
+VEN  en_src   0  pwl(0 0 100n 0 101n {vddl})
+VHLD hold_src 0  0
+
+.control
+save i(vdd) i(vddl) v(vdd)
+tran 2n 4u 0 5n
+meas tran idd avg i(vdd) from=3u to=4u
+meas tran iddl avg i(vddl) from=3u to=4u
+meas tran vsup avg v(vdd) from=3u to=4u
+let supply_mw = -1e3*idd*vsup
+let logic_uw = -1e6*iddl*vsup
+print supply_mw
+.endc
+.end

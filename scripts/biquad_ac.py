@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# biquad_ac.py    Filter figures from the biquad AC sweep
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+import numpy as np
+
+from wrdata import MeasureError, print_figures, read, run_folder
+
+HALF_POWER_DB = 20 * np.log10(np.sqrt(0.5))
+POINTS_PER_DECADE = 20
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def crossing(x, y, level, first, last):
+    """x where y first crosses level, walking from index first towards last."""
+    step = 1 if last > first else -1
+    for i in range(first, last, step):
+        j = i + step
+        if (y[i] - level) * (y[j] - level) <= 0 and y[i] != y[j]:
+            return x[i] + (level - y[i]) * (x[j] - x[i]) / (y[j] - y[i])
+    return None
+
+
+def vertex(x, y, i):
+    """Vertex of the parabola through points i-1, i, i+1."""
+    if i == 0 or i == len(x) - 1:
+        return None
+    a, b, c = np.polyfit(x[i - 1:i + 2], y[i - 1:i + 2], 2)
+    if a == 0:
+        return None
+    return -b / (2 * a), c - b * b / (4 * a)
+
+
+def measure(folder):
+    frequency, (lp, bp, hp, notch, vin) = read(
+        folder, "ac.dat", 5, complex_values=True, min_points=POINTS_PER_DECADE)
+    if np.any(vin == 0):
+        raise MeasureError("v(vin,vmid) is zero at some frequency")
+    lp, bp, hp, notch = lp / vin, bp / vin, hp / vin, notch / vin
+    logf = np.log10(frequency)
+    last = len(logf) - 1
+    if np.diff(logf).max() > 1.001 / POINTS_PER_DECADE:
+        raise MeasureError(f"sweep is coarser than {POINTS_PER_DECADE} points a decade")
+
+    # LP fo, 90 degrees from the DC phase
+    phase = np.degrees(np.unwrap(np.angle(lp)))
+    log_fo = crossing(logf, np.abs(phase - phase[0]), 90.0, 0, last)
+    if log_fo is None:
+        raise MeasureError("LP phase never moves 90 degrees from its DC phase")
+    fo = 10 ** log_fo
+
+    # BP Q from the half-power points
+    bp_db = db(bp)
+    peak_index = int(np.argmax(bp_db))
+    peak = vertex(logf, bp_db, peak_index)
+    if peak is None:
+        raise MeasureError("|BP| peaks at an end of the sweep")
+    lower = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, 0)
+    upper = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, last)
+    if lower is None or upper is None:
+        raise MeasureError("a -3 dB point of |BP| lies outside the sweep")
+    q = 10 ** peak[0] / (10 ** upper - 10 ** lower)
+
+    # notch, on the complex parabola in log f through the lowest sample and
+    # its neighbours, because |NOTCH| alone is too sharp for a parabola
+    lowest = int(np.argmin(np.abs(notch)))
+    if lowest == 0 or lowest == last:
+        raise MeasureError("|NOTCH| has no minimum inside the sweep")
+    around = slice(lowest - 1, lowest + 2)
+    parabola = np.polyfit(logf[around], notch[around], 2)
+    fine = np.linspace(logf[lowest - 1], logf[lowest + 1], 2001)
+    notch_fine = np.abs(np.polyval(parabola, fine))
+    log_notch = fine[np.argmin(notch_fine)]
+    notch_min = notch_fine.min()
+    if notch_min == 0:
+        raise MeasureError("|NOTCH| is exactly zero at its minimum")
+
+    # HP well above fo
+    log_hf = np.log10(5 * fo)
+    if log_hf > logf[-1]:
+        raise MeasureError("the sweep ends below 5 fo")
+
+    return {
+        "lp_fo_mhz":      fo / 1e6,
+        "bp_q":           q,
+        "lp_dc_db":       db(lp[0]),
+        "notch_ratio":    10 ** log_notch / fo,
+        "notch_depth_db": db(notch_min) - db(notch[0]),
+        "hp_hf_db":       np.interp(log_hf, logf, db(hp)),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Filter figures from ac.dat")
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args()
+    try:
+        figures = measure(run_folder(arguments.folder))
+    except MeasureError as error:
+        sys.exit(f"biquad_ac: {error}")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,72 @@
+* ----------------------------------------------------------------------------
+* copquad.spice    Four-CFOA voltage-mode universal biquad
+* ----------------------------------------------------------------------------
+* rppd bodies are 2 um wide, 260 ohm/sq. R1 = R2 and rq were set from the
+* loaded CFOA gains so that fo is 0.96 MHz and Q is 0.82 at tt.
+
+.subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS
+XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP copquad_core
+.ends copquad
+
+* The summer output W1 is a port of its own, so that the loop testbench can
+* break the biquad loop there. copquad ties it to HP.
+.subckt copquad_core VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS W1
+
+* bias, follower trim and controls
+XBIAS EN RDY VBNR VBPR VBNC VBPC VDD VSS bias_gen
+XTRIM EN VMID VBNR VBPR VBN VBP VDD VSS follower_trim
+XLSEN EN_L EN ENB VDDL VDD VSS level_shifter
+
+* The hold shifter is fed inverted, so that its safe state without VDDL
+* (Y low) is the held one: Y is RELEASE and YB is HOLD.
+XMHN HOLDB_L HOLD_L VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHP HOLDB_L HOLD_L VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSHOLD HOLDB_L RELEASE HOLD VDDL VDD VSS level_shifter
+
+* RDY back to the 1.2 V domain, two hv inverters on VDDL
+XMR1N RDYB_L RDY VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR1P RDYB_L RDY VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR2N RDY_L RDYB_L VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2P RDY_L RDYB_L VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* A1 inverting summer, HP out
+XA1 VMID X1 Z1 W1 VBN VBP VBNC VBPC VDD VSS cfoa
+XR1 VIN X1 VSS rppd w=2u l=123.5u b=0
+XR2 LP X1 VSS rppd w=2u l=123.5u b=0
+XRQ BP X1 VSS rppd w=2u l=98.5u b=0
+XR3 Z1 VMID VSS rppd w=2u l=123.5u b=0
+
+* A2 integrator, BP out
+XA2 HP X2 Z2 BP VBN VBP VBNC VBPC VDD VSS cfoa
+XRI1 X2 VMID VSS rppd w=2u l=178u b=0
+XC1 Z2 VMID cap_cmim w=81.6u l=81.6u
+XSW1 Z2 VMID HOLD RELEASE VDD VSS wake_switch
+
+* A3 integrator, LP out
+XA3 BP X3 Z3 LP VBN VBP VBNC VBPC VDD VSS cfoa
+XRI2 X3 VMID VSS rppd w=2u l=178u b=0
+XC2 Z3 VMID cap_cmim w=81.6u l=81.6u
+XSW2 Z3 VMID HOLD RELEASE VDD VSS wake_switch
+
+* A4 notch summer
+XA4 VMID X4 Z4 NOTCH VBN VBP VBNC VBPC VDD VSS cfoa
+XR4 HP X4 VSS rppd w=2u l=123.5u b=0
+XR5 LP X4 VSS rppd w=2u l=123.5u b=0
+XR6 Z4 VMID VSS rppd w=2u l=123.5u b=0
+
+* estimated wire loads between the cells
+CWX1 X1 VSS 60f
+CWX2 X2 VSS 30f
+CWX3 X3 VSS 30f
+CWX4 X4 VSS 40f
+CWZ2 Z2 VSS 40f
+CWZ3 Z3 VSS 40f
+CWHP HP VSS 50f
+CWBP BP VSS 50f
+CWLP LP VSS 60f
+CWVB VBN VSS 100f
+CWVP VBP VSS 100f
+CWNC VBNC VSS 80f
+CWPC VBPC VSS 80f
+
+.ends copquad_core
