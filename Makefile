@@ -10,7 +10,7 @@ PYTHON   ?= python3
 LEAVES   := bias_gen follower_trim level_shifter wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all netlists rtl main test unit signoff clean
+.PHONY: all netlists rtl isonmos main test unit signoff clean
 
 all: netlists rtl
 
@@ -46,13 +46,17 @@ main: netlists rtl
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
-test: unit signoff
+test: unit isonmos signoff
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists rtl
 	signoff run signoff/copquad.toml
+
+# isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout
+isonmos:
+	sh layout/isonmos/match.sh build/isonmos
 
 clean:
 	rm -rf build

@@ -22,7 +22,6 @@ XMPL  VSS  VMID AR   AR   sg13_hv_pmos w=170u l=1u ng=20 as=34.85p ad=32.3p ps=1
 XMNO  DPR  AR   XPR  XPR  sg13_hv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; 2x MN3
 XMNK  XPR  VBNR VSS  VSS  sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; 3 units, 30 uA
 XMPD  DPR  DPR  VDD  VDD  sg13_hv_pmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  ; 2x MPM1, MN3 drain as in the CFOA
-XISO1 XPR  VDD  VSS  isolbox l=15u w=22u
 
 * N half: replica N shifter, P output device at a fixed 30 uA
 XMNS  BR   VBN  VSS  VSS  sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; 2x MN2S
@@ -30,7 +29,6 @@ XMNL  VDD  VMID BR   BR   sg13_hv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u
 XMPO  DNR  BR   XNR  XNR  sg13_hv_pmos w=255u l=1u ng=30 as=51p ad=48.45p ps=284u pd=266.4u  ; 2x MP4
 XMPK  XNR  VBPR VDD  VDD  sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  ; 3 units, 30 uA
 XMND  DNR  DNR  VSS  VSS  sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; 2x MNM1, MP4 drain as in the CFOA
-XISO2 BR   VDD  VSS  isolbox l=12u w=22u
 
 * OTA for VBP: X above VMID raises VBP and lowers the P shifter current.
 * 40 uA and a weakly inverted pair keep its noise, which every CFOA sees
@@ -40,7 +38,6 @@ XMA2  VBP  VMID TP   TP   sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.
 XMA3  QP1  QP1  VDD  VDD  sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; low gm load
 XMA4  VBP  QP1  VDD  VDD  sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; low gm load
 XMAT  TP   VBNR VSS  VSS  sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 4 units, 40 uA tail
-XISO3 TP   VDD  VSS  isolbox l=20u w=22u
 
 * OTA for VBN, PMOS pair so that its output reaches down to VBN
 XMB1  QN1  XNR  TN   TN   sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u  ; weak inversion, low noise

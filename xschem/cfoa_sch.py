@@ -5,6 +5,8 @@
 # The device table below is the design. Each row places one kit device with
 # a label on every pin and its sizing reason beside it. Junction areas follow
 # the kit's own finger formulas, written out so that the netlist carries them.
+# The isolated p-wells carry no isolbox symbol, because Magic extracts none
+# and LVS would then fail. Their junction loads are in spice/wireloads.txt.
 # Usage: python3 xschem/cfoa_sch.py > xschem/cfoa.sch
 
 import sys
@@ -43,9 +45,6 @@ DEVICES = [
     ("MN7", "n", "VDD", "A2", "W", "W", 100, 1, 20, "5x MN6 sets 50 uA in the W stage"),
     ("MP8", "p", "VSS", "B2", "W", "W", 425, 1, 50, "5x MP5 sets 50 uA in the W stage"),
 ]
-
-# isolated p-wells of the follower NMOS: source net, well width and length um
-ISOLATED = [("MN2", "B1", 12, 12), ("MN3", "X", 12, 15), ("MN6", "B2", 12, 12), ("MN7", "W", 12, 42)]
 
 Z1, Z2, WMIN = 0.34, 0.38, 0.15
 
@@ -90,15 +89,6 @@ def main():
             label += 1
             out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {0 if dx > 0 else 1} {{name=l{label} lab={net}}}")
         out.append(f"T {{{reason}}} {x + 60} {y + 40} 0 0 0.2 0.2 {{}}")
-
-    for index, (device, net, w, l) in enumerate(ISOLATED):
-        x, y = 2200, index * 200
-        out.append(f"C {{sg13g2_pr/isolbox.sym}} {x} {y} 0 0 {{name=D{index + 1} model=isolbox "
-                   f"spiceprefix=X l={l}u w={w}u}}")
-        for dy, net in ((-60, net), (0, "VDD"), (60, "VSS")):
-            label += 1
-            out.append(f"C {{lab_pin.sym}} {x} {y + dy} 0 0 {{name=l{label} lab={net}}}")
-        out.append(f"T {{p-well of {device}, tied to its source}} {x + 40} {y + 20} 0 0 0.2 0.2 {{}}")
 
     sys.stdout.write("\n".join(out) + "\n")
 
