@@ -37,6 +37,15 @@ build/spice/%.spice: spice/%.spice spice/wireloads.txt scripts/wireload.py
 	$(PYTHON) scripts/wireload.py $* $< spice/wireloads.txt > $@
 
 # ============================================================================
+# Sequencer for d_cosim
+# ============================================================================
+rtl: build/rtl/copquad_seq.vvp
+
+build/rtl/copquad_seq.vvp: rtl/copquad_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ============================================================================
 # Main job: typical-corner filter response and its plot
 # ============================================================================
 main: netlists rtl
@@ -60,6 +69,3 @@ isonmos:
 
 clean:
 	rm -rf build
-
-rtl:
-	@mkdir -p build/rtl

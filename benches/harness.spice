@@ -2,10 +2,12 @@
 * harness.spice    Supplies, reference and loads around copquad
 * ----------------------------------------------------------------------------
 * The deck places XDUT and its own VIN source into vin_src. EN_L and HOLD_L
-* come from the deck too, through en_src and hold_src.
+* come from the deck too, through en_src and hold_src. vdd_ramp = 1 starts
+* VDD at zero and ramps it over 1 us, vddl_off = 1 leaves VDDL at zero.
 
-VDD    vdd       0         {vdd}
-VDDL   vddl      0         {vddl}
+.param vdd_ramp = 0 vddl_off = 0
+VDD    vdd       0         pwl(0 {vdd*(1-vdd_ramp)} 1u {vdd})
+VDDL   vddl      0         {vddl*(1-vddl_off)}
 VREF   vmid_src  0         {vdd/2}
 RREF   vmid_src  vmid      50
 CREF   vmid      0         100p

@@ -1,10 +1,11 @@
-powerdown: supply current powered down, with and without VDDL
+powerdown: supply current powered down
 * ----------------------------------------------------------------------------
-* powerdown.sp    Leakage with EN_L low and with VDDL absent
+* powerdown.sp    Leakage with EN_L low and HOLD_L high
 * ----------------------------------------------------------------------------
-* The first run holds EN_L low and HOLD_L high from a settled start. The
-* second keeps VDDL at zero while VDD ramps up, so that both shifters must
-* find their safe state from the skew of their latches alone.
+* Taken from a transient, since a failed operating point can leave the
+* shifter latches undecided. With vdd_ramp = 1 and vddl_off = 1 the same deck
+* ramps VDD with VDDL absent, so that both shifters must find their safe
+* state from the skew of their latches alone.
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
@@ -12,23 +13,17 @@ XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
 
 VIN  vin_src  0  {vdd/2}
 VEN  en_src   0  0
-VHLD hold_src 0  {vddl}
+VHLD hold_src 0  {vddl*(1-vddl_off)}
 
 .control
-save i(vdd) v(xdut.xcore.hold) v(vdd)
-tran 5n 5u 0 10n
-meas tran idd avg i(vdd) from=4u to=5u
+save i(vdd) v(vdd) v(xdut.xcore.hold) v(xdut.xcore.en)
+tran 5n 6u 0 10n
+meas tran idd avg i(vdd) from=5u to=6u
+meas tran vhold find v(xdut.xcore.hold) at=6u
+meas tran ven find v(xdut.xcore.en) at=6u
+meas tran vsup find v(vdd) at=6u
 let supply_ua = -1e6*idd
-print supply_ua
-
-alter vddl dc=0
-alter vhld dc=0
-alter vdd pwl=[ 0 0 1u {vdd} ]
-tran 5n 6u 0 10n uic
-meas tran idd0 avg i(vdd) from=5u to=6u
-meas tran hold0 find v(xdut.xcore.hold) at=6u
-let supply_novddl_ua = -1e6*idd0
-let held_novddl = hold0 > 0.9*v(vdd)[length(v(vdd))-1]
-print supply_novddl_ua held_novddl
+let held = (vhold gt 0.9*vsup) * (ven lt 0.1*vsup)
+print supply_ua held
 .endc
 .end

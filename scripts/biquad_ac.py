@@ -12,6 +12,7 @@ from wrdata import MeasureError, print_figures, read, run_folder
 
 HALF_POWER_DB = 20 * np.log10(np.sqrt(0.5))
 POINTS_PER_DECADE = 20
+NOTCH_WINDOW = 3.0
 
 
 def db(value):
@@ -68,17 +69,21 @@ def measure(folder):
         raise MeasureError("a -3 dB point of |BP| lies outside the sweep")
     q = 10 ** peak[0] / (10 ** upper - 10 ** lower)
 
-    # notch, on the complex parabola in log f through the lowest sample and
-    # its neighbours, because |NOTCH| alone is too sharp for a parabola
-    lowest = int(np.argmin(np.abs(notch)))
-    if lowest == 0 or lowest == last:
-        raise MeasureError("|NOTCH| has no minimum inside the sweep")
-    around = slice(lowest - 1, lowest + 2)
-    parabola = np.polyfit(logf[around], notch[around], 2)
-    fine = np.linspace(logf[lowest - 1], logf[lowest + 1], 2001)
-    notch_fine = np.abs(np.polyval(parabola, fine))
-    log_notch = fine[np.argmin(notch_fine)]
-    notch_min = notch_fine.min()
+    # notch: the lowest |NOTCH| within a factor of 3 of fo, since the outputs
+    # of the real circuit roll off far above fo. Inside that window it is
+    # refined on the complex parabola in log f through the lowest sample and
+    # its neighbours, because |NOTCH| alone is too sharp for a parabola. A
+    # minimum on the window's edge is no notch and is reported as it is.
+    window = np.nonzero(np.abs(logf - log_fo) <= np.log10(NOTCH_WINDOW))[0]
+    lowest = int(window[np.argmin(np.abs(notch[window]))])
+    log_notch, notch_min = logf[lowest], np.abs(notch[lowest])
+    if window[0] < lowest < window[-1]:
+        around = slice(lowest - 1, lowest + 2)
+        parabola = np.polyfit(logf[around], notch[around], 2)
+        fine = np.linspace(logf[lowest - 1], logf[lowest + 1], 2001)
+        notch_fine = np.abs(np.polyval(parabola, fine))
+        log_notch = fine[np.argmin(notch_fine)]
+        notch_min = notch_fine.min()
     if notch_min == 0:
         raise MeasureError("|NOTCH| is exactly zero at its minimum")
 

@@ -19,32 +19,31 @@ XLSEN EN_L EN ENB VDDL VDD VSS level_shifter
 
 * The hold shifter is fed inverted, so that its safe state without VDDL
 * (Y low) is the held one: Y is RELEASE and YB is HOLD.
-XMHN HOLDB_L HOLD_L VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHP HOLDB_L HOLD_L VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIHOLD HOLDB_L HOLD_L VDDL VSS sg13g2_inv_1
 XLSHOLD HOLDB_L RELEASE HOLD VDDL VDD VSS level_shifter
 
-* RDY back to the 1.2 V domain, two hv inverters on VDDL
-XMR1N RDYB_L RDY VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR1P RDYB_L RDY VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR2N RDY_L RDYB_L VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR2P RDY_L RDYB_L VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* RDY back to the 1.2 V domain. The first inverter takes the 3.3 V swing on
+* thick oxide, the kit inverter squares it up at full VDDL drive.
+XMR1N RDYB_L RDY VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR1P RDYB_L RDY VDDL VDDL sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XIRDY RDY_L RDYB_L VDDL VSS sg13g2_inv_1
 
 * A1 inverting summer, HP out
 XA1 VMID X1 Z1 W1 VBN VBP VBNC VBPC VDD VSS cfoa
 XR1 VIN X1 VSS rppd w=2u l=123.5u b=0
 XR2 LP X1 VSS rppd w=2u l=123.5u b=0
-XRQ BP X1 VSS rppd w=2u l=98.5u b=0
+XRQ BP X1 VSS rppd w=2u l=104u b=0
 XR3 Z1 VMID VSS rppd w=2u l=123.5u b=0
 
 * A2 integrator, BP out
 XA2 HP X2 Z2 BP VBN VBP VBNC VBPC VDD VSS cfoa
-XRI1 X2 VMID VSS rppd w=2u l=178u b=0
+XRI1 X2 VMID VSS rppd w=2u l=185u b=0
 XC1 Z2 VMID cap_cmim w=81.6u l=81.6u
 XSW1 Z2 VMID HOLD RELEASE VDD VSS wake_switch
 
 * A3 integrator, LP out
 XA3 BP X3 Z3 LP VBN VBP VBNC VBPC VDD VSS cfoa
-XRI2 X3 VMID VSS rppd w=2u l=178u b=0
+XRI2 X3 VMID VSS rppd w=2u l=185u b=0
 XC2 Z3 VMID cap_cmim w=81.6u l=81.6u
 XSW2 Z3 VMID HOLD RELEASE VDD VSS wake_switch
 

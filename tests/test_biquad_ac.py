@@ -160,11 +160,27 @@ def test_coarse_sweep(tmp_path):
     assert_fails(run("biquad_ac", tmp_path), "coarser than 20 points a decade")
 
 
-def test_no_notch_in_sweep(tmp_path):
+def test_no_notch_reports_the_window_edge(tmp_path):
+    # NOTCH that is only the LP response has its lowest point at 3 fo, the
+    # window's edge, about -19 dB down: no notch, and the figures say so
     frequency, outputs = sweep(0.96, 0.82)
     outputs["notch"] = outputs["lp"]
     write_ac(tmp_path, frequency, outputs)
-    assert_fails(run("biquad_ac", tmp_path), "no minimum inside the sweep")
+    figures = run("biquad_ac", tmp_path).figures
+    assert figures["notch_ratio"] == pytest.approx(3.0, rel=0.03)
+    assert figures["notch_depth_db"] == pytest.approx(-18.6, abs=0.5)
+
+
+def test_notch_ignores_roll_off_far_above_fo(tmp_path):
+    # a real circuit's outputs fall off far above fo: the notch at fo is
+    # still found, not the lowest point at the end of the sweep
+    frequency, outputs = sweep(0.96, 0.82)
+    roll_off = 1 / (1 + 1j * frequency / 5e6) ** 3
+    outputs["notch"] = outputs["notch"] * roll_off + 1e-3
+    write_ac(tmp_path, frequency, outputs)
+    figures = run("biquad_ac", tmp_path).figures
+    assert figures["notch_ratio"] == pytest.approx(1.0, rel=0.02)
+    assert figures["notch_depth_db"] < -30
 
 
 def test_lp_phase_never_turns(tmp_path):
