@@ -18,7 +18,6 @@ noise v(lp,vmid) vin dec 50 1k 2Meg 1
 setplot noise2
 let lp_noise_uvrms = 1e6*onoise_total
 print lp_noise_uvrms
-setplot noise1
-display
+print all > noise_totals.txt
 .endc
 .end

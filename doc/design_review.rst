@@ -49,7 +49,9 @@ the specification's.
      - high
      - The X stage runs at 15 uA. The noise bench lists the largest
        contributions, rppd resistors among them.
-     - ``noise`` bench, row lp_noise at 27 C and 85 C.
+     - ``noise`` bench without KLU, row lp_noise at 27 C and 85 C. It lists
+       the largest contributors (``scripts/noise_share.py``), and the row
+       rppd_thermal_noise checks that the rppd bodies make thermal noise.
    * - 4
      - Passive extremes paired with mild temperatures hid a 0.817 to 1.247
        fo spread.
@@ -64,16 +66,17 @@ the specification's.
      - The shifters are skewed to Y low, the hold shifter is fed inverted so
        that low means held, and bias_gen raises RDY only once the bias is up.
      - ``powerdown`` bench, rows powerdown_current, powerdown_novddl and
-       held_novddl at ff_hot. The wake variant with VDD ramping after en is
-       pending.
+       powerdown_held at ff_hot, with and without VDDL. The wake variant
+       with VDD ramping after en is pending.
    * - 6
      - A short hold count could release the capacitors before the bias had
        settled.
      - medium
      - The sequencer counts hold_cycles only after the synchronised ready
        flag.
-     - ``startup`` bench prints the margin from bias within 5 % to RDY. The
-       wake runs at hold_cycles 1 and 15 are pending.
+     - ``startup`` row bias_rdy_order (RDY after the bias is within 5 %);
+       ``wake`` rows wake_hold_counts (hold_cycles 1 and 15 at ss_cold) and
+       wake_sequence.
    * - 7
      - The THD run was too long for the CPU budget as planned.
      - medium

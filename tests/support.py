@@ -20,8 +20,9 @@ class Result:
         self.stderr = process.stderr
         self.figures = {}
         for line in process.stdout.splitlines():
-            name, _, value = line.partition(" = ")
-            self.figures[name] = float(value)
+            name, equals, value = line.partition(" = ")
+            if equals:
+                self.figures[name] = float(value)
 
 
 def run(name, *arguments, environment=None):
