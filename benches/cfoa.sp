@@ -23,7 +23,7 @@ VY    y_src     0  dc {vdd/2} ac 0
 RY    y_src     y  50
 XA    y x z w vbn vbp vbnc vbpc vdd 0 cfoa
 VRX   x         xr 0
-XRX   xr vmid 0 rppd w=2u l=185u b=0
+XRX   xr vmid 0 rppd w=2u l=187u b=0
 VZS   z_src     0  dc {vdd/2} ac 0
 VZM   z_src     z  0
 VRW   w         wr 0

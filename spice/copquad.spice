@@ -1,8 +1,10 @@
 * ----------------------------------------------------------------------------
 * copquad.spice    Four-CFOA voltage-mode universal biquad
 * ----------------------------------------------------------------------------
-* rppd bodies are 2 um wide, 260 ohm/sq. R1 = R2 and rq were set from the
-* loaded CFOA gains so that fo is 0.96 MHz and Q is 0.82 at tt.
+* rppd bodies are 2 um wide, 260 ohm/sq. R1 = R2 were set with the loaded
+* CFOA gains so that fo sits in the middle of its window over the corners
+* and -40 to 85 C, which puts it at 0.956 MHz at tt, and rq so that Q is 0.82
+* at tt.
 
 .subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS
 XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP copquad_core
@@ -37,13 +39,13 @@ XR3 Z1 VMID VSS rppd w=2u l=123.5u b=0
 
 * A2 integrator, BP out
 XA2 HP X2 Z2 BP VBN VBP VBNC VBPC VDD VSS cfoa
-XRI1 X2 VMID VSS rppd w=2u l=185u b=0
+XRI1 X2 VMID VSS rppd w=2u l=187u b=0
 XC1 Z2 VMID cap_cmim w=81.6u l=81.6u
 XSW1 Z2 VMID HOLD RELEASE VDD VSS wake_switch
 
 * A3 integrator, LP out
 XA3 BP X3 Z3 LP VBN VBP VBNC VBPC VDD VSS cfoa
-XRI2 X3 VMID VSS rppd w=2u l=185u b=0
+XRI2 X3 VMID VSS rppd w=2u l=187u b=0
 XC2 Z3 VMID cap_cmim w=81.6u l=81.6u
 XSW2 Z3 VMID HOLD RELEASE VDD VSS wake_switch
 

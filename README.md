@@ -51,7 +51,7 @@ The typical-corner response from `make main` is shown below.
 
 ![copquad response at tt](doc/plots/biquad_ac_tt.png)
 
-The notch and HP passbands sit about 2 dB high, because the 5/3 mirror that restores the summer gain with r1, r2 and rq also acts in A4, whose inputs see r4 and r5 only.
+The NOTCH passband sits about 2 dB above unity. The 5/3 mirror, sized to restore the summer gain of A1 with r1, r2 and rq at X1, also acts in A4, whose X4 sees only r4 and r5 and so loses less to Rx. HP reads about 2 dB at five times fo (row hp_gain). The specification sets no limit on either.
 
 ## 3. Files
 
