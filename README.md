@@ -25,29 +25,29 @@ Each CFOA has a class-AB Y-X follower, low-voltage cascode mirrors with a 5/3 ra
 
 ## 2. Results
 
-The figures below come from the run `make test` of 2026-12-24 (`signoff run signoff/copquad.toml`, SIGNOFF OPEN), on schematic netlists with estimated wire loads and junction areas. The worst value over the row's corners, temperatures or samples is given.
+The figures below come from `.ci/run` on a clean clone of 2026-12-24, whose `make test` ran `signoff run signoff/copquad.toml` to SIGNOFF OPEN, on schematic netlists with estimated wire loads and junction areas. The worst value over the row's corners, temperatures or samples is given.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| main_typical, LP fo | 0.90 to 1.10 MHz | 0.965 MHz | tt |
-| lp_fo, LP fo | 0.75 to 1.25 MHz | 0.774 to 1.232 MHz | ss_cold 85 C, ff_hot -40 C |
-| bp_q, Q at BP | 0.70 to 0.95 | 0.809 to 0.831 | all corners, -40 to 85 C |
-| bp_q_mismatch | 0.70 to 0.95 | 0.811 to 0.836 | tt, 10 samples |
-| wake_settle, enable to LP within 1 % | 3 us | 2.38 us | ss_cold |
-| lp_thd, 100 kHz, 0.6 Vpp | -46 dBc | -91.4 dBc | ss_cold |
+| main_typical, LP fo | 0.90 to 1.10 MHz | 0.956 MHz | tt |
+| lp_fo, LP fo | 0.75 to 1.25 MHz | 0.767 to 1.221 MHz | ss_cold 85 C, ff_hot -40 C |
+| bp_q, Q at BP | 0.70 to 0.95 | 0.809 to 0.830 | all corners, -40 to 85 C |
+| bp_q_mismatch | 0.70 to 0.95 | 0.811 to 0.835 | tt, 10 samples |
+| wake_settle, enable to LP within 1 % | 3 us | 2.39 us | ss_cold |
+| lp_thd, 100 kHz, 0.6 Vpp | -46 dBc | -91.3 dBc | ss_cold |
 | lp_thd_mismatch | -46 dBc | -93.7 dBc | tt, 10 samples |
 | lp_noise, 1 kHz to 2 MHz | 250 uVrms | 227 uVrms | tt, 85 C |
 | power | 4 mW | 2.56 mW | tt |
 | powerdown_current | 2 uA | 0.002 uA | ff_hot |
-| loop_stability, phase margin | 45 deg | 51.8 deg | ff_hot |
+| loop_stability, phase margin | 45 deg | 51.9 deg | ff_hot |
 | bias_startup | 1 us | 0.42 us | ss_cold |
 | lp_dc_gain (stretch) | +-0.2 dB | 0.028 dB | ff_hot |
 | lp_offset (stretch), sigma | 5 mV | 12.9 mV, not met | tt, 30 samples |
 | model_fo, logic and flow rows | | not built yet | signoff/pending |
 
-The project's own rows (signoff/copquad.toml) were met in the same run: LP offset 9.9 to 13.4 mV at every corner, notch at 0.953 to 0.965 fo and 23.5 to 27.3 dB deep, HP gain at 5 fo of 1.96 to 2.15 dB, CFOA alpha 0.988 or more, k 1.667, beta 0.919 or more, and the wake sequence in order at hold counts of 1, 8 and 15.
+The project's own rows (signoff/copquad.toml) were met in the same run: LP offset 9.9 to 13.4 mV at every corner, notch at 0.953 to 0.964 fo and 23.6 to 27.5 dB deep, HP gain at 5 fo of 1.95 to 2.14 dB, CFOA alpha 0.988 or more, k 1.667, beta 0.919 or more, and the wake sequence in order at hold counts of 1, 8 and 15.
 
-The typical-corner response from `make main` is shown below.
+The typical-corner response from `make main` on the same sources is shown below.
 
 ![copquad response at tt](doc/plots/biquad_ac_tt.png)
 
