@@ -7,6 +7,7 @@ cfoa: loaded gains of one CFOA in the LP position
 * 10 kHz: Y driven, X fed a test current, Z driven, W fed a test current.
 * A DC sweep of Y over VMID +- 0.35 V gives the spread of the X-Y gain and
 * the headroom of the N shifter sink at the low end.
+.include spice/copquad.spice
 .option num_threads=1 reltol=1e-4
 
 VDD   vdd       0  {vdd}
@@ -23,12 +24,12 @@ VY    y_src     0  dc {vdd/2} ac 0
 RY    y_src     y  50
 XA    y x z w vbn vbp vbnc vbpc vdd 0 cfoa
 VRX   x         xr 0
-XRX   xr vmid 0 rppd w=2u l=187u b=0
+XRX   xr vmid 0 rppd w=2u l={copquad_ri_len} b=0
 VZS   z_src     0  dc {vdd/2} ac 0
 VZM   z_src     z  0
 VRW   w         wr 0
-XRW2  wr vmid 0 rppd w=2u l=123.5u b=0
-XRW5  wr vmid 0 rppd w=2u l=123.5u b=0
+XRW2  wr vmid 0 rppd w=2u l={copquad_r_len} b=0
+XRW5  wr vmid 0 rppd w=2u l={copquad_r_len} b=0
 CW    wr        0  1p
 IX    0         x  dc 0 ac 0
 IW    0         w  dc 0 ac 0

@@ -22,7 +22,6 @@ meas tran idd avg i(vdd) from=4u to=5u
 meas tran iddl avg i(vddl) from=4u to=5u
 meas tran vsup avg v(vdd) from=4u to=5u
 let supply_mw = -1e3*idd*vsup
-let logic_uw = -1e6*iddl*vsup
 print supply_mw
 .endc
 .end

@@ -6,6 +6,11 @@
 * and -40 to 85 C, which puts it at 0.956 MHz at tt, and rq so that Q is 0.82
 * at tt.
 
+* rppd body lengths, shared with the CFOA testbench's loads
+.param copquad_r_len  = 123.5u
+.param copquad_rq_len = 104u
+.param copquad_ri_len = 187u
+
 .subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS
 XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP copquad_core
 .ends copquad
@@ -32,28 +37,28 @@ XIRDY RDY_L RDYB_L VDDL VSS sg13g2_inv_1
 
 * A1 inverting summer, HP out
 XA1 VMID X1 Z1 W1 VBN VBP VBNC VBPC VDD VSS cfoa
-XR1 VIN X1 VSS rppd w=2u l=123.5u b=0
-XR2 LP X1 VSS rppd w=2u l=123.5u b=0
-XRQ BP X1 VSS rppd w=2u l=104u b=0
-XR3 Z1 VMID VSS rppd w=2u l=123.5u b=0
+XR1 VIN X1 VSS rppd w=2u l={copquad_r_len} b=0
+XR2 LP X1 VSS rppd w=2u l={copquad_r_len} b=0
+XRQ BP X1 VSS rppd w=2u l={copquad_rq_len} b=0
+XR3 Z1 VMID VSS rppd w=2u l={copquad_r_len} b=0
 
 * A2 integrator, BP out
 XA2 HP X2 Z2 BP VBN VBP VBNC VBPC VDD VSS cfoa
-XRI1 X2 VMID VSS rppd w=2u l=187u b=0
+XRI1 X2 VMID VSS rppd w=2u l={copquad_ri_len} b=0
 XC1 Z2 VMID cap_cmim w=81.6u l=81.6u
 XSW1 Z2 VMID HOLD RELEASE VDD VSS wake_switch
 
 * A3 integrator, LP out
 XA3 BP X3 Z3 LP VBN VBP VBNC VBPC VDD VSS cfoa
-XRI2 X3 VMID VSS rppd w=2u l=187u b=0
+XRI2 X3 VMID VSS rppd w=2u l={copquad_ri_len} b=0
 XC2 Z3 VMID cap_cmim w=81.6u l=81.6u
 XSW2 Z3 VMID HOLD RELEASE VDD VSS wake_switch
 
 * A4 notch summer
 XA4 VMID X4 Z4 NOTCH VBN VBP VBNC VBPC VDD VSS cfoa
-XR4 HP X4 VSS rppd w=2u l=123.5u b=0
-XR5 LP X4 VSS rppd w=2u l=123.5u b=0
-XR6 Z4 VMID VSS rppd w=2u l=123.5u b=0
+XR4 HP X4 VSS rppd w=2u l={copquad_r_len} b=0
+XR5 LP X4 VSS rppd w=2u l={copquad_r_len} b=0
+XR6 Z4 VMID VSS rppd w=2u l={copquad_r_len} b=0
 
 * estimated wire loads between the cells
 CWX1 X1 VSS 60f
