@@ -2,7 +2,8 @@ noise: LP output noise of the whole biquad
 * ----------------------------------------------------------------------------
 * noise.sp    .noise at LP, integrated 1 kHz to 2 MHz
 * ----------------------------------------------------------------------------
-* KLU breaks .noise, so this deck keeps the default sparse solver.
+* KLU breaks .noise, so this deck keeps the default sparse solver. The
+* density of every noise generator is written for scripts/noise_share.py.
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
@@ -15,9 +16,11 @@ VHLD hold_src 0  0
 .control
 op
 noise v(lp,vmid) vin dec 50 1k 2Meg 1
+set filetype=ascii
+setplot noise1
+write noise_density.raw
 setplot noise2
 let lp_noise_uvrms = 1e6*onoise_total
 print lp_noise_uvrms
-print all > noise_totals.txt
 .endc
 .end
