@@ -6,13 +6,19 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
+# The Debian packages serve /usr/bin/python3, not the python3 first on PATH
+PYTHON   ?= /usr/bin/python3
+export PYTHON
 LEAVES   := bias_gen follower_trim level_shifter wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all netlists rtl isonmos main test unit signoff clean
+.PHONY: all setup netlists rtl isonmos main test unit signoff clean
 
 all: netlists rtl
+
+# Debian packages, installed only where missing
+setup:
+	@sh scripts/setup.sh
 
 # ============================================================================
 # Netlists
@@ -48,14 +54,16 @@ build/rtl/copquad_seq.vvp: rtl/copquad_seq.sv
 # ============================================================================
 # Main job: typical-corner filter response and its plot
 # ============================================================================
-main: netlists rtl
+main: setup
+	$(MAKE) netlists rtl
 	signoff sim signoff/copquad.toml biquad_ac --corner tt
 	$(PYTHON) scripts/plot_ac.py build/signoff/copquad.sim.biquad_ac/spec/biquad_ac/tt/ac.dat build/plots/biquad_ac_tt.png
 
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
-test: unit isonmos signoff
+test: setup
+	$(MAKE) unit isonmos signoff
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests
