@@ -17,7 +17,7 @@ CREF  vmid      0  100p
 VEN   en_src    0  {vdd}
 REN   en_src    en 1k
 XBIAS en rdy vbnr vbpr vbnc vbpc vdd 0 bias_gen
-XTRIM en vmid vbnr vbpr vbn vbp vdd 0 follower_trim
+XTRIM en vmid vbnr vbpr vbn vbp vbn vbp vdd 0 follower_trim
 CRDY  rdy 0 5f
 
 VY    y_src     0  dc {vdd/2} ac 0

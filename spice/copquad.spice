@@ -12,16 +12,17 @@
 .param copquad_ri_len = 187u
 
 .subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS
-XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP copquad_core
+XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP VBN VBP VBN VBP copquad_core
 .ends copquad
 
-* The summer output W1 is a port of its own, so that the loop testbench can
-* break the biquad loop there. copquad ties it to HP.
-.subckt copquad_core VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS W1
+* The summer output W1 and the trim sense inputs VBNS and VBPS are ports of
+* their own, so that the loop testbenches can break the biquad loop and the
+* two trim loops there. copquad ties W1 to HP, VBNS to VBN and VBPS to VBP.
+.subckt copquad_core VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS W1 VBN VBP VBNS VBPS
 
 * bias, follower trim and controls
 XBIAS EN RDY VBNR VBPR VBNC VBPC VDD VSS bias_gen
-XTRIM EN VMID VBNR VBPR VBN VBP VDD VSS follower_trim
+XTRIM EN VMID VBNR VBPR VBN VBP VBNS VBPS VDD VSS follower_trim
 XLSEN EN_L EN ENB VDDL VDD VSS level_shifter
 
 * The hold shifter is fed inverted, so that its safe state without VDDL

@@ -8,23 +8,25 @@
 * replica output equals VMID, which sets the X stage to 15 uA and the W
 * stage to 50 uA in every CFOA, whatever Vtn - |Vtp| does.
 * VBNR and VBPR are the constant-gm unit gates from bias_gen, VBN and VBP
-* the trimmed shifter lines for the CFOAs.
+* the trimmed shifter lines for the CFOAs. The replica shifter gates are
+* ports of their own (VBNS, VBPS), tied to VBN and VBP above the cell, so that
+* a testbench can break each trim loop there.
 
-.subckt follower_trim EN VMID VBNR VBPR VBN VBP VDD VSS
+.subckt follower_trim EN VMID VBNR VBPR VBN VBP VBNS VBPS VDD VSS
 
 * enable inverter
 XMIN  ENB  EN   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIP  ENB  EN   VDD  VDD  sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * P half: replica P shifter, N output device at a fixed 30 uA, twice the CFOA's
-XMPS  AR   VBP  VDD  VDD  sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 2x MP1S
+XMPS  AR   VBPS VDD  VDD  sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 2x MP1S
 XMPL  VSS  VMID AR   AR   sg13_hv_pmos w=170u l=1u ng=20 as=34.85p ad=32.3p ps=195.2u pd=177.6u  ; 2x MP1
 XMNO  DPR  AR   XPR  XPR  sg13_hv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; 2x MN3
 XMNK  XPR  VBNR VSS  VSS  sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; 3 units, 30 uA
 XMPD  DPR  DPR  VDD  VDD  sg13_hv_pmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  ; 2x MPM1, MN3 drain as in the CFOA
 
 * N half: replica N shifter, P output device at a fixed 30 uA
-XMNS  BR   VBN  VSS  VSS  sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; 2x MN2S
+XMNS  BR   VBNS VSS  VSS  sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; 2x MN2S
 XMNL  VDD  VMID BR   BR   sg13_hv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; 2x MN2
 XMPO  DNR  BR   XNR  XNR  sg13_hv_pmos w=255u l=1u ng=30 as=51p ad=48.45p ps=284u pd=266.4u  ; 2x MP4
 XMPK  XNR  VBPR VDD  VDD  sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u  ; 3 units, 30 uA

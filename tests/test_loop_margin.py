@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_loop_margin.py    Phase margin on known loop gains
+# test_loop_margin.py    Phase and gain margins on known loop gains
 # ----------------------------------------------------------------------------
 import os
 import subprocess
@@ -14,18 +14,20 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import loop_margin  # noqa: E402
 
 
-def write(folder, frequency, gain):
-    with open(os.path.join(folder, "loop.dat"), "w") as handle:
-        for f, g in zip(frequency, gain):
-            handle.write(f" {f:.9e}  {g.real:.9e}  {g.imag:.9e}\n")
+def write(folder, frequency, *gains, name="loop.dat"):
+    with open(os.path.join(folder, name), "w") as handle:
+        for k, f in enumerate(frequency):
+            handle.write("".join(f" {f:.9e}  {g[k].real:.9e}  {g[k].imag:.9e}" for g in gains) + "\n")
 
 
-def run(folder):
-    return subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+def run(folder, *arguments):
+    return subprocess.run([sys.executable, SCRIPT, str(folder), *arguments],
+                          capture_output=True, text=True)
 
 
 def figures(output):
-    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in output.splitlines()}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in output.splitlines() if " = " in line}
 
 
 FREQUENCY = np.logspace(3, 9, 601)
@@ -49,6 +51,39 @@ def test_two_pole_margin(tmp_path):
     assert found["phase_margin_deg"] == pytest.approx(expected, abs=0.5)
     assert found["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
     assert found["loop_crossing_mhz"] == pytest.approx(0.786, rel=0.02)
+    # two poles never reach 180 degrees: no gain margin, and a line says so
+    assert "gain_margin_db" not in found
+    assert "so no gain margin" in result.stdout
+
+
+def three_pole(gain, pole):
+    return gain / (1 + 1j * FREQUENCY / pole) ** 3
+
+
+def test_three_pole_gain_margin(tmp_path):
+    # 4 / (1 + s/1M)^3: 180 degrees at sqrt(3) MHz, where |T| = 4/8, so 6.02 dB
+    write(tmp_path, FREQUENCY, three_pole(4.0, 1e6))
+    found = figures(run(tmp_path).stdout)
+    assert found["gain_margin_db"] == pytest.approx(20 * np.log10(2), abs=0.05)
+    # unity near 1.23 MHz, 3 atan(1.233) = 152.9 degrees of lag
+    assert found["phase_margin_deg"] == pytest.approx(27.1, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [(2.0, 4.0), (4.0, 2.0)])
+def test_named_loops_give_the_least_in_either_order(tmp_path, order):
+    write(tmp_path, FREQUENCY, three_pole(order[0], 1e6), three_pole(order[1], 1e6), name="trim.dat")
+    result = run(tmp_path, "--data", "trim.dat", "--loops", "vbp,vbn")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["vbp_gain_margin_db"] == pytest.approx(20 * np.log10(8 / order[0]), abs=0.05)
+    assert found["vbn_gain_margin_db"] == pytest.approx(20 * np.log10(8 / order[1]), abs=0.05)
+    assert found["gain_margin_db"] == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert found["phase_margin_deg"] == pytest.approx(27.1, abs=0.3)
+
+
+def test_named_loops_need_every_vector(tmp_path):
+    write(tmp_path, FREQUENCY, three_pole(4.0, 1e6), name="trim.dat")
+    assert run(tmp_path, "--data", "trim.dat", "--loops", "vbp,vbn").returncode != 0
 
 
 def test_least_of_two_crossings_in_either_order():
