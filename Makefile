@@ -12,7 +12,7 @@ export PYTHON
 LEAVES   := bias_gen follower_trim level_shifter wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all setup netlists rtl isonmos main test unit signoff clean
+.PHONY: all setup netlists rtl isonmos main test unit signoff crossings clean
 
 all: netlists rtl
 
@@ -70,6 +70,11 @@ unit: netlists
 
 signoff: netlists rtl
 	signoff run signoff/copquad.toml
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: setup
+	$(MAKE) netlists rtl
+	$(PYTHON) scripts/crossings.py --jobs 2
 
 # isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout
 isonmos:

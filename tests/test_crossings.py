@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py    Parsing of the crossing runs
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import crossings  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "crossings"
+
+
+def test_every_row_met():
+    rows = crossings.parse((CASES / "cfoa_met.txt").read_text())
+    assert len(rows) == 5
+    assert all(status == "met" for status, _ in rows.values())
+    text, good = crossings.cell(rows)
+    assert good and text == "5 of 5 met"
+
+
+def test_rows_not_met_are_named():
+    rows = crossings.parse((CASES / "powerdown_mixed.txt").read_text())
+    assert rows["powerdown_novddl"][0] == "met"
+    assert rows["powerdown_current"][0] == "not measured"
+    assert rows["powerdown_held"][0].startswith("missed")
+    text, good = crossings.cell(rows)
+    assert not good
+    assert text.startswith("1 of 3 met")
+    assert "powerdown_current not measured" in text
+    assert "powerdown_held missed" in text
+
+
+def test_order_of_rows_does_not_matter():
+    lines = (CASES / "powerdown_mixed.txt").read_text().splitlines()
+    flipped = "\n".join(reversed(lines))
+    assert crossings.cell(crossings.parse(flipped)) == crossings.cell(
+        crossings.parse("\n".join(lines)))
+
+
+def test_garbled_line_fails():
+    text = (CASES / "cfoa_met.txt").read_text() + "Segmentation fault\n"
+    with pytest.raises(ValueError, match="unparsed"):
+        crossings.parse(text)
+
+
+def test_output_without_rows_fails():
+    with pytest.raises(ValueError, match="no row"):
+        crossings.parse("")
+    first = (CASES / "cfoa_met.txt").read_text().splitlines()[0]
+    with pytest.raises(ValueError, match="no row"):
+        crossings.parse(first)
