@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 * The deck places XDUT and its own VIN source into vin_src. EN_L and HOLD_L
 * come from the deck too, through en_src and hold_src. vdd_ramp = 1 starts
-* VDD at zero and ramps it over 1 us, vddl_off = 1 leaves VDDL at zero.
+* VDD at zero and ramps it over 1 us, after vdd_delay, and vddl_off = 1 leaves
+* VDDL at zero.
 
-.param vdd_ramp = 0 vddl_off = 0
-VDD    vdd       0         pwl(0 {vdd*(1-vdd_ramp)} 1u {vdd})
+.param vdd_ramp = 0 vddl_off = 0 vdd_delay = 0
+VDD    vdd       0         pwl(0 {vdd*(1-vdd_ramp)} {vdd_delay + 1p} {vdd*(1-vdd_ramp)} {vdd_delay + 1u} {vdd})
 VDDL   vddl      0         {vddl*(1-vddl_off)}
 VREF   vmid_src  0         {vdd/2}
 RREF   vmid_src  vmid      50

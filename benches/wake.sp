@@ -6,7 +6,8 @@ wake: settling of the whole circuit after enable, with the sequencer
 * VMID once the integrators are released. The sequencer runs in Icarus
 * through d_cosim on the 25 MHz bench clock. VDD ramps up over the first
 * microsecond, because the powered-down circuit has no operating point that
-* ngspice finds reliably, and en follows at 1.5 us.
+* ngspice finds reliably, and en follows at 1.5 us. With vdd_delay, VDD ramps
+* only after en, and settling counts from VDD within 1 % of its final value.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/copquad.spice
@@ -18,6 +19,8 @@ XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
 .param period      = 40n
 .param en_time     = 1.5u
 .param vdd_ramp    = 1
+.param vdd_delay   = 0
+.param tstop       = {max(en_time, vdd_delay + 1u) + 4.5u}
 
 VIN  vin_src  0  {vdd/2 + 0.3}
 
@@ -67,12 +70,16 @@ VHLD  hold_src hold_l_buf 0
 * ============================================================================
 * Run and figures
 * ============================================================================
-.tran 1n 6u 0 5n
-.save v(lp) v(vmid) v(en) v(xdut.xcore.rdy) v(hold_l) v(ready_l)
+* start of the wake, the later of en and VDD within 1 %
+BSTART start 0 V = u(v(en) - {vddl/2}) * u(v(vdd) - {0.99*vdd})
+
+.tran 1n {tstop} 0 5n
+.save v(lp) v(vmid) v(en) v(start) v(xdut.xcore.rdy) v(hold_l) v(ready_l)
 
 .meas tran t_en      when v(en)={vddl/2}              rise=1
+.meas tran t_start   when v(start)=0.5                rise=1
 .meas tran t_rdy     when v(xdut.xcore.rdy)={vdd/2}   rise=1
-.meas tran t_release when v(hold_l)={vddl/2}          fall=1  td={en_time}
+.meas tran t_release when v(hold_l)={vddl/2}          fall=1  td={max(en_time, vdd_delay)}
 .meas tran t_ready   when v(ready_l)={vddl/2}         rise=1
 .meas tran rdy_us     param='(t_rdy - t_en) * 1e6'
 .meas tran release_us param='(t_release - t_en) * 1e6'
@@ -80,7 +87,7 @@ VHLD  hold_src hold_l_buf 0
 
 .control
 run
-wrdata wake.dat v(lp,vmid) v(en)
+wrdata wake.dat v(lp,vmid) v(start)
 quit
 .endc
 .end
