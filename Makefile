@@ -12,7 +12,7 @@ export PYTHON
 LEAVES   := bias_gen follower_trim level_shifter wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all setup netlists rtl isonmos main test unit signoff clean
+.PHONY: all setup netlists plots rtl isonmos main test unit signoff clean
 
 all: netlists rtl
 
@@ -24,9 +24,6 @@ setup:
 # Netlists
 # ============================================================================
 netlists: $(NETLISTS)
-
-xschem/cfoa.sch: xschem/cfoa_sch.py
-	$(PYTHON) $< > $@
 
 build/xschem/cfoa.spice: xschem/cfoa.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -41,6 +38,13 @@ build/spice/cfoa.spice: build/xschem/cfoa.spice spice/wireloads.txt scripts/wire
 build/spice/%.spice: spice/%.spice spice/wireloads.txt scripts/wireload.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/wireload.py $* $< spice/wireloads.txt > $@
+
+# schematic plot for the docs, committed
+plots: doc/plots/cfoa_schematic.png
+
+doc/plots/cfoa_schematic.png: xschem/cfoa.sch xschem/cfoa.sym scripts/schematic_png.py
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) scripts/schematic_png.py $< $@
 
 # ============================================================================
 # Sequencer for d_cosim
