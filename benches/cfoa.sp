@@ -6,7 +6,9 @@ cfoa: loaded gains of one CFOA in the LP position
 * W loaded by r2, r5 and the 1 pF sampling load. Four small-signal runs at
 * 10 kHz: Y driven, X fed a test current, Z driven, W fed a test current.
 * A DC sweep of Y over VMID +- 0.35 V gives the spread of the X-Y gain and
-* the headroom of the N shifter sink at the low end.
+* the headroom of the N shifter sink at the low end. The P shifter sources
+* are judged at the high end, with Y and Z both at VMID + 0.35 V, because Z
+* and not Y sets the Vsd of MP5S.
 .include spice/copquad.spice
 .option num_threads=1 reltol=1e-4
 
@@ -81,5 +83,16 @@ let hi = length(gain) - 2
 let x_gain_spread = 1 - vecmin(gain[1,hi])/vecmax(gain[1,hi])
 let sink_vds_mv = 1000*v(xa.b1)[0]
 print x_gain_spread sink_vds_mv
+
+alter @vy[dc] = $yhi
+alter @vzs[dc] = $yhi
+op
+let mp1s_vsd_mv = 1000*(v(vdd) - v(xa.a1))
+let mp5s_vsd_mv = 1000*(v(vdd) - v(xa.a2))
+let source_vsd_mv = mp1s_vsd_mv
+if mp5s_vsd_mv < mp1s_vsd_mv
+  let source_vsd_mv = mp5s_vsd_mv
+end
+print mp1s_vsd_mv mp5s_vsd_mv source_vsd_mv
 .endc
 .end
