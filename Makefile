@@ -12,7 +12,9 @@ export PYTHON
 LEAVES   := bias_gen follower_trim level_shifter wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all setup netlists rtl isonmos main test unit signoff clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all setup netlists rtl layout isonmos main test unit signoff clean
 
 all: netlists rtl
 
@@ -41,6 +43,23 @@ build/spice/cfoa.spice: build/xschem/cfoa.spice spice/wireloads.txt scripts/wire
 build/spice/%.spice: spice/%.spice spice/wireloads.txt scripts/wireload.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/wireload.py $* $< spice/wireloads.txt > $@
+
+# ============================================================================
+# Layout
+# ============================================================================
+layout: build/gds/cfoa.gds
+
+# Magic keeps going after a Tcl error, so the driver quits on one and the
+# rule checks that the GDS was written.
+build/gds/cfoa.gds: layout/cfoa/cfoa.tcl
+	@mkdir -p build/gds/cfoa
+	rm -f $@
+	printf '%s\n' 'if {[catch {source ../../../layout/cfoa/cfoa.tcl} message]} {' \
+	    '    puts stderr "cfoa.tcl: $$message"' '    quit -noprompt' '}' \
+	    'gds write ../cfoa.gds' 'quit -noprompt' > build/gds/cfoa/write.tcl
+	cd build/gds/cfoa && magic -dnull -noconsole -rcfile $(MAGICRC) write.tcl > magic.log 2>&1
+	@if grep -q '^cfoa.tcl:' build/gds/cfoa/magic.log; then grep '^cfoa.tcl:' build/gds/cfoa/magic.log; exit 1; fi
+	@test -s $@
 
 # ============================================================================
 # Sequencer for d_cosim
