@@ -47,19 +47,26 @@ build/spice/%.spice: spice/%.spice spice/wireloads.txt scripts/wireload.py
 # ============================================================================
 # Layout
 # ============================================================================
-layout: build/gds/cfoa.gds
+layout: build/gds/cfoa.gds build/spice/cfoa_extracted.spice
 
-# Magic keeps going after a Tcl error, so the driver quits on one and the
-# rule checks that the GDS was written.
-build/gds/cfoa.gds: layout/cfoa/cfoa.tcl
+# Magic goes on after a Tcl error, so the driver prints it with a prefix.
+# signoff extract gives Magic's netlist, to which isolwells.py adds the well
+# junctions that Magic leaves out; that netlist is the CFOA's simulated view.
+build/gds/cfoa.gds: layout/cfoa/cfoa.tcl layout/cfoa/write.tcl
 	@mkdir -p build/gds/cfoa
-	rm -f $@
-	printf '%s\n' 'if {[catch {source ../../../layout/cfoa/cfoa.tcl} message]} {' \
-	    '    puts stderr "cfoa.tcl: $$message"' '    quit -noprompt' '}' \
-	    'gds write ../cfoa.gds' 'quit -noprompt' > build/gds/cfoa/write.tcl
-	cd build/gds/cfoa && magic -dnull -noconsole -rcfile $(MAGICRC) write.tcl > magic.log 2>&1
-	@if grep -q '^cfoa.tcl:' build/gds/cfoa/magic.log; then grep '^cfoa.tcl:' build/gds/cfoa/magic.log; exit 1; fi
+	rm -f $@ build/gds/cfoa_wells.txt
+	cd build/gds/cfoa && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/cfoa/write.tcl > magic.log 2>&1
+	@if grep '^cfoa.tcl:' build/gds/cfoa/magic.log; then exit 1; fi
+	@test -s $@ && test -s build/gds/cfoa_wells.txt
+
+build/extracted/cfoa.spice: build/gds/cfoa.gds build/xschem/cfoa.spice layout/cfoa/extract.toml
+	signoff extract layout/cfoa/extract.toml cfoa
 	@test -s $@
+
+build/spice/cfoa_extracted.spice: build/extracted/cfoa.spice scripts/isolwells.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice
 
 # ============================================================================
 # Sequencer for d_cosim
@@ -82,12 +89,13 @@ main: setup
 # Tests and sign-off
 # ============================================================================
 test: setup
-	$(MAKE) unit isonmos signoff
+	$(MAKE) unit isonmos rules signoff
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
+	signoff run signoff/cfoa.toml
 	signoff run signoff/copquad.toml
 
 # isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# isolwells.py    Isolated-well junctions that Magic does not extract
+# ----------------------------------------------------------------------------
+# Usage: isolwells.py WELLS EXTRACTED OUT_EXTRACTED OUT_LEAKAGE
+# WELLS lists "net width_um length_um" for each isolated p-well, as the
+# layout driver writes it. The kit's isolbox gives each well's two junction
+# capacitances at tt and 27 C: p-well to NBulay with the p-well at VDD/2 and
+# NBulay at VDD, and NBulay to substrate with the p-well shorted to NBulay. They are added as capacitors to the
+# extracted cell, which OUT_EXTRACTED receives. OUT_LEAKAGE is a subcircuit
+# cfoa_wells (VDD VSS) of the same isolboxes for the power-down testbench.
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+FREQUENCY = 1e6
+
+
+def read_wells(path):
+    wells = []
+    with open(path) as table:
+        for number, line in enumerate(table, 1):
+            line = line.split("#", 1)[0].strip()
+            if not line:
+                continue
+            fields = line.split()
+            if len(fields) != 3:
+                raise SystemExit(f"{path}:{number}: expected 'net width_um length_um'")
+            try:
+                width, length = float(fields[1]), float(fields[2])
+            except ValueError:
+                raise SystemExit(f"{path}:{number}: size is not a number")
+            if not (width > 2.1 and length > 2.1):
+                raise SystemExit(f"{path}:{number}: an isolbox must be wider than 2.1 um")
+            wells.append((fields[0], width, length))
+    if not wells:
+        raise SystemExit(f"{path}: no wells")
+    return wells
+
+
+def read_cell(path):
+    lines = open(path).read().splitlines()
+    start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s", line, re.I)), None)
+    if start is None:
+        raise SystemExit(f"{path}: no subcircuit")
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise SystemExit(f"{path}: subcircuit has no .ends")
+    nets = {}
+    for line in lines[start:end]:
+        if line.startswith("*") or "=" in line.split()[0]:
+            continue
+        for token in line.split()[1:]:
+            if "=" not in token:
+                nets.setdefault(token.upper(), token)
+    return lines, start, end, nets
+
+
+def junctions(wells, vdd, kit):
+    """Return (p-well to NBulay, NBulay to substrate) in farads for each well."""
+    deck = ["isolbox junction capacitance",
+            f".lib {kit}/ngspice/models/cornerDIO.lib dio_tt",
+            ".temp 27",
+            f"VSUP nbl 0 {vdd}"]
+    for index, (_, width, length) in enumerate(wells):
+        deck += [f"VPW{index} pw{index} 0 dc {vdd / 2} ac 1",
+                 f"XPW{index} pw{index} nbl 0 isolbox w={width}u l={length}u",
+                 f"VNB{index} nb{index} 0 dc {vdd} ac 1",
+                 f"XNB{index} nb{index} nb{index} 0 isolbox w={width}u l={length}u"]
+    names = []
+    for index in range(len(wells)):
+        names += [f"i(vpw{index})", f"i(vnb{index})"]
+    deck += [".control", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
+    deck += [f"print imag({name})" for name in names]
+    deck += [".endc", ".end"]
+
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "isolbox.sp")
+        with open(path, "w") as handle:
+            handle.write("\n".join(deck) + "\n")
+        run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    if run.returncode != 0:
+        raise SystemExit("isolwells.py: ngspice failed\n" + run.stdout[-2000:] + run.stderr[-2000:])
+    values = {}
+    for match in re.finditer(r"imag\((i\(v\w+\))\)\s*=\s*(\S+)", run.stdout, re.I):
+        values[match.group(1).lower()] = abs(float(match.group(2))) / (2 * math.pi * FREQUENCY)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SystemExit("isolwells.py: ngspice printed no value for " + ", ".join(missing))
+    return [(values[f"i(vpw{index})"], values[f"i(vnb{index})"]) for index in range(len(wells))]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("wells")
+    parser.add_argument("extracted")
+    parser.add_argument("out_extracted")
+    parser.add_argument("out_leakage")
+    parser.add_argument("--vdd", type=float, default=3.3)
+    args = parser.parse_args()
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech")
+
+    wells = read_wells(args.wells)
+    lines, start, end, nets = read_cell(args.extracted)
+    for net in [well[0] for well in wells] + ["VDD", "VSS"]:
+        if net.upper() not in nets:
+            raise SystemExit(f"{args.extracted}: net {net} is not in the cell")
+    vdd, vss = nets["VDD"], nets["VSS"]
+    caps = junctions(wells, args.vdd, kit)
+
+    added = [f"* isolated-well junctions from {args.wells}, kit isolbox at tt, 27 C"]
+    for index, ((net, width, length), (well, buried)) in enumerate(zip(wells, caps)):
+        added.append(f"Cisow{index} {nets[net.upper()]} {vdd} {well * 1e15:.3f}f")
+        added.append(f"Cisob{index} {vdd} {vss} {buried * 1e15:.3f}f")
+    with open(args.out_extracted, "w") as out:
+        out.write("\n".join(lines[:end] + added + lines[end:]) + "\n")
+
+    leakage = ["* isolated wells of one cfoa, from " + args.wells,
+               "* Each p-well is taken to VSS, which gives its junction the whole supply",
+               "* and so bounds the leakage from above.",
+               ".subckt cfoa_wells VDD VSS"]
+    for index, (net, width, length) in enumerate(wells):
+        leakage.append(f"XISO{index} VSS VDD VSS isolbox w={width:g}u l={length:g}u")
+    leakage.append(".ends cfoa_wells")
+    with open(args.out_leakage, "w") as out:
+        out.write("\n".join(leakage) + "\n")
+
+    for (net, width, length), (well, buried) in zip(wells, caps):
+        print(f"{net:5s} {width:7.2f} x {length:6.2f} um  {well * 1e15:6.1f} fF to NBulay  "
+              f"{buried * 1e15:6.1f} fF NBulay to substrate", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
