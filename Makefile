@@ -14,7 +14,7 @@ NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists rtl layout isonmos main test unit signoff clean
+.PHONY: all setup netlists rtl layout rules isonmos main test unit signoff clean
 
 all: netlists rtl
 
@@ -67,6 +67,10 @@ build/extracted/cfoa.spice: build/gds/cfoa.gds build/xschem/cfoa.spice layout/cf
 build/spice/cfoa_extracted.spice: build/extracted/cfoa.spice scripts/isolwells.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice
+
+# LU.b tap distance and wide-metal spacing, which the kit's deck leaves out
+rules: build/gds/cfoa.gds
+	$(PYTHON) scripts/layout_rules.py $< --cell cfoa
 
 # ============================================================================
 # Sequencer for d_cosim

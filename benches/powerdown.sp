@@ -9,6 +9,14 @@ powerdown: supply current powered down
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
+
+* Leakage of the CFOAs' isolated wells, which the extracted view carries only
+* as capacitance (make layout writes the subcircuit).
+.include build/spice/cfoa_wells.spice
+XWELLS1 vdd 0 cfoa_wells
+XWELLS2 vdd 0 cfoa_wells
+XWELLS3 vdd 0 cfoa_wells
+XWELLS4 vdd 0 cfoa_wells
 .option num_threads=1 reltol=1e-4 method=gear
 
 VIN  vin_src  0  {vdd/2}

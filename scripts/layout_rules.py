@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# layout_rules.py    LU.b tap distance and wide-metal spacing on a GDS
+# ----------------------------------------------------------------------------
+# Usage: layout_rules.py GDS [--cell NAME] [--layers LYP]
+# Prints one line for each rule with its count of violations and the first
+# places, and exits 1 when any rule is violated or the input can't be read.
+
+import argparse
+import os
+import re
+import sys
+
+import klayout.db as db
+
+LU_B_DISTANCE = 20.0
+
+# rule, layers, width over which the rule applies, parallel run, spacing
+WIDE_RULES = [
+    ("M1.e", ["Metal1"], 0.30, 1.0, 0.22),
+    ("Mn.e", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.39, 1.0, 0.24),
+    ("Mn.f", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0, 0.60),
+    ("TM2.bR", ["TopMetal2"], 5.0, 50.0, 5.0),
+]
+
+NEEDED = ["Activ", "pSD", "NWell", "nBuLay", "Metal1", "Metal2", "Metal3",
+          "Metal4", "Metal5", "TopMetal2"]
+
+
+class RuleError(Exception):
+    pass
+
+
+def read_layer_map(path):
+    """Drawing layers of the kit's KLayout layer properties, name to (layer, datatype)."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RuleError(f"cannot read the layer map {path}: {error}")
+    layers = {}
+    for name, layer, datatype in re.findall(
+            r"<name>\s*([\w]+)\.drawing\s*</name>\s*<source>\s*(\d+)/(\d+)", text):
+        layers[name] = (int(layer), int(datatype))
+    missing = [name for name in NEEDED if name not in layers]
+    if missing:
+        raise RuleError(f"{path}: no drawing layer for " + ", ".join(missing))
+    return layers
+
+
+def read_layout(path, cell_name):
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise RuleError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"cannot read {path}: {error}")
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise RuleError(f"{path}: no cell {cell_name}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise RuleError(f"{path}: {len(tops)} top cells, name one with --cell")
+        cell = tops[0]
+    return layout, cell
+
+
+def region(layout, cell, layers, name):
+    layer, datatype = layers[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def micron(layout, value):
+    return int(round(value / layout.dbu))
+
+
+def lu_b(layout, cell, layers):
+    """N+ Activ outside NWell farther than 20 um from a P+ tie of the same substrate."""
+    activ = region(layout, cell, layers, "Activ")
+    psd = region(layout, cell, layers, "pSD")
+    nwell = region(layout, cell, layers, "NWell")
+    buried = region(layout, cell, layers, "nBuLay")
+    nplus = activ - psd - nwell
+    ties = (activ & psd) - nwell
+    reach = micron(layout, LU_B_DISTANCE)
+    far = db.Region()
+    # An isolated p-well is tied by its own taps, the substrate by those outside NBulay.
+    for inside in (True, False):
+        part = (nplus & buried) if inside else (nplus - buried)
+        taps = (ties & buried) if inside else (ties - buried)
+        far += part - taps.sized(reach)
+    return far.merged()
+
+
+def wide_spacing(layout, cell, layers, name, width, run, spacing):
+    metal = region(layout, cell, layers, name)
+    half = micron(layout, width / 2)
+    wide = metal.sized(-half).sized(half) & metal
+    return metal.separation_check(wide, micron(layout, spacing), False, db.Metrics.Euclidian,
+                                  None, micron(layout, run) + 1, None)
+
+
+def places(layout, shapes, count=3):
+    found = []
+    for shape in shapes.each():
+        box = shape.bbox()
+        found.append(f"({box.center().x * layout.dbu:.3f}, {box.center().y * layout.dbu:.3f})")
+        if len(found) == count:
+            break
+    return ", ".join(found)
+
+
+def check(gds, cell_name, lyp):
+    layers = read_layer_map(lyp)
+    layout, cell = read_layout(gds, cell_name)
+    results = []
+    far = lu_b(layout, cell, layers)
+    results.append(("LU.b", far.count(), places(layout, far)))
+    for rule, names, width, run, spacing in WIDE_RULES:
+        for name in names:
+            errors = wide_spacing(layout, cell, layers, name, width, run, spacing)
+            results.append((f"{rule} {name}", errors.count(), places(layout, errors)))
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    parser.add_argument("--layers", default=os.path.join(
+        os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    args = parser.parse_args()
+    try:
+        results = check(args.gds, args.cell, args.layers)
+    except RuleError as error:
+        print(f"layout_rules: {error}", file=sys.stderr)
+        return 2
+    failed = 0
+    for rule, count, where in results:
+        status = "FAIL" if count else "pass"
+        print(f"{status}  {rule:16s} {count} violations" + (f" at {where}" if count else ""))
+        failed += count
+    print(f"layout_rules: {args.gds}: {failed} violations")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# test_isolwells.py    Isolated-well junctions added to an extracted cell
+# ----------------------------------------------------------------------------
+import re
+
+from support import run
+
+NETLIST = """* cell, extracted by Magic
+.subckt cell D G S VDD VSS
+X0 D G s_int s_int sg13_hv_nmos w=4u l=1u
+C0 G s_int 1.2f
+.ends cell
+"""
+
+
+def build(tmp_path, wells):
+    (tmp_path / "cell.spice").write_text(NETLIST)
+    (tmp_path / "wells.txt").write_text(wells)
+    return run("isolwells", tmp_path / "wells.txt", tmp_path / "cell.spice",
+               tmp_path / "out.spice", tmp_path / "leak.spice")
+
+
+def capacitors(path):
+    found = {}
+    for name, value in re.findall(r"^(Ciso\w+) .* ([\d.]+)f$", path.read_text(), re.M):
+        found[name] = float(value)
+    return found
+
+
+def test_isonmos_well_gives_the_kit_junctions(tmp_path):
+    # the single isolated NMOS well, 8.01 x 10.81 um: 41 fF and 16 fF at tt
+    result = build(tmp_path, "# net w l\nS_INT 8.01 10.81\n")
+    assert result.code == 0, result.stderr
+    text = (tmp_path / "out.spice").read_text()
+    lines = text.splitlines()
+    assert lines.index(".ends cell") > lines.index("C0 G s_int 1.2f")
+    assert "Cisow0 s_int VDD" in text and "Cisob0 VDD VSS" in text
+    caps = capacitors(tmp_path / "out.spice")
+    assert 37 < caps["Cisow0"] < 45
+    assert 14 < caps["Cisob0"] < 18
+    leak = (tmp_path / "leak.spice").read_text()
+    assert "XISO0 VSS VDD VSS isolbox w=8.01u l=10.81u" in leak
+
+
+def test_larger_well_has_more_capacitance(tmp_path):
+    result = build(tmp_path, "S_INT 8.01 10.81\nD 16.02 10.81\n")
+    assert result.code == 0, result.stderr
+    caps = capacitors(tmp_path / "out.spice")
+    assert 2.0 < caps["Cisow1"] / caps["Cisow0"] < 2.6
+    assert caps["Cisob1"] > caps["Cisob0"]
+
+
+def test_unknown_net_fails(tmp_path):
+    result = build(tmp_path, "B7 8.01 10.81\n")
+    assert result.code != 0 and "net B7 is not in the cell" in result.stderr
+
+
+def test_garbled_well_list_fails(tmp_path):
+    result = build(tmp_path, "S_INT 8.0l 10.81\n")
+    assert result.code != 0 and "not a number" in result.stderr
+
+
+def test_empty_well_list_fails(tmp_path):
+    result = build(tmp_path, "# nothing drawn\n")
+    assert result.code != 0 and "no wells" in result.stderr
