@@ -12,7 +12,9 @@ export PYTHON
 LEAVES   := bias_gen follower_trim level_shifter wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
-.PHONY: all setup netlists plots rtl isonmos main test unit signoff crossings clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings clean
 
 all: netlists rtl
 
@@ -47,6 +49,34 @@ doc/plots/cfoa_schematic.png: xschem/cfoa.sch xschem/cfoa.sym scripts/schematic_
 	$(PYTHON) scripts/schematic_png.py $< $@
 
 # ============================================================================
+# Layout
+# ============================================================================
+layout: build/gds/cfoa.gds build/spice/cfoa_extracted.spice
+
+# Magic goes on after a Tcl error, so the driver prints it with a prefix.
+# signoff extract gives Magic's netlist, to which isolwells.py adds the well
+# junctions that Magic leaves out; that netlist is the CFOA's simulated view.
+build/gds/cfoa.gds: layout/cfoa/cfoa.tcl layout/cfoa/write.tcl
+	@mkdir -p build/gds/cfoa
+	rm -f $@ build/gds/cfoa_wells.txt
+	cd build/gds/cfoa && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/cfoa/write.tcl > magic.log 2>&1
+	@if grep '^cfoa.tcl:' build/gds/cfoa/magic.log; then exit 1; fi
+	@test -s $@ && test -s build/gds/cfoa_wells.txt
+
+build/extracted/cfoa.spice: build/gds/cfoa.gds build/xschem/cfoa.spice layout/cfoa/extract.toml
+	signoff extract layout/cfoa/extract.toml cfoa
+	@test -s $@
+
+build/spice/cfoa_extracted.spice: build/extracted/cfoa.spice scripts/isolwells.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice
+
+# LU.b tap distance and wide-metal spacing, which the kit's deck leaves out
+rules: build/gds/cfoa.gds
+	$(PYTHON) scripts/layout_rules.py $< --cell cfoa
+
+# ============================================================================
 # Sequencer for d_cosim
 # ============================================================================
 rtl: build/rtl/copquad_seq.vvp
@@ -67,12 +97,13 @@ main: setup
 # Tests and sign-off
 # ============================================================================
 test: setup
-	$(MAKE) unit isonmos signoff
+	$(MAKE) unit isonmos rules signoff
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
+	signoff run signoff/cfoa.toml
 	signoff run signoff/copquad.toml
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
