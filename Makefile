@@ -14,7 +14,7 @@ NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings clean
+.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget clean
 
 all: netlists rtl
 
@@ -110,6 +110,11 @@ signoff: netlists rtl layout
 crossings: setup
 	$(MAKE) netlists rtl
 	$(PYTHON) scripts/crossings.py --jobs 2
+
+# LP offset sigma by device, outside CI (about 10 minutes)
+offset_budget: setup
+	$(MAKE) netlists
+	$(PYTHON) scripts/offset_budget.py --top 30
 
 # isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout
 isonmos:
