@@ -8,8 +8,8 @@
 
 * rppd body lengths, shared with the CFOA testbench's loads
 .param copquad_r_len  = 123.5u
-.param copquad_rq_len = 104u
-.param copquad_ri_len = 187u
+.param copquad_rq_len = 102.5u
+.param copquad_ri_len = 184.3u
 
 .subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS
 XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP VBN VBP VBN VBP copquad_core
