@@ -41,12 +41,15 @@ build/spice/%.spice: spice/%.spice spice/wireloads.txt scripts/wireload.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/wireload.py $* $< spice/wireloads.txt > $@
 
-# schematic plot for the docs, committed
-plots: doc/plots/cfoa_schematic.png
+# schematic and layout plots for the docs, committed
+plots: doc/plots/cfoa_schematic.png doc/plots/cfoa_layout.png
 
 doc/plots/cfoa_schematic.png: xschem/cfoa.sch xschem/cfoa.sym scripts/schematic_png.py
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) scripts/schematic_png.py $< $@
+
+doc/plots/cfoa_layout.png: build/gds/cfoa.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@ --cell cfoa
 
 # ============================================================================
 # Layout
