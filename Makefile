@@ -57,8 +57,10 @@ doc/plots/cfoa_layout.png: build/gds/cfoa.gds scripts/layout_png.py
 layout: build/gds/cfoa.gds build/spice/cfoa_extracted.spice
 
 # Magic goes on after a Tcl error, so the driver prints it with a prefix.
-# signoff extract gives Magic's netlist, to which isolwells.py adds the well
-# junctions that Magic leaves out; that netlist is the CFOA's simulated view.
+# signoff extract gives Magic's netlist. fingers.py merges its parallel
+# fingers, which ngspice needs for the biquad's operating point at ss and
+# -40 C, and isolwells.py adds the well junctions that Magic leaves out. The
+# result is the CFOA's simulated view.
 build/gds/cfoa.gds: layout/cfoa/cfoa.tcl layout/cfoa/write.tcl
 	@mkdir -p build/gds/cfoa
 	rm -f $@ build/gds/cfoa_wells.txt
@@ -71,8 +73,11 @@ build/extracted/cfoa.spice: build/gds/cfoa.gds build/xschem/cfoa.spice layout/cf
 	signoff extract layout/cfoa/extract.toml cfoa
 	@test -s $@
 
-build/spice/cfoa_extracted.spice: build/extracted/cfoa.spice scripts/isolwells.py
+build/spice/cfoa_fingers.spice: build/extracted/cfoa.spice scripts/fingers.py
 	@mkdir -p build/spice
+	$(PYTHON) scripts/fingers.py $< $@
+
+build/spice/cfoa_extracted.spice: build/spice/cfoa_fingers.spice scripts/isolwells.py
 	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice
 
 # LU.b tap distance and wide-metal spacing, which the kit's deck leaves out
