@@ -59,15 +59,16 @@ layout: build/gds/cfoa.gds build/spice/cfoa_extracted.spice
 # Magic goes on after a Tcl error, so the driver prints it with a prefix.
 # signoff extract gives Magic's netlist. fingers.py merges its parallel
 # fingers, which ngspice needs for the biquad's operating point at ss and
-# -40 C, and isolwells.py adds the well junctions that Magic leaves out. The
-# result is the CFOA's simulated view.
+# -40 C, and isolwells.py adds the junctions of the isolated p-wells and the
+# follower n-wells, which Magic leaves out. The result is the CFOA's
+# simulated view.
 build/gds/cfoa.gds: layout/cfoa/cfoa.tcl layout/cfoa/write.tcl
 	@mkdir -p build/gds/cfoa
-	rm -f $@ build/gds/cfoa_wells.txt
+	rm -f $@ build/gds/cfoa_wells.txt build/gds/cfoa_nwells.txt
 	cd build/gds/cfoa && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../../layout/cfoa/write.tcl > magic.log 2>&1
 	@if grep '^cfoa.tcl:' build/gds/cfoa/magic.log; then exit 1; fi
-	@test -s $@ && test -s build/gds/cfoa_wells.txt
+	@test -s $@ && test -s build/gds/cfoa_wells.txt && test -s build/gds/cfoa_nwells.txt
 
 build/extracted/cfoa.spice: build/gds/cfoa.gds build/xschem/cfoa.spice layout/cfoa/extract.toml
 	signoff extract layout/cfoa/extract.toml cfoa
@@ -78,7 +79,8 @@ build/spice/cfoa_fingers.spice: build/extracted/cfoa.spice scripts/fingers.py
 	$(PYTHON) scripts/fingers.py $< $@
 
 build/spice/cfoa_extracted.spice: build/spice/cfoa_fingers.spice scripts/isolwells.py
-	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice
+	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice \
+	    --nwells build/gds/cfoa_nwells.txt
 
 # LU.b tap distance and wide-metal spacing, which the kit's deck leaves out
 rules: build/gds/cfoa.gds

@@ -2,13 +2,16 @@
 # ----------------------------------------------------------------------------
 # isolwells.py    Isolated-well junctions that Magic does not extract
 # ----------------------------------------------------------------------------
-# Usage: isolwells.py WELLS EXTRACTED OUT_EXTRACTED OUT_LEAKAGE
+# Usage: isolwells.py WELLS EXTRACTED OUT_EXTRACTED OUT_LEAKAGE [--nwells NWELLS]
 # WELLS lists "net width_um length_um" for each isolated p-well, as the
 # layout driver writes it. The kit's isolbox gives each well's two junction
 # capacitances at tt and 27 C: p-well to NBulay with the p-well at VDD/2 and
-# NBulay at VDD, and NBulay to substrate with the p-well shorted to NBulay. They are added as capacitors to the
-# extracted cell, which OUT_EXTRACTED receives. OUT_LEAKAGE is a subcircuit
-# cfoa_wells (VDD VSS) of the same isolboxes for the power-down testbench.
+# NBulay at VDD, and NBulay to substrate with the p-well shorted to NBulay.
+# NWELLS lists the follower PMOS n-wells in the same form. The kit has no
+# model of a plain n-well, so each takes the isolbox's outer junction to the
+# substrate at VDD/2. Both are added as capacitors to the extracted cell,
+# which OUT_EXTRACTED receives. OUT_LEAKAGE is a subcircuit cfoa_wells
+# (VDD VSS) of the same isolboxes for the power-down testbench.
 
 import argparse
 import math
@@ -61,8 +64,9 @@ def read_cell(path):
     return lines, start, end, nets
 
 
-def junctions(wells, vdd, kit):
-    """Return (p-well to NBulay, NBulay to substrate) in farads for each well."""
+def junctions(wells, vdd, kit, nwells=()):
+    """Return (p-well to NBulay, NBulay to substrate) in farads for each well,
+    and the junction to the substrate of each n-well."""
     deck = ["isolbox junction capacitance",
             f".lib {kit}/ngspice/models/cornerDIO.lib dio_tt",
             ".temp 27",
@@ -72,9 +76,13 @@ def junctions(wells, vdd, kit):
                  f"XPW{index} pw{index} nbl 0 isolbox w={width}u l={length}u",
                  f"VNB{index} nb{index} 0 dc {vdd} ac 1",
                  f"XNB{index} nb{index} nb{index} 0 isolbox w={width}u l={length}u"]
+    for index, (_, width, length) in enumerate(nwells):
+        deck += [f"VNW{index} nw{index} 0 dc {vdd / 2} ac 1",
+                 f"XNW{index} nw{index} nw{index} 0 isolbox w={width}u l={length}u"]
     names = []
     for index in range(len(wells)):
         names += [f"i(vpw{index})", f"i(vnb{index})"]
+    names += [f"i(vnw{index})" for index in range(len(nwells))]
     deck += [".control", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
     deck += [f"print imag({name})" for name in names]
     deck += [".endc", ".end"]
@@ -92,7 +100,8 @@ def junctions(wells, vdd, kit):
     missing = [name for name in names if name not in values]
     if missing:
         raise SystemExit("isolwells.py: ngspice printed no value for " + ", ".join(missing))
-    return [(values[f"i(vpw{index})"], values[f"i(vnb{index})"]) for index in range(len(wells))]
+    return ([(values[f"i(vpw{index})"], values[f"i(vnb{index})"]) for index in range(len(wells))],
+            [values[f"i(vnw{index})"] for index in range(len(nwells))])
 
 
 def main():
@@ -101,31 +110,39 @@ def main():
     parser.add_argument("extracted")
     parser.add_argument("out_extracted")
     parser.add_argument("out_leakage")
+    parser.add_argument("--nwells")
     parser.add_argument("--vdd", type=float, default=3.3)
     args = parser.parse_args()
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech")
 
     wells = read_wells(args.wells)
+    nwells = read_wells(args.nwells) if args.nwells else []
     lines, start, end, nets = read_cell(args.extracted)
-    for net in [well[0] for well in wells] + ["VDD", "VSS"]:
+    for net in [well[0] for well in wells + nwells] + ["VDD", "VSS"]:
         if net.upper() not in nets:
             raise SystemExit(f"{args.extracted}: net {net} is not in the cell")
     vdd, vss = nets["VDD"], nets["VSS"]
-    caps = junctions(wells, args.vdd, kit)
+    caps, nwell_caps = junctions(wells, args.vdd, kit, nwells)
 
     added = [f"* isolated-well junctions from {args.wells}, kit isolbox at tt, 27 C"]
     for index, ((net, width, length), (well, buried)) in enumerate(zip(wells, caps)):
         added.append(f"Cisow{index} {nets[net.upper()]} {vdd} {well * 1e15:.3f}f")
         added.append(f"Cisob{index} {vdd} {vss} {buried * 1e15:.3f}f")
+    if nwells:
+        added.append(f"* n-well junctions from {args.nwells}, isolbox outer junction at tt, 27 C")
+    for index, ((net, width, length), well) in enumerate(zip(nwells, nwell_caps)):
+        added.append(f"Cnwell{index} {nets[net.upper()]} {vss} {well * 1e15:.3f}f")
     with open(args.out_extracted, "w") as out:
         out.write("\n".join(lines[:end] + added + lines[end:]) + "\n")
 
     leakage = ["* isolated wells of one cfoa, from " + args.wells,
-               "* Each p-well is taken to VSS, which gives its junction the whole supply",
-               "* and so bounds the leakage from above.",
+               "* Each p-well is taken to VSS and each n-well to VDD, which gives its",
+               "* junction the whole supply and so bounds the leakage from above.",
                ".subckt cfoa_wells VDD VSS"]
     for index, (net, width, length) in enumerate(wells):
         leakage.append(f"XISO{index} VSS VDD VSS isolbox w={width:g}u l={length:g}u")
+    for index, (net, width, length) in enumerate(nwells):
+        leakage.append(f"XNW{index} VDD VDD VSS isolbox w={width:g}u l={length:g}u")
     leakage.append(".ends cfoa_wells")
     with open(args.out_leakage, "w") as out:
         out.write("\n".join(leakage) + "\n")
@@ -133,6 +150,9 @@ def main():
     for (net, width, length), (well, buried) in zip(wells, caps):
         print(f"{net:5s} {width:7.2f} x {length:6.2f} um  {well * 1e15:6.1f} fF to NBulay  "
               f"{buried * 1e15:6.1f} fF NBulay to substrate", file=sys.stderr)
+    for (net, width, length), well in zip(nwells, nwell_caps):
+        print(f"{net:5s} {width:7.2f} x {length:6.2f} um  {well * 1e15:6.1f} fF n-well to substrate",
+              file=sys.stderr)
 
 
 if __name__ == "__main__":

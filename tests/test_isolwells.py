@@ -63,3 +63,28 @@ def test_garbled_well_list_fails(tmp_path):
 def test_empty_well_list_fails(tmp_path):
     result = build(tmp_path, "# nothing drawn\n")
     assert result.code != 0 and "no wells" in result.stderr
+
+
+def test_nwell_junction_goes_to_the_substrate(tmp_path):
+    (tmp_path / "nwells.txt").write_text("# net w l\nD 8.01 10.81\n")
+    result = build(tmp_path, "S_INT 8.01 10.81\n")
+    assert result.code == 0, result.stderr
+    result = run("isolwells", tmp_path / "wells.txt", tmp_path / "cell.spice",
+                 tmp_path / "out.spice", tmp_path / "leak.spice", "--nwells", tmp_path / "nwells.txt")
+    assert result.code == 0, result.stderr
+    text = (tmp_path / "out.spice").read_text()
+    match = re.search(r"^Cnwell0 D VSS ([\d.]+)f$", text, re.M)
+    assert match, text
+    # the outer junction of the same box, at VDD/2 rather than VDD
+    outer = capacitors(tmp_path / "out.spice")["Cisob0"]
+    assert 1.1 < float(match.group(1)) / outer < 1.6
+    leak = (tmp_path / "leak.spice").read_text()
+    assert "XNW0 VDD VDD VSS isolbox w=8.01u l=10.81u" in leak
+
+
+def test_unknown_nwell_net_fails(tmp_path):
+    (tmp_path / "nwells.txt").write_text("A9 8.01 10.81\n")
+    build(tmp_path, "S_INT 8.01 10.81\n")
+    result = run("isolwells", tmp_path / "wells.txt", tmp_path / "cell.spice",
+                 tmp_path / "out.spice", tmp_path / "leak.spice", "--nwells", tmp_path / "nwells.txt")
+    assert result.code != 0 and "net A9 is not in the cell" in result.stderr

@@ -94,6 +94,14 @@ proc body_strap {x y size} {
     rect m1 [expr {$left - 0.08}] [expr {$y - 0.2}] [expr {[column $x $size 0] + 0.13}] [expr {$y + 0.2}]
 }
 
+# Follower PMOS n-well on its source net, listed for its junction to the
+# substrate, which Magic does not extract. The well reaches 0.77 um beyond
+# the guard ring.
+set nwells {}
+proc own_well {net size} {
+    lappend ::nwells [list $net [expr {2 * ([ring_x $size] + 0.77)}] [expr {2 * ([ring_y $size] + 0.77)}]]
+}
+
 # dummy: gate to column 0 on Metal1, every column on the rail
 proc dummy_tie {x y size} {
     set bar [expr {$y + [bar_y $size]}]
@@ -324,11 +332,13 @@ set x_mp1b [expr {$x_mp4 + $half_output + 2.0 + $half_shift}]
 foreach x [list $x_mp1a $x_mp1b] {
     transistor pmos $x $y($row) $size(shift_p)
     body_strap $x $y($row) $size(shift_p)
+    own_well A1 $size(shift_p)
     taps $row $x $size(shift_p) [split $size(shift_p) A1 VSS]
     gate Y [column $x $size(shift_p) 2] $bar [expr {$bar + 0.6}]
 }
 transistor pmos $x_mp4 $y($row) $size(output_px)
 body_strap $x_mp4 $y($row) $size(output_px)
+own_well X $size(output_px)
 taps $row $x_mp4 $size(output_px) [split $size(output_px) X DN]
 gate B1 [column $x_mp4 $size(output_px) 7] $bar [expr {$bar + 1.2}]
 finish_row $row
@@ -348,10 +358,12 @@ set row follower_pz
 set bar [expr {$y($row) + [bar_y $size(shift_p)]}]
 transistor pmos $x_left $y($row) $size(shift_p)
 body_strap $x_left $y($row) $size(shift_p)
+own_well A2 $size(shift_p)
 taps $row $x_left $size(shift_p) [split $size(shift_p) A2 VSS]
 gate Z [column $x_left $size(shift_p) 2] $bar [expr {$bar + 0.6}]
 transistor pmos $x_right $y($row) $size(output_pw)
 body_strap $x_right $y($row) $size(output_pw)
+own_well W $size(output_pw)
 taps $row $x_right $size(output_pw) [split $size(output_pw) W VSS]
 gate B2 [column $x_right $size(output_pw) 12] $bar [expr {$bar + 1.2}]
 finish_row $row
@@ -361,11 +373,13 @@ set bar [expr {$y($row) - [bar_y $size(shift_p)]}]
 set x [expr {2 * $x_mid - $x_right}]
 transistor pmos $x $y($row) $size(output_pw)
 body_strap $x $y($row) $size(output_pw)
+own_well W $size(output_pw)
 taps $row $x $size(output_pw) [split $size(output_pw) W VSS]
 gate B2 [column $x $size(output_pw) 12] $bar [expr {$bar - 1.2}]
 set x [expr {2 * $x_mid - $x_left}]
 transistor pmos $x $y($row) $size(shift_p)
 body_strap $x $y($row) $size(shift_p)
+own_well A2 $size(shift_p)
 taps $row $x $size(shift_p) [split $size(shift_p) A2 VSS]
 gate Z [column $x $size(shift_p) 2] $bar [expr {$bar - 0.6}]
 finish_row $row
