@@ -23,6 +23,10 @@ Copquad is a continuous-time universal biquad of four current-feedback op-amps (
 
 Each CFOA has a class-AB Y-X follower, low-voltage cascode mirrors with a 5/3 ratio into Z, and an identical Z-W follower. Every follower NMOS sits in a source-tied isolated p-well and every follower PMOS in its own n-well. The bias is a constant-gm beta multiplier on rppd, so the follower transconductances track the rppd filter resistors. The follower_trim cell nulls the N/P offset of the followers, which the biquad would otherwise raise six times at LP.
 
+The drawn CFOA (83.5 x 106.3 um) is shown below, with its P mirror and cascode rows at the top, the follower rows in the middle and the N cascode and mirror rows at the bottom.
+
+![drawn CFOA](doc/plots/cfoa_layout.png)
+
 ## 2. Results
 
 The figures below come from `.ci/run` on a clean clone of 2026-12-24, whose `make test` ran `signoff run signoff/copquad.toml` to SIGNOFF OPEN, on schematic netlists with estimated wire loads and junction areas. The worst value over the row's corners, temperatures or samples is given.
@@ -59,14 +63,18 @@ The sources are listed in the table below.
 
 | Path | Contents |
 |---|---|
-| xschem/cfoa.sch, xschem/cfoa_sch.py | the CFOA schematic and the script that types it out |
+| xschem/cfoa.sch, xschem/cfoa.sym | the CFOA schematic, drawn with wires, and its symbol |
 | spice/ | bias_gen, follower_trim, level_shifter, wake_switch and the biquad netlist copquad |
 | spice/wireloads.txt | estimated wire and well loads added to each leaf cell |
 | rtl/copquad_seq.sv | the wake sequencer |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
 | scripts/ | measurement scripts run after the benches, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/cfoa/ | the CFOA layout in Magic Tcl, its GDS and well-list driver, and its extraction configuration |
 | layout/isonmos/ | one isolated-well sg13_hv_nmos, drawn, extracted and matched |
+| scripts/fingers.py | merges the parallel fingers of Magic's CFOA netlist |
+| scripts/isolwells.py | adds the isolated p-well and follower n-well junctions that Magic does not extract |
+| scripts/layout_rules.py | LU.b tap distance and wide-metal spacing on a GDS (`make rules`) |
 | doc/ | the design review record and design notes |
 
 ## 4. Use
@@ -77,7 +85,7 @@ The main job builds the netlists and the sequencer and runs the typical-corner f
 
     make main
 
-The tests build everything from source, run the measurement-script tests and the isolated-NMOS match, and run `signoff run` whole on signoff/copquad.toml:
+The tests build everything from source, including the CFOA layout, run the measurement-script tests, the isolated-NMOS match and the layout rules, and run `signoff run` whole on signoff/cfoa.toml and signoff/copquad.toml:
 
     make test
 
