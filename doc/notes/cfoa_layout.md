@@ -70,3 +70,35 @@ Before the junctions are added, scripts/fingers.py merges the parallel fingers o
 | faults | MN7's p-well strapped to VDD is caught by lvs (port W lacks a body, VDD has one more) |
 
 `make rules` found no LU.b violation (N+ diffusion farther than 20 um from a P+ tie of its own substrate or isolated well) and no wide-metal spacing violation on Metal1 to Metal5 and TopMetal2.
+
+## 6. Biquad rows with the extracted CFOA
+
+Each bench of signoff/copquad.toml below was run alone at its worst corner with `signoff sim --samples 0` at commit 1bc4341, once on the extracted CFOA in all four positions and once with `--schematic`. The table lists the figures. biquad_ac and the mismatch rows were not run here.
+
+| Row | Limit | Corner | Schematic | Extracted |
+|---|---|---|---|---|
+| cfoa_alpha | at least 0.98 | tt, ss_cold, ff_hot | 0.9891, 0.9879, 0.9896 | 0.9891, 0.9879, 0.9896 |
+| cfoa_beta | at least 0.85 | tt, ss_cold, ff_hot | 0.9199, 0.9227, 0.9190 | 0.9199, 0.9227, 0.9190 |
+| cfoa_k | 1.58 to 1.75 | tt, ss_cold, ff_hot | 1.6676, 1.6675, 1.6677 | 1.6676, 1.6675, 1.6677 |
+| cfoa_gain_spread | at most 0.02 | tt, ss_cold, ff_hot | 0.0049, 0.0116, 0.0031 | 0.0049, 0.0116, 0.0031 |
+| cfoa_sink_headroom | at least 200 mV | tt, ss_cold, ff_hot | 618, 359, 868 mV | 618, 359, 868 mV |
+| cfoa_source_headroom | at least 200 mV | tt, ss_cold, ff_hot | 610, 383, 832 mV | 610, 383, 832 mV |
+| lp_thd | at most -46 dBc | ss_cold | -91.2 dBc | -91.1 dBc |
+| lp_noise | at most 250 uVrms | tt, 85 C | 228.7 uVrms | 228.7 uVrms |
+| rppd_thermal_noise | at least 20 uVrms | tt, 85 C | 58.5 uVrms | 58.4 uVrms |
+| power | at most 4 mW | tt | 2.559 mW | 2.559 mW |
+| power (figure only) | | ff_hot | 3.727 mW | 3.727 mW |
+| powerdown_current | at most 2 uA | ff_hot | 0.0031 uA | 0.0036 uA |
+| powerdown_novddl | at most 2 uA | ff_hot | 0.038 uA | 0.012 uA |
+| powerdown_held | at least 1 | ff_hot, 4 cases | 1 | 1 |
+| loop_stability | at least 45 deg | ff_hot | 51.3 deg | 49.9 deg |
+| loop_gain_margin | at least 10 dB | ff_hot | 22.5 dB | 20.7 dB |
+| trim_phase_margin | at least 45 deg | ff_hot | 84.2 deg | 84.3 deg |
+| trim_gain_margin | at least 10 dB | ff_hot | 23.5 dB | 23.8 dB |
+| LP offset, nominal (figure only) | | tt | 13.4 mV | 13.4 mV |
+| wake_settle | at most 3 us | ss_cold | 2.39 us (README) | 2.38 us |
+| wake_hold_counts | at most 3 us | ss_cold, 1 and 15 | | 2.10, 2.66 us |
+| wake_vdd_after_en | at most 3 us | ss_cold | | 2.13 us |
+| wake_sequence, both cases | at least 1 | ss_cold | | 1, 1 |
+
+The CFOA bench is a DC bench, so its rows do not move. The wiring and junction capacitance costs the biquad loop 1.3 degrees of phase margin at ff_hot. The schematic wake figure is the one of the README's results run, since the wake bench was not run again on the schematic.

@@ -8,6 +8,6 @@ The operating point itself exists: a DC sweep of temperature from 27 C down to -
 
 ## Fix
 
-scripts/fingers.py merges the parallel fingers of Magic's netlist before scripts/isolwells.py adds the well junctions (make layout). Fingers on the same gate, bulk, pair of diffusion nets, width and length become one device with ng fingers, and each junction area and perimeter stays on the net where it was extracted. The wiring capacitors are not touched. The simulated view then holds 22 devices, the 20 of the schematic and one PMOS and one NMOS device of shorted dummies. thd at ss_cold then gave -91.1 dBc and powerdown at ff_hot 0.0030 uA (build/runs/sim, `signoff sim` with `--samples 0`). The merge also cut the power testbench at tt from 45 s to 8 s.
+scripts/fingers.py merges the parallel fingers of Magic's netlist before scripts/isolwells.py adds the well junctions (make layout). Fingers on the same gate, bulk, pair of diffusion nets, width and length become one device with ng fingers, and each junction area and perimeter stays on the net where it was extracted. The wiring capacitors are not touched. The simulated view then holds 22 devices, the 20 of the schematic and one PMOS and one NMOS device of shorted dummies. thd at ss_cold then gave -91.1 dBc and powerdown at ff_hot 0.0036 uA (`signoff sim` with `--samples 0` at commit 1bc4341, which also carries the follower n-well junctions), against -91.2 dBc and 0.0031 uA on the schematic. The merge also cut the power testbench at tt from 45 s to 8 s.
 
 A merged device takes one mismatch draw for its whole area, as the schematic's device does, where the fingers as extracted would take one each. The offset and mismatch rows keep the schematic's statistics.
