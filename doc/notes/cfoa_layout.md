@@ -96,9 +96,9 @@ Each bench of signoff/copquad.toml below was run alone at its worst corner with 
 | trim_phase_margin | at least 45 deg | ff_hot | 84.2 deg | 84.3 deg |
 | trim_gain_margin | at least 10 dB | ff_hot | 23.5 dB | 23.8 dB |
 | LP offset, nominal (figure only) | | tt | 13.4 mV | 13.4 mV |
-| wake_settle | at most 3 us | ss_cold | 2.39 us (README) | 2.38 us |
+| wake_settle | at most 3 us | ss_cold | 2.39 us (results run) | 2.38 us |
 | wake_hold_counts | at most 3 us | ss_cold, 1 and 15 | | 2.10, 2.66 us |
 | wake_vdd_after_en | at most 3 us | ss_cold | | 2.13 us |
 | wake_sequence, both cases | at least 1 | ss_cold | | 1, 1 |
 
-The CFOA bench is a DC bench, so its rows do not move. The wiring and junction capacitance costs the biquad loop 1.3 degrees of phase margin at ff_hot. The schematic wake figure is the one of the README's results run, since the wake bench was not run again on the schematic.
+The CFOA bench is a DC bench, so its rows do not move. The wiring and junction capacitance costs the biquad loop 1.3 degrees of phase margin at ff_hot. The schematic wake figure comes from the clean-clone results run of 2026-12-24, since the wake bench was not run again on the schematic.
