@@ -42,8 +42,8 @@ the specification's.
        follower PMOS in its own source-tied n-well. One isolated
        sg13_hv_nmos was extracted and matched first.
      - ``cfoa`` rows cfoa_alpha, cfoa_gain_spread, cfoa_sink_headroom at every
-       corner; the note on the isolated NMOS extraction. The CFOA's own
-       analog row waits for its layout (pending).
+       corner; the note on the isolated NMOS extraction; the drawn CFOA's
+       row x_gain_spread in ``signoff/cfoa.toml``, with DRC and LVS.
    * - 3
      - Z mirrors at 50 uA put the LP noise at 250 to 270 uVrms.
      - high
@@ -66,8 +66,9 @@ the specification's.
      - The shifters are skewed to Y low, the hold shifter is fed inverted so
        that low means held, and bias_gen raises RDY only once the bias is up.
      - ``powerdown`` bench, rows powerdown_current, powerdown_novddl and
-       powerdown_held at ff_hot, with and without VDDL. The wake variant
-       with VDD ramping after en is pending.
+       powerdown_held at ff_hot, with and without VDDL; ``wake`` rows
+       wake_vdd_after_en and wake_vdd_after_en_sequence, with VDD ramping
+       2 us after en.
    * - 6
      - A short hold count could release the capacitors before the bias had
        settled.
