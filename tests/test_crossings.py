@@ -51,3 +51,24 @@ def test_output_without_rows_fails():
     first = (CASES / "cfoa_met.txt").read_text().splitlines()[0]
     with pytest.raises(ValueError, match="no row"):
         crossings.parse(first)
+
+
+def test_typical_row_is_left_out_at_a_crossing():
+    text, good = crossings.judge((CASES / "biquad_typical_missed.txt").read_text(), 1)
+    assert good and text == "7 of 7 met"
+
+
+def test_typical_row_does_not_hide_another_miss():
+    text, good = crossings.judge((CASES / "biquad_notch_missed.txt").read_text(), 1)
+    assert not good
+    assert "notch_depth missed" in text and "main_typical" not in text
+
+
+def test_exit_without_a_missed_row_fails():
+    text, good = crossings.judge((CASES / "cfoa_met.txt").read_text(), 1)
+    assert not good and text.startswith("signoff sim exit 1")
+
+
+def test_garbled_output_fails():
+    text, good = crossings.judge("row lp_fo met\n", 0)
+    assert not good and text.startswith("did not run")
