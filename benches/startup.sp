@@ -1,82 +1,84 @@
-bias_gen start-up after an enable step and after a supply ramp
+bias start-up of copquad after an enable step and after a supply ramp
 * ----------------------------------------------------------------------------
-* startup.sp    Bias start-up time and ready margin of bias_gen
+* startup.sp    Bias start-up time and ready margin on every bias line
 * ----------------------------------------------------------------------------
-* Two copies of bias_gen run in one transient. Copy 1 gets an enable step on a
-* steady supply, copy 2 a supply ramp from 0 V with EN following VDD. Each
-* bias line carries the estimated gate load of four CFOAs, and the bias is
-* read as the current of one unit NMOS sink and one unit PMOS source.
+* Two copies of copquad run in one transient, so that every bias line carries
+* its real load: the follower_trim cell on bias_gen's own lines, the four
+* CFOAs on the trimmed VBN and VBP and on the cascode lines VBNC and VBPC.
+* Copy 1 gets EN_L after VDD has settled, copy 2 has EN_L high while VDD
+* ramps from 0 V. The capacitors stay held throughout. The trimmed lines are
+* read as the current of one more unit sink and source, the cascode lines as
+* voltages.
 
-.param tedge = 0.2u
+.include spice/copquad.spice
 .param tramp = 1u
+.param ten   = 1.5u
 .csparam vddval = {vdd}
 
 * ============================================================================
-* Case 1: enable step, steady supply
+* Supplies and references, shared
 * ============================================================================
-VDD1   vdd1   0      {vdd}
-VMID1  mid1   0      {vdd/2}
-VEN1   enx1   0      pwl(0 0 {tedge} 0 {tedge+1n} {vdd})
-REN1   enx1   en1    1k
-
-XBIAS1 en1 rdy1 vbn1 vbp1 vbnc1 vbpc1 vdd1 0 bias_gen
-
-* estimated load of four CFOAs
-CLN1   vbn1   0      2p
-CLP1   vbp1   vdd1   2p
-CLNC1  vbnc1  0      1p
-CLPC1  vbpc1  vdd1   1p
-* one sg13_hv inverter input
-CRDY1  rdy1   0      20f
-
-* unit sink and source
-VSN1   mid1   dn1    0
-XSN1   dn1 vbn1 0 0       sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-VSP1   dp1    mid1   0
-XSP1   dp1 vbp1 vdd1 vdd1 sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* VDD starts from 0 V in both copies, because the powered-down circuit has no
+* operating point that ngspice finds reliably at every corner.
+VDD    vdd       0      pwl(0 0 {tramp} {vdd})
+VDDL   vddl      0      {vddl}
+VREF   vmid_src  0      {vdd/2}
+RREF   vmid_src  vmid   50
+CREF   vmid      0      100p
+VIN    vin_src   0      {vdd/2}
+RIN    vin_src   vin    50
+VHLD   hold_src  0      {vddl}
 
 * ============================================================================
-* Case 2: supply ramp from 0 V, EN tied high
+* Copy 1: enable step on a settled supply
 * ============================================================================
-VDD2   vdd2   0      pwl(0 0 {tramp} {vdd})
-VMID2  mid2   0      pwl(0 0 {tramp} {vdd/2})
-VEN2   enx2   0      pwl(0 0 {tramp} {vdd})
-REN2   enx2   en2    1k
+VEN1   en_src1   0      pwl(0 0 {ten} 0 {ten+1n} {vddl})
+REN1   en_src1   en_l1  1k
+RHLD1  hold_src  hold_l1 1k
+XDUT1  vin vmid lp1 bp1 hp1 notch1 en_l1 hold_l1 rdy_l1 vdd vddl 0 copquad
+CLOAD1 lp1       0      1p
+CRDY1  rdy_l1    0      5f
 
-XBIAS2 en2 rdy2 vbn2 vbp2 vbnc2 vbpc2 vdd2 0 bias_gen
+VSN1   vmid_src  dn1    0
+XSN1   dn1 xdut1.vbn 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VSP1   dp1       vmid_src 0
+XSP1   dp1 xdut1.vbp vdd vdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* estimated load of four CFOAs
-CLN2   vbn2   0      2p
-CLP2   vbp2   vdd2   2p
-CLNC2  vbnc2  0      1p
-CLPC2  vbpc2  vdd2   1p
-* one sg13_hv inverter input
-CRDY2  rdy2   0      20f
+* ============================================================================
+* Copy 2: supply ramp with EN_L already high
+* ============================================================================
+REN2   vddl      en_l2  1k
+RHLD2  hold_src  hold_l2 1k
+XDUT2  vin vmid lp2 bp2 hp2 notch2 en_l2 hold_l2 rdy_l2 vdd vddl 0 copquad
+CLOAD2 lp2       0      1p
+CRDY2  rdy_l2    0      5f
 
-* unit sink and source
-VSN2   mid2   dn2    0
-XSN2   dn2 vbn2 0 0       sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-VSP2   dp2    mid2   0
-XSP2   dp2 vbp2 vdd2 vdd2 sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+VSN2   vmid_src  dn2    0
+XSN2   dn2 xdut2.vbn 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+VSP2   dp2       vmid_src 0
+XSP2   dp2 xdut2.vbp vdd vdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 .option method=gear reltol=1e-4 num_threads=1
-.save en1 rdy1 vdd2 rdy2 i(VSN1) i(VSP1) i(VSN2) i(VSP2)
+.save v(xdut1.xcore.en) v(vdd) v(xdut1.xcore.rdy) v(xdut2.xcore.rdy)
++ v(xdut1.xcore.vbnc) v(xdut1.xcore.vbpc) v(xdut2.xcore.vbnc) v(xdut2.xcore.vbpc)
++ i(VSN1) i(VSP1) i(VSN2) i(VSP2)
 
 * ============================================================================
 * Measurements
 * ============================================================================
-* Case 1 counts from EN crossing VDD/2 at the cell pin. Case 2 counts from the
-* end of the ramp (VDD at 99 % of final), because the bias cannot be final
-* before the supply is, and the wake sequencer only runs once it is up. The
-* bias is within 5 % when both currents are, for good: the last time the
-* larger deviation falls through 5 %. "Final" is the mean of the last 0.5 us,
-* which must agree within 1 % with the 0.5 us before it, and a final current
-* under 1 uA counts as none. Any measure that misses its event stops the run
-* with an error and prints no figure.
+* Copy 1 counts from EN crossing VDD/2 at the bias_gen pin, copy 2 from VDD
+* at 99 % of final, because the bias cannot be final before the supply is.
+* The bias is within 5 % when both unit currents are within 5 % and both
+* cascode lines within 5 mV, for good: the last time that the largest
+* deviation, with 5 mV scaled to 5 %, falls through 5 %. "Final" is the mean
+* of the last 0.5 us, which must agree with the 0.5 us before it within 1 %
+* (1 mV on the cascode lines), and a final current under 1 uA counts as none.
+* Any measure that misses its event stops the run with an error and prints no
+* figure.
 .control
-tran 1n 4u 0 2n
+tran 1n 4.5u 0 2n
 
-let tend   = 4e-6
+let tend   = 4.5e-6
 let half   = 0.5e-6
 let tlate  = tend - half
 let tearly = tend - 2*half
@@ -92,18 +94,40 @@ end
 foreach case 1 2
   let sink   = i(VSN$case)
   let source = i(VSP$case)
+  if $case = 1
+    let casn  = v(xdut1.xcore.vbnc)
+    let casp  = v(xdut1.xcore.vbpc)
+    let ready = v(xdut1.xcore.rdy)
+  else
+    let casn  = v(xdut2.xcore.vbnc)
+    let casp  = v(xdut2.xcore.vbpc)
+    let ready = v(xdut2.xcore.rdy)
+  end
 
-  * final currents
+  * final values
   let sinkfin = -1
   let sinkold = -1
   let srcfin  = -1
   let srcold  = -1
+  let casnfin = -1
+  let casnold = -1
+  let caspfin = -1
+  let caspold = -1
   meas tran sinkfin avg sink   from=$&tlate  to=$&tend  > /dev/null
   meas tran sinkold avg sink   from=$&tearly to=$&tlate > /dev/null
   meas tran srcfin  avg source from=$&tlate  to=$&tend  > /dev/null
   meas tran srcold  avg source from=$&tearly to=$&tlate > /dev/null
+  meas tran casnfin avg casn   from=$&tlate  to=$&tend  > /dev/null
+  meas tran casnold avg casn   from=$&tearly to=$&tlate > /dev/null
+  meas tran caspfin avg casp   from=$&tlate  to=$&tend  > /dev/null
+  meas tran caspold avg casp   from=$&tearly to=$&tlate > /dev/null
   if sinkfin < 1e-6 or srcfin < 1e-6 or sinkold < 1e-6 or srcold < 1e-6
     echo "error: case $case has no bias current"
+    let failed = 1
+    break
+  end
+  if casnfin < 0.1 or caspfin > vddval - 0.1
+    echo "error: case $case has a cascode line at its power-down clamp"
     let failed = 1
     break
   end
@@ -112,21 +136,32 @@ foreach case 1 2
     let failed = 1
     break
   end
+  if abs(casnold - casnfin) > 1e-3 or abs(caspold - caspfin) > 1e-3
+    echo "error: case $case cascode line still moving at the end of the run"
+    let failed = 1
+    break
+  end
 
-  * events
+  * largest deviation
   let devsink = abs(sink/sinkfin - 1)
   let devsrc  = abs(source/srcfin - 1)
-  let dev     = (devsink + devsrc + abs(devsink - devsrc))/2
+  let devcasn = abs(casn - casnfin)*10
+  let devcasp = abs(casp - caspfin)*10
+  let devcur  = (devsink + devsrc + abs(devsink - devsrc))/2
+  let devcas  = (devcasn + devcasp + abs(devcasn - devcasp))/2
+  let dev     = (devcur + devcas + abs(devcur - devcas))/2
+
+  * events
   let tref  = -1
   let tbias = -1
   let trdy  = -1
   if $case = 1
-    meas tran tref when v(en1)=$&vhalf rise=1 > /dev/null
+    meas tran tref when v(xdut1.xcore.en)=$&vhalf rise=1 > /dev/null
   else
-    meas tran tref when v(vdd2)=$&vfull rise=1 > /dev/null
+    meas tran tref when v(vdd)=$&vfull rise=1 > /dev/null
   end
   meas tran tbias when dev=0.05 fall=last > /dev/null
-  meas tran trdy  when v(rdy$case)=$&vhalf rise=1 > /dev/null
+  meas tran trdy  when ready=$&vhalf rise=1 > /dev/null
   if tref < 0 or tbias < 0 or trdy < 0
     echo "error: case $case missed an event"
     let failed = 1

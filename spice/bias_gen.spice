@@ -29,20 +29,17 @@ XM4    VBP    VBP    VDD    VDD  sg13_hv_pmos w=20u   l=2u   as=6.8p    ad=6.8p 
 * Start-up
 * ============================================================================
 * START is high while the core is off. KICK then pulls current from VBP into
-* VBN until the detector sees the core running, and the latch (HOLD path)
-* keeps it off afterwards. The pull-up is cut by RDY, so the detector draws
-* nothing once ready. The long trickle stack is the only path that can raise
-* START again if the core ever drops to zero with EN still high.
+* VBN until the detector sinks more than the pull-up, at 6 to 17 % of the
+* final current, and the hold path keeps it off afterwards. The pull-up stays
+* on while EN is high, so that it restarts a core that ever drops to zero.
 XMSP   START  ENBUF  VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; presets START while EN is low
-XMSU1  PULLUP VBN    VDD    VDD  sg13_hv_pmos w=0.35u l=4u   as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; weak, trip near 60 % of final, 35 to 99 % over supply
-XMSU2  START  RDY    PULLUP VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch, cut once ready
-XMSD   START  VBN    VSS    VSS  sg13_hv_nmos w=8u    l=2u   as=2.72p   ad=2.72p   ps=16.68u pd=16.68u ; detector, 0.8 unit, trips below the kicked current at 3.6 V cold
+XMSU1  START  VSS    PULL1  VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up, 0.3 to 0.7 uA in all
+XMSU2  PULL1  VSS    PULL2  VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up
+XMSU3  PULL2  VSS    PULL3  VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up
+XMSU4  PULL3  VSS    VDD    VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up
+XMSD   START  VBN    VSS    VSS  sg13_hv_nmos w=5u    l=2u   as=1.7p    ad=1.7p    ps=10.68u pd=10.68u ; detector, half unit, 4 uA or more once running
 XMSH1  START  STARTB HOLD   VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; latch switch
 XMSH2  HOLD   VBN    VSS    VSS  sg13_hv_nmos w=2u    l=2u   as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; latch hold, off when the core is off
-XMST1  START  VBN    TRICKLE1 VDD sg13_hv_pmos w=0.35u l=20u as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; trickle, about 0.2 uA in all
-XMST2  TRICKLE1 VBN  TRICKLE2 VDD sg13_hv_pmos w=0.35u l=20u as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; trickle
-XMST3  TRICKLE2 VBN  TRICKLE3 VDD sg13_hv_pmos w=0.35u l=20u as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; trickle
-XMST4  TRICKLE3 VBN  VDD    VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; trickle
 XMSI1  STARTB START  VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
 XMSI2  STARTB START  VSS    VSS  sg13_hv_nmos w=0.5u  l=0.5u as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; logic
 XMSI3  KICK   STARTB VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
@@ -56,52 +53,35 @@ XMSK2  KICKMID ENBUF VBN    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p
 * REPLICA copies one M2 unit with 4R, SENSE copies M1 at a quarter. Their
 * ratio falls from 4 to 1 as VBN reaches its final value, and UNDER drops when
 * it passes 1/0.88, at 63 to 70 % of the final current at any supply. Until
-* then the timer runs at about a tenth of its rate. The qualifier is switched
-* off when the boost ends, so that its charge kick lands inside the timer
-* window.
-XMQS1  UNDER  BOOST  SENSE  VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
+* then the timer runs at about a tenth of its rate. The qualifier stays on
+* while EN is high, because switching it off kicks VBN by a few percent.
+XMQS1  UNDER  ENBUF  SENSE  VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
 XMQS2  SENSE  VBN    VSS    VSS  sg13_hv_nmos w=2.5u  l=2u   as=0.85p   ad=0.85p   ps=5.68u  pd=5.68u  ; quarter of M1
 XMQM1  MIRROR MIRROR VDD    VDD  sg13_hv_pmos w=5u    l=2u   as=1.7p    ad=1.7p    ps=10.68u pd=10.68u ; quarter unit, holds REPLICA at the VBP level
 XMQM2  UNDER  MIRROR VDD    VDD  sg13_hv_pmos w=4.4u  l=2u   as=1.496p  ad=1.496p  ps=9.48u  pd=9.48u  ; ratio 0.88, 14 % clear of balance
-XMQR1  MIRROR BOOST  REPLICA VSS sg13_hv_nmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; switch
+XMQR1  MIRROR ENBUF  REPLICA VSS sg13_hv_nmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; switch
 XMQR2  REPLICA VBN   REPDEGEN VSS sg13_hv_nmos w=10u  l=2u   as=3.4p    ad=3.4p    ps=20.68u pd=20.68u ; one M2 unit
 XRQ    REPDEGEN VSS  VSS         rppd         w=1u    l=158u b=0                                        ; 4R for a quarter of the M2 current
-XMQK   UNDER  BOOSTB VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; holds UNDER low once off
 
 * ============================================================================
 * Cascode bias
 * ============================================================================
 * Self-cascode generators: the top device copies the CFOA cascode at the same
 * current density, the long bottom device sets its source near 0.3 V.
-XMCN1  VBNC   VBP    VDD    VDD  sg13_hv_pmos w=5u    l=2u   as=1.7p    ad=1.7p    ps=10.68u pd=10.68u ; 2.5 uA, quarter unit
-XMCN2  VBNC   VBNC   CASN   VSS  sg13_hv_nmos w=2.5u  l=2u   as=0.85p   ad=0.85p   ps=5.68u  pd=5.68u  ; quarter unit cascode copy
-XMCN3  CASN   VBNC   VSS    VSS  sg13_hv_nmos w=1u    l=6u   as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; triode, sets the cascode source near 0.33 V at tt
-XMCP1  VBPC   VBN    VSS    VSS  sg13_hv_nmos w=2.5u  l=2u   as=0.85p   ad=0.85p   ps=5.68u  pd=5.68u  ; 2.5 uA, quarter unit
-XMCP2  VBPC   VBPC   CASP   VDD  sg13_hv_pmos w=5u    l=2u   as=1.7p    ad=1.7p    ps=10.68u pd=10.68u ; quarter unit cascode copy
-XMCP3  CASP   VBPC   VDD    VDD  sg13_hv_pmos w=1u    l=2.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; triode, sets the cascode source near 0.32 V below VDD at tt
-
-* ============================================================================
-* Cascode line boost
-* ============================================================================
-* Extra current charges the 1 pF cascode lines until the timer passes about
-* 0.8 V. Short devices keep their drain-gate charge, which kicks VBN and VBP
-* when the boost ends, small.
-XMBN1  BOOSTN VBP    VDD    VDD  sg13_hv_pmos w=2.5u  l=0.5u as=0.85p   ad=0.85p   ps=5.68u  pd=5.68u  ; about 10 uA into VBNC
-XMBN2  VBNC   BOOSTB BOOSTN VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
-XMBP1  BOOSTP VBN    VSS    VSS  sg13_hv_nmos w=1.25u l=0.5u as=0.425p  ad=0.425p  ps=3.18u  pd=3.18u  ; about 10 uA out of VBPC
-XMBP2  VBPC   BOOST  BOOSTP VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
-XMBT1  BOOST  TIMER  VDD    VDD  sg13_hv_pmos w=0.35u l=2u   as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; weak, threshold near 0.8 V
-XMBT2  BOOST  TIMER  VSS    VSS  sg13_hv_nmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; strong, threshold near 0.8 V
-XMBT3  BOOSTB BOOST  VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
-XMBT4  BOOSTB BOOST  VSS    VSS  sg13_hv_nmos w=0.5u  l=0.5u as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; logic
+XMCN1  VBNC   VBP    VDD    VDD  sg13_hv_pmos w=40u   l=2u   as=13.6p   ad=13.6p   ps=80.68u pd=80.68u ; 20 uA, two units, slews the cascode gates without a boost
+XMCN2  VBNC   VBNC   CASN   VSS  sg13_hv_nmos w=20u   l=2u   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u ; two unit cascode copies
+XMCN3  CASN   VBNC   VSS    VSS  sg13_hv_nmos w=8u    l=6u   as=2.72p   ad=2.72p   ps=16.68u pd=16.68u ; triode, sets the cascode source near 0.33 V at tt
+XMCP1  VBPC   VBN    VSS    VSS  sg13_hv_nmos w=20u   l=2u   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u ; 20 uA, two units, slews 2.1 pF of cascode gates without a boost
+XMCP2  VBPC   VBPC   CASP   VDD  sg13_hv_pmos w=40u   l=2u   as=13.6p   ad=13.6p   ps=80.68u pd=80.68u ; two unit cascode copies
+XMCP3  CASP   VBPC   VDD    VDD  sg13_hv_pmos w=8u    l=2.5u as=2.72p   ad=2.72p   ps=16.68u pd=16.68u ; triode, sets the cascode source near 0.32 V below VDD at tt
 
 * ============================================================================
 * Power-down clamps
 * ============================================================================
 XMKN   VBN    ENB    VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; holds a 2 pF line, no DC
-XMKNC  VBNC   ENB    VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; holds a 1 pF line, no DC
+XMKNC  VBNC   ENB    VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; holds a 2 pF line, no DC
 XMKP   VBP    ENBUF  VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; holds a 2 pF line, no DC
-XMKPC  VBPC   ENBUF  VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; holds a 1 pF line, no DC
+XMKPC  VBPC   ENBUF  VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; holds a 2 pF line, no DC
 
 * ============================================================================
 * Ready timer
@@ -130,12 +110,11 @@ CWDEGEN    DEGEN    VSS 5f
 CWSTART    START    VSS 5f
 CWSTARTB   STARTB   VSS 5f
 CWKICK     KICK     VSS 5f
-CWPULLUP   PULLUP   VSS 5f
 CWHOLD     HOLD     VSS 5f
 CWKICKMID  KICKMID  VSS 5f
-CWTRICKLE1 TRICKLE1 VSS 5f
-CWTRICKLE2 TRICKLE2 VSS 5f
-CWTRICKLE3 TRICKLE3 VSS 5f
+CWPULL1    PULL1    VSS 5f
+CWPULL2    PULL2    VSS 5f
+CWPULL3    PULL3    VSS 5f
 CWUNDER    UNDER    VSS 5f
 CWSENSE    SENSE    VSS 5f
 CWMIRROR   MIRROR   VSS 5f
@@ -143,10 +122,6 @@ CWREPLICA  REPLICA  VSS 5f
 CWREPDEGEN REPDEGEN VSS 5f
 CWCASN     CASN     VSS 5f
 CWCASP     CASP     VSS 5f
-CWBOOSTN   BOOSTN   VSS 5f
-CWBOOSTP   BOOSTP   VSS 5f
-CWBOOST    BOOST    VSS 5f
-CWBOOSTB   BOOSTB   VSS 5f
 CWTIMER    TIMER    VSS 5f
 CWTIMERSW  TIMERSW  VSS 5f
 CWRDYB     RDYB     VSS 5f
