@@ -23,12 +23,16 @@ XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP VBN VBP VBN VBP 
 * bias, follower trim and controls
 XBIAS EN RDY VBNR VBPR VBNC VBPC VDD VSS bias_gen
 XTRIM EN VMID VBNR VBPR VBN VBP VBNS VBPS VDD VSS follower_trim
-XLSEN EN_L EN ENB VDDL VDD VSS level_shifter
+XLSEN EN_L LOST EN ENB VDDL VDD VSS level_shifter
 
 * The hold shifter is fed inverted, so that its safe state without VDDL
 * (Y low) is the held one: Y is RELEASE and YB is HOLD.
 XIHOLD HOLDB_L HOLD_L VDDL VSS sg13g2_inv_1
-XLSHOLD HOLDB_L RELEASE HOLD VDDL VDD VSS level_shifter
+XLSHOLD HOLDB_L LOST RELEASE HOLD VDDL VDD VSS level_shifter
+
+* Both shifters hold their last state when VDDL goes away, so LOST forces
+* them to the safe one: bias off and capacitors held.
+XVDET VDDL LOST VDD VSS vddl_detector
 
 * RDY back to the 1.2 V domain. The first inverter takes the 3.3 V swing on
 * thick oxide, the kit inverter squares it up at full VDDL drive.

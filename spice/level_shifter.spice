@@ -7,12 +7,13 @@
 *
 * With VDDL absent both pull-downs are off and the latch alone cannot tell
 * which state is safe. On a VDD ramp the wider xmp1 wins, so latch_yb comes
-* up first. From a held unsafe state, node safe is pulled to VDD by the
-* leakage of xmpl and then pulls latch_y down, so Y ends low and YB high. This
-* takes leakage time: about 20 us at ff and 85 C, 4 ms at tt and far longer
-* when cold. While A is high, safe is held at VSS and draws leakage only.
+* up first. From a held unsafe state, LOST from the VDDL-loss detector pulls
+* latch_y down, so Y ends low and YB high. Node safe does the same from the
+* leakage of xmpl alone, which takes about 20 us at ff and 85 C and 4 ms at
+* tt, and serves only as a backstop. While A is high, safe is held at VSS
+* and draws leakage only.
 
-.subckt level_shifter A Y YB VDDL VDD VSS
+.subckt level_shifter A LOST Y YB VDDL VDD VSS
 
 * input inverter on VDDL
 xmpi   input_bar  A          VDDL  VDDL  sg13_hv_pmos  w=1.5u l=0.4u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ 3x NMOS width, balances the weak PMOS at 1.08 V
@@ -30,6 +31,7 @@ xmp2   latch_y    latch_yb   VDD   VDD   sg13_hv_pmos  w=0.4u l=2u    as=0.136p 
 xmng   safe       A          VSS   VSS   sg13_hv_nmos  w=0.5u l=1u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ long, leaks far less than xmpl
 xmpl   safe       VDD        VDD   VDD   sg13_hv_pmos  w=8u   l=0.4u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ held off, its leakage is the pull-up
 xmns   latch_y    safe       VSS   VSS   sg13_hv_nmos  w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ pulls latch_y down against xmp2 as safe rises
+xmnf   latch_y    LOST       VSS   VSS   sg13_hv_nmos  w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ same as xmns, driven by the VDDL-loss detector
 
 * output inverters
 xmpy   Y          latch_yb   VDD   VDD   sg13_hv_pmos  w=2u   l=0.4u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ drives the gates of two wake switches

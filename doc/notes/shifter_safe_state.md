@@ -6,4 +6,4 @@ Without VDDL the level shifter has no input drive and no standing current, and i
 
 ## Fix
 
-None yet. The VDD ramp with VDDL absent, which is the power-up case, settles safe at every corner, and the powerdown bench holds it. A VDDL that drops while VDD stays up and the shifter holds Y high is still open and is listed in signoff/pending.
+The VDD ramp with VDDL absent, which is the power-up case, settles safe from the skew alone at every corner, and the powerdown testbench holds it. For a VDDL lost while the shifters hold Y high, a VDDL-loss detector on VDD now forces both latches safe within a microsecond. The note on losing VDDL while enabled has its figures.
