@@ -2,10 +2,11 @@ powerdown: supply current powered down
 * ----------------------------------------------------------------------------
 * powerdown.sp    Leakage with EN_L low and HOLD_L high
 * ----------------------------------------------------------------------------
-* Taken from a transient, since a failed operating point can leave the
-* shifter latches undecided. With vdd_ramp = 1 and vddl_off = 1 the same deck
-* ramps VDD with VDDL absent, so that both shifters must find their safe
-* state from the skew of their latches alone.
+* Taken from a transient that ramps VDD from zero. The powered-down circuit
+* has no operating point that ngspice finds at every corner (ff, 3.6 V and
+* -40 C fails), and a failed one can leave the shifter latches undecided.
+* With vddl_off = 1 VDDL stays absent, and with vddl_rise it comes up only
+* after VDD, so the shifters start from their own safe state.
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
@@ -18,10 +19,11 @@ XWELLS2 vdd 0 cfoa_wells
 XWELLS3 vdd 0 cfoa_wells
 XWELLS4 vdd 0 cfoa_wells
 .option num_threads=1 reltol=1e-4 method=gear
+.param vdd_ramp = 1
 
 VIN  vin_src  0  {vdd/2}
 VEN  en_src   0  0
-VHLD hold_src 0  {vddl*(1-vddl_off)}
+VHLD hold_src vddl 0
 
 .control
 save i(vdd) v(vdd) v(xdut.xcore.hold) v(xdut.xcore.en)
