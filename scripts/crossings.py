@@ -9,6 +9,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,7 +18,8 @@ from pathlib import Path
 # ============================================================================
 # Transistor corners keep their locked passives at the other supply and
 # temperature end. The last four pair the transistors with the opposite
-# passives, through two corners of a scratch configuration.
+# passives, through the project corners ss_bcs and ff_wcs of
+# signoff/copquad.toml.
 CROSSINGS = [
     ("ss 3.0 V 85 C",           "ss_cold", 3.0, 85),
     ("ff 3.6 V -40 C",          "ff_hot",  3.6, -40),
@@ -29,27 +31,7 @@ CROSSINGS = [
     ("ff, wcs, 3.0 V 85 C",     "ff_wcs",  3.0, 85),
 ]
 
-SCRATCH_CORNERS = """
-[[corner]]
-name    = "ss_bcs"
-process = "ss"
-vdd     = 3.0
-temp    = 85
-res     = "bcs"
-cap     = "bcs"
-hbt     = "bcs"
-params  = {vddl = 1.08}
-
-[[corner]]
-name    = "ff_wcs"
-process = "ff"
-vdd     = 3.6
-temp    = -40
-res     = "wcs"
-cap     = "wcs"
-hbt     = "wcs"
-params  = {vddl = 1.32}
-"""
+CONFIG = "signoff/copquad.toml"
 
 # block, its shortest bench
 BENCHES = [
@@ -62,6 +44,32 @@ BENCHES = [
     ("copquad loop",  "loop"),
     ("wake_switch",   "wake"),
 ]
+
+# ============================================================================
+# Corners of the configuration
+# ============================================================================
+def corners(root, config):
+    """Names of the [[corner]] entries of a configuration and the files that
+    it includes. Raises on a missing or unreadable file."""
+    names = set()
+    pending = [config]
+    while pending:
+        path = Path(root) / pending.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ValueError(f"cannot read {path}: {error}") from error
+        names.update(corner["name"] for corner in data.get("corner", []))
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+    return names
+
+
+def missing_corners(root, config, crossings=CROSSINGS):
+    """Corners that the crossings use and the configuration lacks."""
+    have = corners(root, config)
+    return sorted({corner for _, corner, _, _ in crossings} - have)
+
 
 # ============================================================================
 # Output of signoff sim
@@ -177,14 +185,17 @@ def main():
     root = Path(args.root).resolve()
     out = root / args.out
     out.mkdir(parents=True, exist_ok=True)
-    config = out / "crossings.toml"
-    config.write_text('include = "signoff/copquad.toml"\n' + SCRATCH_CORNERS)
+    config = Path(CONFIG)
+    missing = missing_corners(root, config)
+    if missing:
+        print(f"crossings: {config} has no corner {', '.join(missing)}", file=sys.stderr)
+        return 1
 
     benches = [b for b in BENCHES if not args.bench or b[1] in args.bench]
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     jobs = [(bench, crossing) for _, bench in benches for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = list(pool.map(lambda job: run_one(root, config.relative_to(root), out, *job), jobs))
+        done = list(pool.map(lambda job: run_one(root, config, out, *job), jobs))
 
     results = {(bench, label): (text, good) for bench, label, text, good in done}
     command = "make crossings" if not args.bench else "scripts/crossings.py " + " ".join(

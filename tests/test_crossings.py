@@ -51,3 +51,26 @@ def test_output_without_rows_fails():
     first = (CASES / "cfoa_met.txt").read_text().splitlines()[0]
     with pytest.raises(ValueError, match="no row"):
         crossings.parse(first)
+
+
+def test_corners_follow_includes():
+    names = crossings.corners(CASES / "config", "top.toml")
+    assert names == {"tt", "ss_cold", "ss_bcs"}
+
+
+def test_missing_corner_is_named():
+    wanted = [("a", "ss_bcs", 3.0, 85), ("b", "ff_wcs", 3.6, -40), ("c", "ss_cold", 3.6, -40)]
+    assert crossings.missing_corners(CASES / "config", "top.toml", wanted) == ["ff_wcs"]
+    assert crossings.missing_corners(CASES / "config", "top.toml", wanted[::-1]) == ["ff_wcs"]
+
+
+def test_project_config_has_every_crossing_corner():
+    root = Path(__file__).resolve().parents[1]
+    assert crossings.missing_corners(root, crossings.CONFIG) == []
+
+
+def test_unreadable_config_fails():
+    with pytest.raises(ValueError, match="cannot read"):
+        crossings.corners(CASES / "config", "broken.toml")
+    with pytest.raises(ValueError, match="cannot read"):
+        crossings.corners(CASES / "config", "no_include.toml")
