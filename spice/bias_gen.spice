@@ -87,13 +87,16 @@ XMKPC  VBPC   ENBUF  VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p
 * Ready timer
 * ============================================================================
 * The timer charges from a copy of the bias current, so it slows down with
-* the bias it waits for. It restarts while KICK is high or EN is low.
+* the bias it waits for. It restarts while KICK is high or EN is low. RDY
+* stands for every line that the CFOAs use, so the timer also outlasts the
+* trimmed VBN and VBP of follower_trim and the cascode lines under their
+* full load, which settle last (VBPC at ff, 3.0 V and 85 C).
 XMRC1  TIMER  VBP    VDD    VDD  sg13_hv_pmos w=0.5u  l=2u   as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; 0.25 uA, always on
 XMRC2  TIMERSW VBP   VDD    VDD  sg13_hv_pmos w=5u    l=2u   as=1.7p    ad=1.7p    ps=10.68u pd=10.68u ; 2.5 uA, quarter unit
 XMRC3  TIMER  UNDER  TIMERSW VDD sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
 XMRK   TIMER  KICK   VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; reset while kicking
 XMRE   TIMER  ENB    VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; reset while EN is low
-XCR    TIMER  VSS            cap_cmim     w=25u   l=25u                                             ; 0.94 pF, covers the slowest settling with margin
+XCR    TIMER  VSS            cap_cmim     w=26.5u l=26.5u                                           ; 1.05 pF, RDY 50 ns or more after the last bias line
 XMRI1  RDYB   TIMER  VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
 XMRI2  RDYB   TIMER  VSS    VSS  sg13_hv_nmos w=0.5u  l=0.5u as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; logic
 XMRO1  RDY    RDYB   VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; drives 20 fF in about 1 ns

@@ -11,7 +11,7 @@
 * ============================================================================
 * Sense
 * ============================================================================
-XMN    DET    VDDL   VSS    VSS  sg13_hv_nmos w=2u    l=1u   as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; 20x the pull-up at 1.08 V, ss and -40 C, pA off
+XMN    DET    VDDL   VSS    VSS  sg13_hv_nmos w=2u    l=1u   as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; 19 to 21 uA at 1.08 V, ss, six times the feedback device
 XMP1   DET    VDDL   PULL1  VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up, 8 x 20 um long
 XMP2   PULL1  VDDL   PULL2  VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up
 XMP3   PULL2  VDDL   PULL3  VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; pull-up
@@ -26,7 +26,7 @@ XMP8   PULL7  VDDL   VDD    VDD  sg13_hv_pmos w=0.35u l=20u  as=0.119p  ad=0.119
 * ============================================================================
 * The feedback device snaps DET up once it passes the inverter threshold, and
 * XMN must beat it before VDDL counts as back.
-XMF    DET    DETB   VDD    VDD  sg13_hv_pmos w=0.35u l=4u   as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; feedback, a few uA, under half of XMN at 1.08 V
+XMF    DET    DETB   VDD    VDD  sg13_hv_pmos w=0.35u l=16u  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u  ; feedback, 1.3 to 3.4 uA, so VDDL counts as back at 0.65 to 0.85 V
 XMI1   DETB   DET    VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
 XMI2   DETB   DET    VSS    VSS  sg13_hv_nmos w=0.5u  l=0.5u as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; logic
 XMO1   LOST   DETB   VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; drives two shifter gates
