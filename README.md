@@ -89,4 +89,6 @@ The tests build everything from source, including the CFOA layout, run the measu
 
     make test
 
-.ci/run installs the Debian packages that these use (make, python3-pytest, python3-numpy, python3-matplotlib) and calls `make test`.
+Both targets first install the Debian packages that they use (python3-numpy, python3-matplotlib, python3-pytest and klayout for its Python module), each only where it is missing, and work with an empty HOME. .ci/run installs them too and calls `make test`.
+
+Three more targets run outside CI. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes doc/crossings.rst. `make offset_budget` lists the LP offset sigma by device (doc/notes/lp_offset_budget.md). `make plots` redraws the schematic and layout plots in doc/plots.
