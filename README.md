@@ -29,27 +29,28 @@ The drawn CFOA (83.5 x 106.3 um) is shown below, with its P mirror and cascode r
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of 2026-12-24, whose `make test` ran `signoff run signoff/copquad.toml` to SIGNOFF OPEN, on schematic netlists with estimated wire loads and junction areas. The worst value over the row's corners, temperatures or samples is given.
+The figures below come from `.ci/run` on a clean clone of commit 557c585 (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` to SIGNOFF PASS and `signoff run signoff/copquad.toml` to SIGNOFF OPEN. In the biquad the CFOA is the drawn one, extracted in all four positions with its well junctions added, and the other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| main_typical, LP fo | 0.90 to 1.10 MHz | 0.956 MHz | tt |
-| lp_fo, LP fo | 0.75 to 1.25 MHz | 0.767 to 1.221 MHz | ss_cold 85 C, ff_hot -40 C |
-| bp_q, Q at BP | 0.70 to 0.95 | 0.809 to 0.830 | all corners, -40 to 85 C |
-| bp_q_mismatch | 0.70 to 0.95 | 0.811 to 0.835 | tt, 10 samples |
-| wake_settle, enable to LP within 1 % | 3 us | 2.39 us | ss_cold |
-| lp_thd, 100 kHz, 0.6 Vpp | -46 dBc | -91.3 dBc | ss_cold |
-| lp_thd_mismatch | -46 dBc | -93.7 dBc | tt, 10 samples |
-| lp_noise, 1 kHz to 2 MHz | 250 uVrms | 227 uVrms | tt, 85 C |
-| power | 4 mW | 2.56 mW | tt |
-| powerdown_current | 2 uA | 0.002 uA | ff_hot |
-| loop_stability, phase margin | 45 deg | 51.9 deg | ff_hot |
-| bias_startup | 1 us | 0.42 us | ss_cold |
-| lp_dc_gain (stretch) | +-0.2 dB | 0.028 dB | ff_hot |
-| lp_offset (stretch), sigma | 5 mV | 12.9 mV, not met | tt, 30 samples |
-| model_fo, logic and flow rows | | not built yet | signoff/pending |
+| Row | Limit | Worst figure | Where | View |
+|---|---|---|---|---|
+| main_typical, LP fo | 0.90 to 1.10 MHz | 0.956 MHz | tt | extracted CFOA |
+| lp_fo, LP fo | 0.75 to 1.25 MHz | 0.768 to 1.220 MHz | ss_cold 85 C, ff_hot -40 C | extracted CFOA |
+| bp_q, Q at BP | 0.70 to 0.95 | 0.799 to 0.837 | ff_wcs -40 C, ss_bcs 85 C | extracted CFOA |
+| bp_q_mismatch | 0.70 to 0.95 | 0.803 to 0.828 | tt, 10 samples | extracted CFOA |
+| wake_settle, enable to LP within 1 % | 3 us | 2.56 us | ff_wcs | extracted CFOA |
+| lp_thd, 100 kHz, 0.6 Vpp | -46 dBc | -89.6 dBc | ff_wcs | extracted CFOA |
+| lp_thd_mismatch | -46 dBc | -95.6 dBc | tt, 10 samples | extracted CFOA |
+| lp_noise, 1 kHz to 2 MHz | 250 uVrms | 227.7 uVrms | tt, 85 C | extracted CFOA |
+| power | 4 mW | 2.69 mW | tt | extracted CFOA |
+| powerdown_current | 2 uA | 0.094 uA | ff_hot | extracted CFOA, well leakage added |
+| loop_stability, phase margin | 45 deg | 50.2 deg | ss_bcs | extracted CFOA |
+| bias_startup | 1 us | 0.70 us | ss_bcs | schematic bias_gen, extracted CFOA loads |
+| lp_dc_gain (stretch) | +-0.2 dB | 0.030 dB | ss_bcs | extracted CFOA |
+| lp_offset (stretch), sigma | 5 mV | 12.3 mV, not met | tt, 30 samples | extracted CFOA |
+| x_gain_spread (signoff/cfoa.toml) | 0.02 | 0.012 | ss_cold | drawn CFOA alone, DRC and LVS clean |
+| model_fo, logic and flow rows | | not built yet | signoff/pending | |
 
-The project's own rows (signoff/copquad.toml) were met in the same run: LP offset 9.9 to 13.4 mV at every corner, notch at 0.953 to 0.964 fo and 23.6 to 27.5 dB deep, HP gain at 5 fo of 1.95 to 2.14 dB, CFOA alpha 0.988 or more, k 1.667, beta 0.919 or more, and the wake sequence in order at hold counts of 1, 8 and 15.
+The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). Every block bench also met every row at the eight crossings of the ranges (doc/crossings.rst, `make crossings` at commit 37a49f9).
 
 The typical-corner response from `make main` on the same sources is shown below.
 

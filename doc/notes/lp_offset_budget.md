@@ -32,4 +32,4 @@ Each attempt was simulated on copies of the schematic netlists, with the offset 
 
 ## Conclusion
 
-The limit is out of reach within the power and the loop margin that the binding rows leave. With both mirrors of every CFOA free of mismatch the budget would still hold 8.2 mV, of which the follower_trim cell alone gives 6.4 mV, and its replica devices must keep the follower's own sizes and currents. Halving the mirror sigma costs the biquad loop 4.5 degrees of its phase margin, so no attempt was kept. The row stays in signoff/pending at 12.9 mV, with 10.1 mV as the best figure of an attempt. The project's own row lp_offset_mean keeps the offset inside the 50 mV that the headroom budget leaves beside 0.6 Vpp at every corner.
+The limit is out of reach within the power and the loop margin that the binding rows leave. With both mirrors of every CFOA free of mismatch the budget would still hold 8.2 mV, of which the follower_trim cell alone gives 6.4 mV, and its replica devices must keep the follower's own sizes and currents. Halving the mirror sigma costs the biquad loop 4.5 degrees of its phase margin, so no attempt was kept. The row stays in signoff/pending, at 12.3 mV on the extracted CFOA in the CI run of commit 557c585 (12.9 mV on the schematic), with 10.1 mV as the best figure of an attempt. The project's own row lp_offset_mean keeps the offset inside the 50 mV that the headroom budget leaves beside 0.6 Vpp at every corner.
