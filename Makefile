@@ -99,7 +99,7 @@ build/rtl/copquad_seq.vvp: rtl/copquad_seq.sv
 # Main job: typical-corner filter response and its plot
 # ============================================================================
 main: setup
-	$(MAKE) netlists rtl
+	$(MAKE) netlists rtl layout
 	signoff sim signoff/copquad.toml biquad_ac --corner tt
 	$(PYTHON) scripts/plot_ac.py build/signoff/copquad.sim.biquad_ac/spec/biquad_ac/tt/ac.dat build/plots/biquad_ac_tt.png
 
@@ -118,7 +118,7 @@ signoff: netlists rtl layout
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: setup
-	$(MAKE) netlists rtl
+	$(MAKE) netlists rtl layout
 	$(PYTHON) scripts/crossings.py --jobs 2
 
 # LP offset sigma by device, outside CI (about 10 minutes)
