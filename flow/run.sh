@@ -25,7 +25,7 @@ if ! make -C "$work" -f "$flow_home/Makefile" FLOW_HOME="$flow_home" WORK_HOME="
     echo "flow: ORFS failed, log in $work/make.log" >&2
     exit 1
 fi
-echo "flow.run_s = $(( $(date +%s) - start ))"
+echo "run_s = $(( $(date +%s) - start ))"
 
 # figures from the flow's reports
 exec "$python" "$root/scripts/flow_report.py" "$work" --design copquad_seq --platform ihp-sg13g2
