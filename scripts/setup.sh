@@ -19,6 +19,7 @@ for pair in numpy:python3-numpy matplotlib:python3-matplotlib pytest:python3-pyt
     package=${pair#*:}
     "$python" -c "import $module" >/dev/null 2>&1 || missing="$missing $package"
 done
+[ -x /usr/bin/time ] || missing="$missing time"
 
 if [ -n "$missing" ]; then
     if [ "$(id -u)" -eq 0 ]; then
@@ -37,9 +38,11 @@ if [ -n "$missing" ]; then
 fi
 
 # machine image
-for tool in ngspice xschem iverilog vvp magic netgen signoff; do
+for tool in ngspice xschem iverilog vvp magic netgen signoff yosys openroad klayout; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: missing tool: $tool" >&2; exit 1; }
 done
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "setup: missing ORFS: $FLOW_HOME" >&2; exit 1; }
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: missing kit: $PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
 mkdir -p "${HOME:?setup: HOME is not set}/.xschem"
