@@ -5,9 +5,9 @@ export DESIGN_NAME     = copquad_seq
 export DESIGN_NICKNAME = copquad_seq
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/copquad_seq.sv
-export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES          = $(DESIGN_DIR)/../rtl/copquad_seq.sv
+export SDC_FILE               = $(DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND     = slang
 export ABC_CLOCK_PERIOD_IN_PS = 40000
 
 # corners
