@@ -27,6 +27,8 @@ The drawn CFOA (83.5 x 106.3 um) is shown below, with its P mirror and cascode r
 
 ![drawn CFOA](doc/plots/cfoa_layout.png)
 
+The datasheet, doc/datasheet.rst, gives the pins, the electrical characteristics at every corner, the typical curves, the power modes and wake-up timing, the use of the model and the changes from the original design.
+
 ## 2. Results
 
 The figures below come from `.ci/run` on a clean clone of commit 557c585 (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` to SIGNOFF PASS and `signoff run signoff/copquad.toml` to SIGNOFF OPEN. In the biquad the CFOA is the drawn one, extracted in all four positions with its well junctions added, and the other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
