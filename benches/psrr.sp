@@ -1,0 +1,29 @@
+psrr: supply rejection of the LP output
+* ----------------------------------------------------------------------------
+* psrr.sp    LP over VDD, enabled and released, 1 kHz to 100 MHz
+* ----------------------------------------------------------------------------
+* The harness's VDD gets its AC of 1 by alter, so that the supply keeps its
+* corner value and the same 50 ohm feeds as every other bench. VIN and VMID
+* carry no AC, and LP is taken against VMID, the ADC's reference.
+.include spice/copquad.spice
+.include benches/harness.spice
+XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
+.option num_threads=1 reltol=1e-4
+
+VIN  vin_src  0  dc {vdd/2}
+VEN  en_src   0  {vddl}
+VHLD hold_src 0  0
+
+.control
+alter @vdd[acmag] = 1
+save lp vmid vdd
+ac dec 40 1k 100Meg
+let lp_db = db(v(lp,vmid)/v(vdd))
+meas ac lp_1k_db  find lp_db at=1k
+meas ac lp_fo_db  find lp_db at=1Meg
+let psrr_1k_db = -lp_1k_db
+let psrr_fo_db = -lp_fo_db
+print psrr_1k_db psrr_fo_db
+wrdata psrr.dat v(lp,vmid) v(vdd)
+.endc
+.end
