@@ -14,7 +14,8 @@ NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget clean
+.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget \
+        datasheet_plots datasheet_table clean
 
 all: netlists rtl
 
@@ -125,6 +126,36 @@ crossings: setup
 offset_budget: setup
 	$(MAKE) netlists
 	$(PYTHON) scripts/offset_budget.py --top 30
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+# Plots and table from a finished sign-off run, outside CI. A run without
+# psrr folders gets them from signoff sim at every corner, into build/.
+DATASHEET_RUN   ?= build/signoff/copquad/spec
+DATASHEET_LABEL ?= sign-off run in $(DATASHEET_RUN)
+PSRR_CORNERS    := tt ss_cold ff_hot ss_bcs ff_wcs
+PSRR_OWN        := $(wildcard $(DATASHEET_RUN)/psrr)
+PSRR_LABEL      := PSRR from signoff sim at commit $(shell git describe --always --dirty 2>/dev/null)
+
+datasheet_plots: datasheet_psrr
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) --run-label "$(DATASHEET_LABEL)" \
+	    $(if $(PSRR_OWN),,--psrr build/datasheet --psrr-label "$(PSRR_LABEL)")
+
+datasheet_table: datasheet_psrr
+	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_RUN)/values.csv \
+	    $(if $(PSRR_OWN),,$(PSRR_CORNERS:%=build/datasheet/psrr_%/spec/values.csv)) \
+	    --run "$(DATASHEET_LABEL)$(if $(PSRR_OWN),,, with $(PSRR_LABEL))"
+
+.PHONY: datasheet_psrr
+datasheet_psrr:
+ifeq ($(PSRR_OWN),)
+	$(MAKE) netlists rtl layout
+	@for corner in $(PSRR_CORNERS); do \
+	    signoff sim signoff/copquad.toml psrr --corner $$corner --samples 0 \
+	        --out build/datasheet/psrr_$$corner || exit 1; \
+	done
+endif
 
 # isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout
 isonmos:

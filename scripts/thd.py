@@ -15,7 +15,8 @@ HARMONICS = range(2, 11)
 STEPS_PER_PERIOD = 200
 
 
-def measure(folder, f0, periods, settle):
+def spectrum(folder, f0, periods, settle):
+    """Amplitudes of the window's FFT bins, bin k at k f0 / periods."""
     time, (lp,) = read(folder, "thd.dat", 1)
     window = periods / f0
     sample = window / POINTS
@@ -37,9 +38,13 @@ def measure(folder, f0, periods, settle):
 
     # uniform grid of exactly the window, no window function
     grid = start + sample * np.arange(POINTS)
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, lp))) * 2 / POINTS
-    fundamental = spectrum[periods]
-    harmonics = np.array([spectrum[periods * h] for h in HARMONICS])
+    return np.abs(np.fft.rfft(np.interp(grid, time, lp))) * 2 / POINTS
+
+
+def measure(folder, f0, periods, settle):
+    amplitude = spectrum(folder, f0, periods, settle)
+    fundamental = amplitude[periods]
+    harmonics = np.array([amplitude[periods * h] for h in HARMONICS])
     if fundamental == 0:
         raise MeasureError("no fundamental in the window")
 

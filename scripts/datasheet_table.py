@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet_table.py    Electrical characteristics table from values.csv
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import textwrap
+import tomllib
+
+HEADER = ["row", "where", "value", "unit"]
+VIEW_COLUMNS = ("view", "netlist")
+EXTRACTED = re.compile(r"^\* (\S+), extracted by the project$")
+STATISTIC = re.compile(r"^(\S+), (\w+) of (\d+) samples$")
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+CELL_NAMES = {"cfoa": "CFOA"}
+SETTING_UNITS = {"temp": " C", "vdd": " V"}
+TYPICAL_TEMP = 27.0
+
+
+class TableError(Exception):
+    pass
+
+
+# ============================================================================
+# Configuration
+# ============================================================================
+
+def load_config(path):
+    """The configuration with its included files; their lists add up."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}")
+
+    included = config.pop("include", [])
+    merged = {}
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in load_config(name).items():
+            if isinstance(value, list):
+                merged.setdefault(key, []).extend(value)
+            else:
+                merged.setdefault(key, value)
+    for key, value in config.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key].extend(value)
+        else:
+            merged[key] = value
+    return merged
+
+
+# ============================================================================
+# Values
+# ============================================================================
+
+def read_values(path):
+    """Rows of one values.csv as (row, where, value, unit, view)."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}")
+    if not lines or lines[0][:4] != HEADER or len(lines[0]) != 5 \
+            or lines[0][4] not in VIEW_COLUMNS:
+        raise TableError(f"{path}: header is not {','.join(HEADER)},view")
+
+    values = []
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != 5:
+            raise TableError(f"{path} line {number}: {len(fields)} fields, expected 5")
+        row, where, text, unit, view = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise TableError(f"{path} line {number}: not a number: {text[:40]}")
+        if not math.isfinite(value) or not row or not where or not view:
+            raise TableError(f"{path} line {number}: empty or non-finite field")
+        values.append((row, where, value, unit, view))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def extracted_cells(run, bench):
+    """Cells that every run of BENCH simulated as extracted."""
+    folder = os.path.join(run, bench)
+    if not os.path.isdir(folder):
+        raise TableError(f"no run folder {folder}")
+    found = None
+    for name in sorted(os.listdir(folder)):
+        path = os.path.join(folder, name, "cells.spice")
+        if not os.path.isdir(os.path.join(folder, name)):
+            continue
+        try:
+            with open(path) as handle:
+                cells = {match.group(1) for match in map(EXTRACTED.match, handle) if match}
+        except OSError as error:
+            raise TableError(f"cannot read {path}: {error.strerror}")
+        if found is not None and cells != found:
+            raise TableError(f"runs of {bench} differ in their extracted cells")
+        found = cells
+    if found is None:
+        raise TableError(f"{folder} holds no run")
+    return found
+
+
+def view_text(view, cells):
+    if view == "schematic" and cells:
+        names = ", ".join(CELL_NAMES.get(cell, cell) for cell in sorted(cells))
+        return f"extracted {names}, other cells schematic"
+    return view
+
+
+# ============================================================================
+# Table
+# ============================================================================
+
+def number(value):
+    return f"{value:.4g}" if value is not None else ""
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{number(low)} to {number(high)}"
+    elif low is not None:
+        text = f"at least {number(low)}"
+    elif high is not None:
+        text = f"at most {number(high)}"
+    else:
+        text = ""
+    if spec.get("statistic"):
+        text = f"{spec['statistic']} {text}"
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def is_typical(where, corners):
+    """A tt value at 27 C and tt's own supply, whatever else it sets."""
+    fields = where.split()
+    if fields[0] != "tt" or "tt" not in corners:
+        return False
+    for field in fields[1:]:
+        key, equals, setting = field.partition("=")
+        if not equals:
+            return False
+        if key in ("temp", "vdd"):
+            own = TYPICAL_TEMP if key == "temp" else corners["tt"]["vdd"]
+            try:
+                if float(setting) != float(own):
+                    return False
+            except ValueError:
+                return False
+    return True
+
+
+def conditions(entries):
+    """Corners and settings that a row's values cover."""
+    corners, settings = [], {}
+    for where, _, _ in entries:
+        statistic = STATISTIC.match(where)
+        sample = SAMPLE.match(where)
+        if statistic or sample:
+            corners.append((statistic or sample).group(1))
+            continue
+        fields = where.split()
+        corners.append(fields[0])
+        for field in fields[1:]:
+            key, _, setting = field.partition("=")
+            settings.setdefault(key, [])
+            if setting not in settings[key]:
+                settings[key].append(setting)
+    text = ", ".join(dict.fromkeys(corners))
+    for key, chosen in settings.items():
+        text += f"; {key} " + ", ".join(chosen) + SETTING_UNITS.get(key, "")
+    return text
+
+
+def summarise(spec, entries, corners):
+    """Minimum, typical, maximum and view of one row's values."""
+    views = {view for _, _, view in entries}
+    if len(views) != 1:
+        raise TableError(f"row {spec['name']} mixes views: {', '.join(sorted(views))}")
+    view = views.pop()
+    values = [value for _, value, _ in entries]
+
+    statistic = [STATISTIC.match(where) for where, _, _ in entries]
+    if any(statistic):
+        if len(entries) != 1:
+            raise TableError(f"row {spec['name']}: a statistic and other values")
+        match = statistic[0]
+        return None, values[0], None, f"{view}, {match.group(2)} of {match.group(3)} " \
+                                      f"mismatch samples at {match.group(1)}"
+
+    samples = [SAMPLE.match(where) for where, _, _ in entries]
+    if any(samples):
+        if not all(samples):
+            raise TableError(f"row {spec['name']}: mismatch samples and corner values")
+        return min(values), None, max(values), f"{view}, {len(values)} mismatch samples"
+
+    typical = [value for where, value, _ in entries if is_typical(where, corners)]
+    return min(values), typical[0] if len(typical) == 1 else None, max(values), view
+
+
+def cell(text):
+    return str(text).replace("\n", " ").strip() or " "
+
+
+def write_table(config, value_files, label, generator):
+    specs = config.get("spec", [])
+    names = [spec["name"] for spec in specs]
+    if len(set(names)) != len(names):
+        raise TableError("a row name appears twice in the configuration")
+    corners = {corner["name"]: corner for corner in config.get("corner", [])}
+
+    # values by row, each with its view
+    rows = {name: [] for name in names}
+    seen = set()
+    for path in value_files:
+        run = os.path.dirname(path) or "."
+        for row, where, value, unit, view in read_values(path):
+            if row not in rows:
+                raise TableError(f"{path}: row {row} is not in the configuration")
+            spec = specs[names.index(row)]
+            if unit != spec.get("unit", ""):
+                raise TableError(f"{path}: row {row} in {unit or 'no unit'}, "
+                                 f"the configuration says {spec.get('unit') or 'none'}")
+            if (row, where) in seen:
+                raise TableError(f"{path}: row {row} at {where} given twice")
+            seen.add((row, where))
+            bench = spec["figure"].split(".")[0]
+            rows[row].append((where, value, view_text(view, extracted_cells(run, bench))))
+
+    source = f"Generated by {generator} from {', '.join(value_files)} ({label}). " \
+             "Do not edit by hand."
+    lead = f"The electrical characteristics below come from the {label}. Minimum and " \
+           "maximum are taken over every corner, temperature and setting that a row " \
+           "covers, and typical is the tt value at 27 C and 3.3 V where the row has one. " \
+           "A row that the run did not measure says so."
+    lines = [".. " + textwrap.fill(source, 76, subsequent_indent="   ",
+                                   break_long_words=False, break_on_hyphens=False),
+             "",
+             textwrap.fill(lead, 78),
+             "",
+        ".. list-table:: Electrical characteristics",
+        "   :header-rows: 1",
+        "   :widths: 30 7 7 7 5 12 18 14",
+        "",
+    ]
+    heading = ["Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Conditions", "View"]
+    table = [heading]
+    for spec in specs:
+        entries = rows[spec["name"]]
+        about = f"{spec.get('about', spec['name'])} (``{spec['name']}``)"
+        if entries:
+            low, typical, high, view = summarise(spec, entries, corners)
+            where = conditions(entries)
+        else:
+            low = typical = high = None
+            view, where = "not measured in this run", ""
+        table.append([about, number(low), number(typical), number(high),
+                      spec.get("unit", ""), limit_text(spec), where, view])
+    for row in table:
+        lines.append(f"   * - {cell(row[0])}")
+        lines += [f"     - {cell(text)}" for text in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet table from spec/values.csv")
+    parser.add_argument("values", nargs="+", help="values.csv of the run, then any more")
+    parser.add_argument("--run", required=True, help="the run, as the table names it")
+    parser.add_argument("--config", default="signoff/copquad.toml", help="sign-off configuration")
+    parser.add_argument("--out", default="doc/datasheet_table.rst", help="RST file written")
+    arguments = parser.parse_args()
+    try:
+        text = write_table(load_config(arguments.config), arguments.values, arguments.run,
+                           "scripts/datasheet_table.py")
+    except (TableError, KeyError) as error:
+        sys.exit(f"datasheet_table: {error}")
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+    print(f"wrote {arguments.out} from {', '.join(arguments.values)}")
+
+
+if __name__ == "__main__":
+    main()
