@@ -1,0 +1,3 @@
+* The cells of bench thd
+.subckt cfoa Y X Z W
+.ends
