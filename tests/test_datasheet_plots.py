@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# test_datasheet_plots.py    Tests of the corner choice of the datasheet plots
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+import pytest
+
+from support import ROOT, assert_fails, run, write_wrdata
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_plots  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+CONFIG = "tests/cases/datasheet/config.toml"
+CORNERS = datasheet_plots.Corners({
+    "tt":      {"vdd": 3.3, "temp": 27},
+    "ss_cold": {"vdd": 3.0, "temp": -40},
+    "ff_hot":  {"vdd": 3.6, "temp": 85},
+})
+
+
+def write_biquad(folder, fo, q=0.82):
+    """Ideal LP, BP, HP and notch with VIN of 1, as biquad_ac.sp writes them."""
+    folder.mkdir(parents=True)
+    frequency = np.logspace(3, 8, 201)
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * fo * 1e6
+    d = s ** 2 + s * w / q + w ** 2
+    write_wrdata(folder / "ac.dat", frequency, -w ** 2 / d, -s * w / q / d, -s ** 2 / d,
+                 (s ** 2 + w ** 2) / d, np.ones_like(s))
+
+
+def write_wake(folder, tau):
+    """LP settling to -0.3 V with time constant tau after a start edge at 1.5 us."""
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 7.5e-6, 7501)
+    start = np.where(time >= 1.5e-6, 1.0, 0.0)
+    lp = np.where(time >= 1.5e-6, -0.3 * (1 - np.exp(-(time - 1.5e-6) / tau)), 0.0)
+    write_wrdata(folder / "wake.dat", time, lp, start)
+
+
+def write_psrr(folder, rejection_db):
+    folder.mkdir(parents=True)
+    frequency = np.logspace(3, 8, 201)
+    lp = 10 ** (-rejection_db / 20) * np.exp(-1j * frequency / 1e7)
+    write_wrdata(folder / "psrr.dat", frequency, lp, np.ones_like(lp))
+
+
+# ============================================================================
+# Worst corner, both orders
+# ============================================================================
+
+@pytest.mark.parametrize("slow, fast", [("ss_cold_temp_85", "ff_hot_temp_-40"),
+                                        ("ff_hot_temp_-40", "ss_cold_temp_85")])
+def test_response_fo_extremes(tmp_path, slow, fast):
+    write_biquad(tmp_path / "biquad_ac" / "tt", 0.95)
+    write_biquad(tmp_path / "biquad_ac" / slow, 0.77)
+    write_biquad(tmp_path / "biquad_ac" / fast, 1.22)
+    fo = datasheet_plots.plot_response(tmp_path, CORNERS, tmp_path / "response.png", "test")
+
+    assert list(fo) == [CORNERS.label("tt"), CORNERS.label(slow), CORNERS.label(fast)]
+    assert list(fo.values()) == pytest.approx([0.95, 0.77, 1.22], rel=0.01)
+    assert (tmp_path / "response.png").stat().st_size < 150_000
+
+
+@pytest.mark.parametrize("taus", [(0.3e-6, 0.5e-6), (0.5e-6, 0.3e-6)])
+def test_wake_slowest(tmp_path, taus):
+    write_wake(tmp_path / "wake" / "tt", 0.2e-6)
+    write_wake(tmp_path / "wake" / "ss_cold", taus[0])
+    write_wake(tmp_path / "wake" / "ff_hot", taus[1])
+    settle = datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
+
+    slowest = "ss_cold" if taus[0] > taus[1] else "ff_hot"
+    assert list(settle) == [CORNERS.label("tt"), CORNERS.label(slowest)]
+    assert settle[CORNERS.label(slowest)] == pytest.approx(0.5 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("levels", [(38.0, 45.0), (45.0, 38.0)])
+def test_psrr_worst(tmp_path, levels):
+    write_psrr(tmp_path / "psrr" / "tt", 48.0)
+    write_psrr(tmp_path / "psrr" / "ss_cold", levels[0])
+    write_psrr(tmp_path / "psrr" / "ff_hot", levels[1])
+    results = datasheet_plots.plot_psrr(tmp_path, [], CORNERS, tmp_path / "psrr.png", "test")
+
+    worst = "ss_cold" if levels[0] < levels[1] else "ff_hot"
+    assert list(results) == [CORNERS.label("tt"), CORNERS.label(worst)]
+    assert results[CORNERS.label(worst)][0] == pytest.approx(38.0, abs=0.01)
+    assert results[CORNERS.label("tt")][0] == pytest.approx(48.0, abs=0.01)
+
+
+def test_psrr_from_extra_folder(tmp_path):
+    write_psrr(tmp_path / "other" / "tt" / "spec" / "psrr" / "tt", 48.0)
+    write_psrr(tmp_path / "other" / "ff" / "spec" / "psrr" / "ff_hot", 41.0)
+    results = datasheet_plots.plot_psrr(tmp_path / "run", [tmp_path / "other"], CORNERS,
+                                        tmp_path / "psrr.png", "test")
+    assert results[CORNERS.label("ff_hot")][0] == pytest.approx(41.0, abs=0.01)
+
+
+# ============================================================================
+# Missing and garbled input
+# ============================================================================
+
+def test_missing_run_folder(tmp_path):
+    result = run("datasheet_plots", tmp_path / "spec", "--config", CONFIG,
+                 "--out", tmp_path / "plots")
+    assert_fails(result, "no run folder")
+
+
+def test_no_typical_run(tmp_path):
+    write_psrr(tmp_path / "psrr" / "ss_cold", 40.0)
+    with pytest.raises(MeasureError, match="no tt run at 27 C"):
+        datasheet_plots.plot_psrr(tmp_path, [], CORNERS, tmp_path / "psrr.png", "test")
+
+
+def test_garbled_psrr(tmp_path):
+    write_psrr(tmp_path / "psrr" / "tt", 48.0)
+    path = tmp_path / "psrr" / "tt" / "psrr.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        datasheet_plots.plot_psrr(tmp_path, [], CORNERS, tmp_path / "psrr.png", "test")
+
+
+def test_missing_data_file(tmp_path):
+    write_wake(tmp_path / "wake" / "tt", 0.2e-6)
+    (tmp_path / "wake" / "ss_cold").mkdir()
+    with pytest.raises(MeasureError, match="holds no wake.dat"):
+        datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
