@@ -143,7 +143,45 @@ and the sequencer are idle while the filter runs.
 5. Typical curves
 =================
 
-CURVES
+The curves below come from the CI run of commit 557c585, except supply
+rejection, which comes from ``signoff sim`` runs of the psrr testbench at
+commit 6c73516 on the same netlists. Each plot shows the typical corner and
+the worst one for its figure, and is drawn by scripts/datasheet_plots.py
+(``make datasheet_plots``).
+
+The response of all four outputs is shown below at tt and at the two corners
+where LP fo is lowest (ss_cold, 3.0 V, 85 C, 0.768 MHz) and highest (ff_hot,
+3.6 V, -40 C, 1.220 MHz). The notch sits 2 dB above unity in its passband,
+because the 5/3 mirror that restores the summer gain of A1 also acts in A4.
+
+.. image:: plots/datasheet_response.png
+   :width: 100%
+
+The wake-up from enable, with VIN held 0.3 V above VMID during power-down, is
+shown below at tt (2.14 us to within 1 %) and at ff_wcs, the slowest corner at
+the default hold count (2.56 us).
+
+.. image:: plots/datasheet_wake.png
+   :width: 80%
+
+The LP spectrum at 100 kHz and 0.6 Vpp is shown below at ff_wcs, the worst
+corner for THD (-89.6 dBc).
+
+.. image:: plots/datasheet_thd.png
+   :width: 80%
+
+The LP output noise density is shown below at tt, 27 C and 85 C (206 and
+228 uVrms from 1 kHz to 2 MHz).
+
+.. image:: plots/datasheet_noise.png
+   :width: 80%
+
+The rejection of VDD at LP is shown below at tt and at ss_bcs, the worst
+corner (48.3 and 38.3 dB at 1 kHz, 31.4 and 28.9 dB at 1 MHz). VMID comes
+from the bench and does not follow VDD.
+
+.. image:: plots/datasheet_psrr.png
+   :width: 80%
 
 6. Power modes and wake-up
 ==========================
