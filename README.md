@@ -54,9 +54,9 @@ The figures below come from `.ci/run` on a clean clone of commit 557c585 (2026-1
 
 The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). Every block bench also met every row at the eight crossings of the ranges (doc/crossings.rst, `make crossings` at commit 37a49f9).
 
-The typical-corner response from `make main` on the same sources is shown below.
+The response of the four outputs from the same run is shown below at tt and at the two corners where LP fo is lowest and highest.
 
-![copquad response at tt](doc/plots/biquad_ac_tt.png)
+![copquad response at tt and at the fo extremes](doc/plots/datasheet_response.png)
 
 The NOTCH passband sits about 2 dB above unity. The 5/3 mirror, sized to restore the summer gain of A1 with r1, r2 and rq at X1, also acts in A4, whose X4 sees only r4 and r5 and so loses less to Rx. HP reads about 2 dB at five times fo (row hp_gain). The specification sets no limit on either.
 
