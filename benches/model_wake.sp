@@ -1,0 +1,30 @@
+model_wake: wake-up of the whole circuit on the model's sequence
+* ----------------------------------------------------------------------------
+* model_wake.sp    EN_L and HOLD_L at the sequencer's edges, no co-simulation
+* ----------------------------------------------------------------------------
+* The model bench runs the sequencer with the model first and sets en_time,
+* en_l_time and release_time here from its edges, so that this run sees the
+* sequence of the wake testbench without the 25 MHz clock in the transient.
+* The bench checks that RDY_L rises here between the same two clock edges as
+* in the model. VIN sits 0.3 V above VMID, and the mark source only records
+* en for the settling time.
+.include spice/copquad.spice
+.include benches/harness.spice
+XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
+.option num_threads=1 method=gear reltol=1e-4
+.param vdd_ramp = 1
+.csparam tstop = {en_time + 4.5u}
+.csparam vhalf = {vddl/2}
+
+VIN   vin_src  0     {vdd/2 + 0.3}
+VEN   en_src   0     pwl(0 0 {en_l_time} 0 {en_l_time + 1n} {vddl})
+VHLD  hold_src 0     pwl(0 {vddl} {release_time} {vddl} {release_time + 1n} 0)
+VMARK mark     0     pwl(0 0 {en_time} 0 {en_time + 1n} {vddl})
+
+.save v(lp) v(vmid) v(rdy_l) v(mark)
+.control
+tran 1n $&tstop 0 5n
+meas tran t_rdy_l when v(rdy_l)=$&vhalf rise=1
+wrdata wake.dat v(lp,vmid) v(mark)
+.endc
+.end

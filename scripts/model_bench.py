@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py    Model parameters at a corner, model against transistors
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import biquad_ac
+import settle
+from biquad_ac import HALF_POWER_DB, crossing, vertex
+from wrdata import MeasureError, print_figures, read
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = ["model/copquad_model.sv", "model/copquad_model_tb.sv", "rtl/copquad_seq.sv"]
+
+SETTLE_TOLERANCE = 3e-3
+BIAS_BAND = 0.05
+CASCODE_SCALE = 10.0
+FINAL_WINDOW = 0.3e-6
+CLOCK_NS = 40.0
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|unable to open|no such command|undefined parameter|"
+                        r"too (few|many) parameters for subcircuit", re.I)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def note(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+# ============================================================================
+# Netlist and decks
+# ============================================================================
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip(), re.I)
+    if not match:
+        raise BenchError(f"not a SPICE number: {text}")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def netlist_sizes(path):
+    """Integrating capacitor size and Z wire load as copquad.spice draws them."""
+    text = Path(path).read_text()
+    capacitor = re.search(r"^XC1\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.M)
+    wire = re.search(r"^CWZ2\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    if not capacitor or not wire:
+        raise BenchError(f"{path}: no XC1 cap_cmim or CWZ2 line")
+    return capacitor[1], capacitor[2], spice_number(wire[1])
+
+
+def compose(bench, header, netlist, params=None):
+    """Deck text: the bench's title, the corner's header and cells, the bench."""
+    lines = (ROOT / bench).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"^\.include\s+((?:spice|benches)/\S+)\s*$", line, re.I)
+        body.append(f".include {ROOT / include[1]}" if include else line)
+    top = [lines[0], f".include {header}", f".include {netlist}"]
+    top += [f".param {name} = {value}" for name, value in (params or {}).items()]
+    return "\n".join(top + body) + "\n"
+
+
+def values(text, names, where):
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2].rstrip(","))
+            except ValueError:
+                raise BenchError(f"{where}: {match[1]} is not a number: {match[2]}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{where}: no value for {', '.join(missing)}")
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is {value}")
+    return found
+
+
+def run(command, folder, log_name, errors=ERROR_LINE):
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    process = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    text = process.stdout + process.stderr
+    (folder / log_name).write_text(text)
+    bad = [line.strip() for line in text.splitlines() if errors.search(line)]
+    if process.returncode != 0 or bad:
+        reason = bad[0][:160] if bad else f"exit code {process.returncode}"
+        raise BenchError(f"{' '.join(map(str, command[:2]))} failed in {folder}: {reason}")
+    note(f"{folder.name} done in {time.monotonic() - start:.1f} s")
+    return text
+
+
+def simulate(bench, folder, corner, params=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(compose(bench, corner["header"], corner["netlist"], params))
+    return run(["ngspice", "-b", str(deck)], folder, "run.log")
+
+
+# ============================================================================
+# Measurements
+# ============================================================================
+
+def swing_limits(folder, vdd):
+    """W levels at which the follower saturates, from the sweep of Z."""
+    z, (w,) = read(folder, "swing.dat", 1, min_points=20)
+    gain = np.gradient(w, z)
+    middle = np.argmin(np.abs(z - vdd / 2))
+    if gain[middle] < 0.5:
+        raise MeasureError(f"W follows Z with a gain of {gain[middle]:.3g} at VMID")
+    if max(abs(gain[0]), abs(gain[-1])) > 0.05 * gain[middle]:
+        raise MeasureError("W still follows Z at an end of the sweep")
+    return w.min(), vdd - w.max()
+
+
+def edge(time_axis, signal, level, after=-np.inf):
+    """Time of the first rising crossing of level after a given time."""
+    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level) & (time_axis[1:] > after))[0]
+    if index.size == 0:
+        return None
+    i = index[0]
+    return time_axis[i] + (level - signal[i]) * (time_axis[i + 1] - time_axis[i]) / (signal[i + 1] - signal[i])
+
+
+def bias_times(folder, vddl):
+    """Bias start and RDY_L times after EN_L, in ns, from bias.dat."""
+    time_axis, (en_l, rdy_l, sink, source, cascode_n, cascode_p) = read(folder, "bias.dat", 6, min_points=20)
+    t_en = edge(time_axis, en_l, vddl / 2)
+    if t_en is None:
+        raise MeasureError("EN_L never rises")
+    t_rdy = edge(time_axis, rdy_l, vddl / 2, t_en)
+    if t_rdy is None:
+        raise MeasureError("RDY_L never rises after EN_L")
+
+    # final values, steady over the last two windows
+    end = time_axis[-1]
+    last = time_axis >= end - FINAL_WINDOW
+    before = (time_axis >= end - 2 * FINAL_WINDOW) & ~last
+    if np.count_nonzero(last) < 5 or np.count_nonzero(before) < 5 or end - 2 * FINAL_WINDOW < t_en:
+        raise MeasureError("the record is too short after EN_L for final values")
+    lines = [sink, source]
+    final = [line[last].mean() for line in lines]
+    earlier = [line[before].mean() for line in lines]
+    if min(final) < 1e-6:
+        raise MeasureError("a bias line carries under 1 uA at the end of the record")
+    if any(abs(old / new - 1) > 0.01 for old, new in zip(earlier, final)):
+        raise MeasureError("a bias current still moves at the end of the record")
+    cascodes = [cascode_n, cascode_p]
+    cascode_final = [line[last].mean() for line in cascodes]
+    if any(abs(line[before].mean() - new) > 1e-3 for line, new in zip(cascodes, cascode_final)):
+        raise MeasureError("a cascode line still moves at the end of the record")
+
+    # last exit from the 5 % band
+    deviation = np.max([np.abs(sink / final[0] - 1), np.abs(source / final[1] - 1),
+                        CASCODE_SCALE * np.abs(cascode_n - cascode_final[0]),
+                        CASCODE_SCALE * np.abs(cascode_p - cascode_final[1])], axis=0)
+    outside = np.nonzero((deviation > BIAS_BAND) & (time_axis >= t_en))[0]
+    if outside.size == 0:
+        t_bias = t_en
+    else:
+        i = outside[-1]
+        if i == len(time_axis) - 1:
+            raise MeasureError("the bias never enters its 5 % band")
+        t_bias = time_axis[i] + (deviation[i] - BIAS_BAND) * (time_axis[i + 1] - time_axis[i]) \
+            / (deviation[i] - deviation[i + 1])
+    return (t_bias - t_en) * 1e9, (t_rdy - t_en) * 1e9
+
+
+def read_values(path, names):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    try:
+        return values(text, names, path)
+    except BenchError as error:
+        raise MeasureError(str(error))
+
+
+def model_ac(folder):
+    """LP fo and BP Q of the model's tones, as biquad_ac.py defines them."""
+    frequency, (lp, bp, hp, notch) = read(folder, "ac.dat", 4, complex_values=True, min_points=10)
+    dc = read_values(Path(folder) / "dc.dat", ["lp_dc_gain", "lp_offset_mv"])
+    if dc["lp_dc_gain"] == 0:
+        raise MeasureError("the model's LP DC gain is zero")
+    logf = np.log10(frequency)
+    last = len(logf) - 1
+
+    # LP fo, 90 degrees from the phase at DC
+    dc_phase = 0.0 if dc["lp_dc_gain"] > 0 else np.pi
+    phase = np.unwrap(np.angle(lp))
+    phase += 2 * np.pi * np.round((dc_phase - phase[0]) / (2 * np.pi))
+    if abs(phase[0] - dc_phase) > np.radians(30):
+        raise MeasureError("the tones start too close to fo to know the DC phase")
+    log_fo = crossing(logf, np.degrees(np.abs(phase - dc_phase)), 90.0, 0, last)
+    if log_fo is None:
+        raise MeasureError("LP phase never moves 90 degrees from its DC phase")
+
+    # BP Q from the half-power points
+    bp_db = 20 * np.log10(np.abs(bp))
+    peak_index = int(np.argmax(bp_db))
+    peak = vertex(logf, bp_db, peak_index)
+    if peak is None:
+        raise MeasureError("|BP| peaks at an end of the tones")
+    lower = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, 0)
+    upper = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, last)
+    if lower is None or upper is None:
+        raise MeasureError("a -3 dB point of |BP| lies outside the tones")
+    return {"fo_mhz": 10 ** log_fo / 1e6,
+            "q": 10 ** peak[0] / (10 ** upper - 10 ** lower),
+            "lp_offset_mv": dc["lp_offset_mv"],
+            "lp_dc_gain": dc["lp_dc_gain"]}
+
+
+def same_clock(first_ns, second_ns, period=CLOCK_NS):
+    """True when no rising clock edge lies between the two times."""
+    return math.floor(first_ns / period) == math.floor(second_ns / period)
+
+
+def error_pct(model, circuit):
+    if circuit == 0:
+        raise MeasureError("the transistor figure is zero")
+    return 100 * abs(model - circuit) / abs(circuit)
+
+
+# ============================================================================
+# Model
+# ============================================================================
+
+def write_parameters(folder, parameters):
+    lines = [f"    , .{name} ({float(value):.10g})" for name, value in parameters.items()]
+    (folder / "model_parameters.svh").write_text(
+        "// model_parameters.svh    Generated by scripts/model_bench.py\n" + "\n".join(lines) + "\n")
+
+
+def build_model(folder, parameters, vdd, vddl):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_parameters(folder, parameters)
+    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"),
+               f"-Pcopquad_model_tb.VDD_V={vdd}", f"-Pcopquad_model_tb.VDDL_V={vddl}"]
+    command += [str(ROOT / source) for source in MODEL_SOURCES]
+    run(command, folder, "iverilog.log")
+    return folder / "model.vvp"
+
+
+def run_model(image, folder, mode, *plusargs):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(image), f"+mode={mode}", f"+folder={folder}", *plusargs]
+    run(command, folder, f"{mode}.log", re.compile(r"error|fatal|warning", re.I))
+
+
+def model_parameters(cfoa, passives, wire_z, swing, bias):
+    return {
+        "ALPHA":      cfoa["model_alpha"],
+        "K":          cfoa["model_k"],
+        "BETA":       cfoa["model_beta"],
+        "RX":         cfoa["model_rx_kohm"] * 1e3,
+        "RW":         cfoa["model_rw_kohm"] * 1e3,
+        "CZ":         cfoa["model_cz_pf"] * 1e-12 + wire_z,
+        "RZ":         cfoa["model_rz_mohm"] * 1e6,
+        "TX":         cfoa["model_tx_ns"] * 1e-9,
+        "TK":         cfoa["model_tk_ns"] * 1e-9,
+        "TW":         cfoa["model_tw_ns"] * 1e-9,
+        "X_OFFSET":   cfoa["model_x_offset_mv"] * 1e-3,
+        "W_OFFSET":   cfoa["model_w_offset_mv"] * 1e-3,
+        "SWING_LOW":  swing[0],
+        "SWING_HIGH": swing[1],
+        "R":          passives["model_r_kohm"] * 1e3,
+        "RQ":         passives["model_rq_kohm"] * 1e3,
+        "RI":         passives["model_ri_kohm"] * 1e3,
+        "C":          passives["model_c_pf"] * 1e-12,
+        "T_BIAS":     bias[0],
+        "T_RDY":      bias[1],
+    }
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def corner_from_environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {"folder": Path(os.environ["SIGNOFF_DIR"]).resolve(),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vddl": float(os.environ["SIGNOFF_VDDL"])}
+
+
+def bench(corner):
+    folder = corner["folder"]
+    vdd, vddl = corner["vdd"], corner["vddl"]
+    cap_w, cap_l, wire_z = netlist_sizes(ROOT / "spice/copquad.spice")
+
+    # block benches
+    text = simulate("benches/model_passives.sp", folder / "passives", corner, {"cap_w": cap_w, "cap_l": cap_l})
+    passives = values(text, ["model_r_kohm", "model_rq_kohm", "model_ri_kohm", "model_c_pf"], "passives")
+    text = simulate("benches/model_cfoa.sp", folder / "cfoa", corner)
+    cfoa = values(text, ["model_alpha", "model_k", "model_beta", "model_rx_kohm", "model_rw_kohm",
+                         "model_tx_ns", "model_tk_ns", "model_tw_ns", "model_cz_pf", "model_rz_mohm",
+                         "model_x_offset_mv", "model_w_offset_mv"], "cfoa")
+    swing = swing_limits(folder / "cfoa", vdd)
+    simulate("benches/model_bias.sp", folder / "bias", corner)
+    bias = bias_times(folder / "bias", vddl)
+    parameters = model_parameters(cfoa, passives, wire_z, swing, bias)
+
+    # model
+    image = build_model(folder / "model", parameters, vdd, vddl)
+    run_model(image, folder / "model_ac", "ac", "+f_start=2e5", "+f_stop=5e6", "+per_decade=40")
+    model = model_ac(folder / "model_ac")
+    run_model(image, folder / "model_wake", "wake")
+    model_wake = settle.measure(folder / "model_wake", SETTLE_TOLERANCE, None)["settle_us"]
+    edges = read_values(folder / "model_wake/edges.dat",
+                        ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "clock_ns"])
+
+    # transistors
+    simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner)
+    circuit = biquad_ac.measure(folder / "biquad_ac")
+    circuit_offset = values((folder / "biquad_ac/run.log").read_text(), ["lp_offset_mv"], "biquad_ac")
+
+    # The transistor wake takes the model's sequence. Where its own RDY_L
+    # falls in another clock period, the sequencer would release a clock
+    # earlier or later, so the model runs again with that RDY_L time.
+    for attempt in range(2):
+        wake_params = {"en_time": f"{edges['en_ns']}n", "en_l_time": f"{edges['en_l_ns']}n",
+                       "release_time": f"{edges['release_ns']}n"}
+        text = simulate("benches/model_wake.sp", folder / "wake", corner, wake_params)
+        rdy_ns = values(text, ["t_rdy_l"], "wake")["t_rdy_l"] * 1e9
+        if same_clock(rdy_ns, edges["rdy_l_ns"], edges["clock_ns"]):
+            break
+        if attempt == 1:
+            raise BenchError(f"RDY_L at {rdy_ns:.1f} ns in the circuit and {edges['rdy_l_ns']:.1f} ns "
+                             "in the model fall in different clock periods")
+        note(f"RDY_L {rdy_ns:.1f} ns against {edges['rdy_l_ns']:.1f} ns in the model, rerun")
+        image = build_model(folder / "model", dict(parameters, T_RDY=rdy_ns - edges["en_l_ns"]), vdd, vddl)
+        run_model(image, folder / "model_wake", "wake")
+        model_wake = settle.measure(folder / "model_wake", SETTLE_TOLERANCE, None)["settle_us"]
+        edges = read_values(folder / "model_wake/edges.dat",
+                            ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "clock_ns"])
+    circuit_wake = settle.measure(folder / "wake", SETTLE_TOLERANCE, None)["settle_us"]
+
+    return {
+        "fo_error_pct":         error_pct(model["fo_mhz"], circuit["lp_fo_mhz"]),
+        "q_error_pct":          error_pct(model["q"], circuit["bp_q"]),
+        "wake_error_pct":       error_pct(model_wake, circuit_wake),
+        "model_fo_mhz":         model["fo_mhz"],
+        "circuit_fo_mhz":       circuit["lp_fo_mhz"],
+        "model_q":              model["q"],
+        "circuit_q":            circuit["bp_q"],
+        "model_wake_us":        model_wake,
+        "circuit_wake_us":      circuit_wake,
+        "model_lp_offset_mv":   model["lp_offset_mv"],
+        "circuit_lp_offset_mv": circuit_offset["lp_offset_mv"],
+        "alpha":                parameters["ALPHA"],
+        "k":                    parameters["K"],
+        "beta":                 parameters["BETA"],
+        "rx_kohm":              parameters["RX"] / 1e3,
+        "rw_kohm":              parameters["RW"] / 1e3,
+        "cz_pf":                parameters["CZ"] * 1e12,
+        "rz_mohm":              parameters["RZ"] / 1e6,
+        "delay_ns":             (parameters["TX"] + parameters["TK"] + parameters["TW"]) * 1e9,
+        "r_kohm":               parameters["R"] / 1e3,
+        "ri_kohm":              parameters["RI"] / 1e3,
+        "c_pf":                 parameters["C"] * 1e12,
+        "swing_low_v":          parameters["SWING_LOW"],
+        "swing_high_v":         parameters["SWING_HIGH"],
+        "bias_ns":              parameters["T_BIAS"],
+        "rdy_ns":               parameters["T_RDY"],
+    }
+
+
+def main():
+    argparse.ArgumentParser(description="Model parameters from block benches at the corner in "
+                                        "the SIGNOFF_ environment, and the model against the transistors"
+                            ).parse_args()
+    start = time.monotonic()
+    try:
+        figures = bench(corner_from_environment())
+    except (BenchError, MeasureError) as error:
+        sys.exit(f"model: {error}")
+    note(f"bench done in {time.monotonic() - start:.1f} s")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()
