@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# test_model_sv.py    The real-number model in Icarus and Verilator
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from support import ROOT
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+import settle  # noqa: E402
+
+SOURCES = [str(ROOT / source) for source in model_bench.MODEL_SOURCES]
+
+# Parameters off the tt defaults, so that a default left in the model shows
+PARAMETERS = {
+    "ALPHA": 0.985, "K": 1.60, "BETA": 0.93, "RX": 1800.0, "RW": 500.0,
+    "CZ": 0.3e-12, "RZ": 4.0e6, "TX": 1.0e-9, "TK": 4.0e-9, "TW": 2.5e-9,
+    "X_OFFSET": 2.0e-3, "W_OFFSET": -3.0e-3, "SWING_LOW": 0.7, "SWING_HIGH": 0.8,
+    "R": 16000.0, "RQ": 13000.0, "RI": 20000.0, "C": 8.0e-12,
+    "T_BIAS": 300.0, "T_RDY": 700.0,
+}
+VDD = 3.3
+VDDL = 1.2
+STEP = 1.0
+
+
+def continuous(frequency, p):
+    """LP and BP over VIN of the model's equations in continuous time."""
+    s = 2j * np.pi * frequency
+    beta_open = p["BETA"] * (p["R"] / 2 + p["RW"]) / (p["R"] / 2)
+    beta_hp = beta_open * p["R"] / (p["R"] + p["RW"])
+    beta_bp = beta_open * p["RQ"] / (p["RQ"] + p["RW"])
+    r_x1 = 1 / (2 / p["R"] + 1 / p["RQ"])
+    g_hp = p["K"] * beta_hp * r_x1 / (r_x1 + p["RX"])
+    summer = 1 / (1 + s * (p["TK"] + p["TW"]))
+    lag = 1 / (1 + s * (p["TX"] + p["TK"] + p["TW"]))
+    integrator = p["K"] * p["ALPHA"] / (p["RI"] + p["RX"]) / (s * (p["C"] + p["CZ"]) + 1 / p["RZ"])
+    to_bp = integrator * lag * beta_bp
+    to_lp = integrator * lag * p["BETA"]
+    hp = -summer * g_hp / (1 + summer * g_hp * to_bp * (to_lp + p["R"] / p["RQ"]))
+    return hp * to_bp * to_lp, hp * to_bp
+
+
+def continuous_figures(p):
+    frequency = np.logspace(3, 7.5, 45001)
+    lp, bp = continuous(frequency, p)
+    phase = np.unwrap(np.angle(lp))
+    turned = np.abs(phase - phase[0]) - np.pi / 2
+    i = np.nonzero(turned > 0)[0][0]
+    log_f = np.log10(frequency)
+    fo = 10 ** (log_f[i - 1] - turned[i - 1] * (log_f[i] - log_f[i - 1]) / (turned[i] - turned[i - 1]))
+    magnitude = np.abs(bp)
+    band = frequency[magnitude >= magnitude.max() * np.sqrt(0.5)]
+    return fo, frequency[np.argmax(magnitude)] / (band[-1] - band[0])
+
+
+# ============================================================================
+# Builds
+# ============================================================================
+
+def write_parameters(folder, parameters):
+    model_bench.write_parameters(folder, parameters)
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    write_parameters(folder, PARAMETERS)
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"),
+                    f"-Pcopquad_model_tb.STEP={STEP}", *SOURCES], check=True)
+    return lambda *arguments: ["vvp", "-n", str(folder / "model.vvp"), *arguments]
+
+
+@pytest.fixture(scope="module")
+def verilator(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    folder = tmp_path_factory.mktemp("verilator")
+    write_parameters(folder, PARAMETERS)
+    subprocess.run(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
+                    "-Wno-VARHIDDEN", "-I" + str(folder), "--top-module", "copquad_model_tb",
+                    f"-GSTEP={STEP}", "-Mdir", str(folder / "obj"), "-j", "1", *SOURCES],
+                   check=True, capture_output=True, text=True)
+    return lambda *arguments: [str(folder / "obj" / "Vcopquad_model_tb"), *arguments]
+
+
+def simulate(command, folder, mode, *plusargs):
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command(f"+mode={mode}", f"+folder={folder}", *plusargs),
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done
+
+
+@pytest.fixture(scope="module", params=["icarus", "verilator"])
+def simulator(request):
+    return request.getfixturevalue(request.param)
+
+
+# ============================================================================
+# Known answers, both simulators
+# ============================================================================
+
+def test_tones_follow_equations(simulator, tmp_path):
+    simulate(simulator, tmp_path, "ac", "+f_start=3e5", "+f_stop=4e6", "+per_decade=40")
+    figures = model_bench.model_ac(tmp_path)
+    fo, q = continuous_figures(PARAMETERS)
+    assert figures["fo_mhz"] * 1e6 == pytest.approx(fo, rel=2e-3)
+    assert figures["q"] == pytest.approx(q, rel=5e-3)
+    assert figures["lp_dc_gain"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_offset_follows_equations(simulator, tmp_path):
+    simulate(simulator, tmp_path, "ac", "+f_start=1e6", "+f_stop=1.1e6", "+per_decade=10")
+    p = PARAMETERS
+    r_x1 = 1 / (2 / p["R"] + 1 / p["RQ"])
+    beta_open = p["BETA"] * (p["R"] / 2 + p["RW"]) / (p["R"] / 2)
+    beta_hp = beta_open * p["R"] / (p["R"] + p["RW"])
+    g_hp = p["K"] * beta_hp * r_x1 / (r_x1 + p["RX"])
+    y = -p["X_OFFSET"] / p["ALPHA"]
+    lp = (p["W_OFFSET"] - y) / g_hp + p["R"] * p["X_OFFSET"] / r_x1 - p["R"] / p["RQ"] * y
+    offset = model_bench.read_values(tmp_path / "dc.dat", ["lp_offset_mv"])["lp_offset_mv"]
+    assert offset == pytest.approx(1e3 * lp, rel=0.03)
+
+
+@pytest.mark.parametrize("cycles", [1, 15])
+def test_wake_sequence(simulator, tmp_path, cycles):
+    simulate(simulator, tmp_path, "wake", f"+hold_cycles={cycles}")
+    edges = model_bench.read_values(tmp_path / "edges.dat",
+                                    ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "ready_ns"])
+    assert 0 < edges["en_l_ns"] - edges["en_ns"] <= 3 * 40
+    assert edges["rdy_l_ns"] - edges["en_l_ns"] == pytest.approx(PARAMETERS["T_RDY"], abs=STEP)
+    assert edges["release_ns"] - edges["rdy_l_ns"] == pytest.approx((cycles + 3) * 40, abs=40)
+    assert edges["ready_ns"] - edges["release_ns"] == pytest.approx(40, abs=STEP)
+
+    time, (lp, _) = model_bench.read(tmp_path, "wake.dat", 2)
+    before = lp[time < edges["en_ns"] * 1e-9]
+    held = lp[(time > (edges["en_l_ns"] + PARAMETERS["T_BIAS"] + 150) * 1e-9)
+              & (time < edges["release_ns"] * 1e-9)]
+    assert np.allclose(before, 0.3)
+    assert np.allclose(held, PARAMETERS["W_OFFSET"], atol=1e-5)
+    assert lp[-1] == pytest.approx(-0.3, abs=0.02)
+    assert settle.measure(tmp_path, 3e-3, None)["settle_us"] > (edges["release_ns"] - edges["en_ns"]) * 1e-3
+
+
+def test_hold_counts_differ_by_clocks(simulator, tmp_path):
+    release = {}
+    for cycles in (2, 9):
+        simulate(simulator, tmp_path / str(cycles), "wake", f"+hold_cycles={cycles}")
+        release[cycles] = model_bench.read_values(tmp_path / str(cycles) / "edges.dat",
+                                                  ["release_ns"])["release_ns"]
+    assert release[9] - release[2] == pytest.approx(7 * 40, abs=STEP)
+
+
+def test_swing_limits(simulator, tmp_path):
+    simulate(simulator, tmp_path, "thd", "+f_hz=1e5", "+amplitude=1.5", "+periods=2",
+             "+samples=100", "+settle_ns=20000")
+    _, (lp,) = model_bench.read(tmp_path, "thd.dat", 1)
+    assert lp.min() == pytest.approx(PARAMETERS["SWING_LOW"] - VDD / 2, abs=1e-9)
+    assert lp.max() == pytest.approx(VDD / 2 - PARAMETERS["SWING_HIGH"], abs=1e-9)
+
+
+def test_same_answer_in_both(icarus, verilator, tmp_path):
+    outputs = []
+    for name, command in (("icarus", icarus), ("verilator", verilator)):
+        simulate(command, tmp_path / name, "ac", "+f_start=5e5", "+f_stop=2e6", "+per_decade=10")
+        outputs.append(np.loadtxt(tmp_path / name / "ac.dat"))
+    assert np.allclose(outputs[0], outputs[1], rtol=1e-9, atol=1e-12)
+
+
+# ============================================================================
+# Refusals
+# ============================================================================
+
+def test_no_mode_fails(icarus):
+    done = subprocess.run(icarus(), capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no +mode" in done.stdout + done.stderr
+
+
+def test_step_too_long_fails(tmp_path):
+    write_parameters(tmp_path, PARAMETERS)
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "model.vvp"),
+                    "-Pcopquad_model_tb.STEP=10", *SOURCES], check=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"), "+mode=ac"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not shorter than the summer lag" in done.stdout
