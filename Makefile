@@ -14,7 +14,7 @@ NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget clean
+.PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget records clean
 
 all: netlists rtl
 
@@ -125,6 +125,16 @@ crossings: setup
 offset_budget: setup
 	$(MAKE) netlists
 	$(PYTHON) scripts/offset_budget.py --top 30
+
+# ============================================================================
+# Model records, outside CI
+# ============================================================================
+# LP response, spectrum and wake-up over hold counts of the real-number model
+# in Verilator, with parameters from the model bench at each corner. Writes
+# doc/records.rst and its plots, failures included (about 5 minutes).
+records: setup
+	$(MAKE) netlists rtl layout
+	$(PYTHON) scripts/model_records.py --jobs 3
 
 # isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout
 isonmos:
