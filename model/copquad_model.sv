@@ -11,24 +11,24 @@ module copquad_model #(
     parameter real BETA       = 0.91988,     // Z-W gain into r2 || r5
     parameter real RX         = 2139.5,      // ohm
     parameter real RW         = 607.48,      // ohm
-    parameter real CZ         = 0.1668e-12,  // F, Z node
-    parameter real RZ         = 2.63e6,      // ohm, Z node
-    parameter real TX         = 1.21e-9,     // s, Y-X delay at fo
-    parameter real TK         = 4.37e-9,     // s, X-Z delay at fo
-    parameter real TW         = 2.00e-9,     // s, Z-W delay at fo
+    parameter real CZ         = 0.2068e-12,  // F, Z node and its wire
+    parameter real RZ         = 2.64e6,      // ohm, Z node
+    parameter real TX         = 1.286e-9,    // s, Y-X delay at fo
+    parameter real TK         = 4.367e-9,    // s, X-Z delay at fo
+    parameter real TW         = 1.996e-9,    // s, Z-W delay at fo
     parameter real X_OFFSET   = 1.74e-3,     // V, X - Y
     parameter real W_OFFSET   = 4.42e-3,     // V, W - Z
-    parameter real SWING_LOW  = 0.40,        // V, lowest W above VSS
-    parameter real SWING_HIGH = 0.40,        // V, highest W below VDD
+    parameter real SWING_LOW  = 0.745,       // V, lowest W above VSS
+    parameter real SWING_HIGH = 0.750,       // V, highest W below VDD
 
     // kit passives at the corner
-    parameter real R          = 15994.0,     // ohm, r1 to r6
+    parameter real R          = 15994.3,     // ohm, r1 to r6
     parameter real RQ         = 13280.5,     // ohm
     parameter real RI         = 23851.1,     // ohm, integrator R1 and R2
     parameter real C          = 10.0009e-12, // F, C1 and C2
 
     // wake-up, from EN_L high
-    parameter real T_BIAS     = 250.0,       // ns, every bias line within 5 %
+    parameter real T_BIAS     = 374.0,       // ns, every bias line within 5 %
     parameter real T_RDY      = 640.0,       // ns, RDY_L high
 
     // supplies the model takes as present
