@@ -73,16 +73,18 @@ STEP       1 ns             fixed internal time step, shorter than tk + tw
 5. Verification
 ---------------
 
-The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q and the wake time, and runs biquad_ac and a wake transient of the circuit at the same corner. Row model_fo holds the model's fo within 3 % of the transistors'. The results at commit 0a0768d are given in the table below, from ``signoff sim signoff/copquad.toml model --corner CORNER``.
+The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q and the wake time, and runs biquad_ac and a wake transient of the circuit at the same corner. Row model_fo holds the model's fo within 3 % of the transistors'. The table below gives the results of ``signoff sim signoff/copquad.toml model --corner CORNER`` on the extracted CFOA, at commit d88c036 for tt, ss_cold and ff_hot and at commit 0a0768d, whose bench is the same, for ss_bcs and ff_wcs. The time is that of the whole bench on one core.
 
 ======= ============ =========== ============== ========
 Corner  fo error (%) Q error (%) wake error (%) Time (s)
 ======= ============ =========== ============== ========
-tt      0.47         0.34        1.43           37
-ss_cold 0.37         0.11        1.33           48
-ff_hot  0.51         0.50        1.57           33
-ss_bcs  0.49         0.47        1.68           41
+tt      0.47         0.34        1.43           32
+ss_cold 0.37         0.11        1.33           44
+ff_hot  0.51         0.50        1.57           27
+ss_bcs  0.49         0.47        1.68           33
 ff_wcs  0.37         0.15        1.19           39
 ======= ============ =========== ============== ========
+
+The planted fault tests/faults/ri2_short.patch gives R2 the summer resistor length. It raises the circuit's fo by about 20 % (1.142 MHz at tt) while the model keeps both integrators at copquad_ri_len, and model_fo read 16.6 to 16.8 % at every corner (``signoff run signoff/copquad.toml --only faults``).
 
 tests/test_model_sv.py runs the model in both simulators against the continuous-time form of its own equations, the sequencer's hold counts and the swing limits, and requires equal results from both. ``make records`` writes the long records of doc/records.rst.
