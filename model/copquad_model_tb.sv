@@ -76,6 +76,19 @@ module copquad_model_tb;
         lp_mean = sum / (count - count / 2);
     endtask
 
+    // Outputs at rest, taken off every tone. A tone's window is a whole
+    // number of steps, not of periods, so the offsets would leak into it.
+    real lp_rest, bp_rest, hp_rest, notch_rest;
+
+    task automatic rest(input real time_ns);
+        vin = vmid;
+        #(time_ns);
+        lp_rest = lp - vmid;
+        bp_rest = bp - vmid;
+        hp_rest = hp - vmid;
+        notch_rest = notch - vmid;
+    endtask
+
     // One tone: settle, then correlate every output with the input over a
     // whole number of periods, pairing each output with the input sample
     // that the model took in the same step.
@@ -102,10 +115,10 @@ module copquad_model_tb;
                 c = $cos(w * t);
                 s = -$sin(w * t);
                 vin_re += applied * c;          vin_im += applied * s;
-                lp_re  += (lp - vmid) * c;      lp_im  += (lp - vmid) * s;
-                bp_re  += (bp - vmid) * c;      bp_im  += (bp - vmid) * s;
-                hp_re  += (hp - vmid) * c;      hp_im  += (hp - vmid) * s;
-                no_re  += (notch - vmid) * c;   no_im  += (notch - vmid) * s;
+                lp_re  += (lp - vmid - lp_rest) * c;        lp_im += (lp - vmid - lp_rest) * s;
+                bp_re  += (bp - vmid - bp_rest) * c;        bp_im += (bp - vmid - bp_rest) * s;
+                hp_re  += (hp - vmid - hp_rest) * c;        hp_im += (hp - vmid - hp_rest) * s;
+                no_re  += (notch - vmid - notch_rest) * c;  no_im += (notch - vmid - notch_rest) * s;
             end
             applied = amplitude * $sin(w * n * STEP);
             vin = vmid + applied;
@@ -165,6 +178,7 @@ module copquad_model_tb;
             file = $fopen(path("ac.dat"), "w");
             if (file == 0)
                 $fatal(1, "copquad_model_tb: cannot write %s", path("ac.dat"));
+            rest(20000.0);
             points = $rtoi(per_decade * $log10(f_stop / f_start) + 0.5);
             for (n = 0; n <= points; n++) begin
                 f_hz = f_start * 10.0 ** (n / per_decade);

@@ -5,6 +5,7 @@
 
 import argparse
 import datetime
+import os
 import re
 import shutil
 import subprocess
@@ -311,7 +312,7 @@ def main():
                            capture_output=True, text=True).stdout.strip()
     if dirty:
         commit += " with uncommitted changes"
-    command = "make records"
+    command = "make records" if os.environ.get("MAKELEVEL") else " ".join(["scripts/model_records.py", *sys.argv[1:]])
     build_folder = (ROOT / arguments.build).resolve()
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
