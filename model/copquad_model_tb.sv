@@ -81,8 +81,10 @@ module copquad_model_tb;
     real lp_rest, bp_rest, hp_rest, notch_rest;
 
     task automatic rest(input real time_ns);
+        integer n;
         vin = vmid;
-        #(time_ns);
+        for (n = 0; n < $rtoi(time_ns / STEP); n++)
+            wait_step();
         lp_rest = lp - vmid;
         bp_rest = bp - vmid;
         hp_rest = hp - vmid;
