@@ -68,6 +68,7 @@ The sources are listed in the table below.
 | spice/ | bias_gen, follower_trim, level_shifter, wake_switch and the biquad netlist copquad |
 | spice/wireloads.txt | estimated wire and well loads added to each leaf cell |
 | rtl/copquad_seq.sv | the wake sequencer |
+| model/ | the real-number model of the biquad and its wake-up, and its testbench (tones, wake-up, spectrum) |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
 | scripts/ | measurement scripts run after the benches, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
