@@ -73,14 +73,14 @@ STEP       1 ns             fixed internal time step, shorter than tk + tw
 5. Verification
 ---------------
 
-The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q and the wake time, and runs biquad_ac and a wake transient of the circuit at the same corner. Row model_fo holds the model's fo within 3 % of the transistors'. The table below gives the results of ``signoff sim signoff/copquad.toml model --corner CORNER`` on the extracted CFOA, at commit d88c036 for tt, ss_cold and ff_hot and at commit 0a0768d, whose bench is the same, for ss_bcs and ff_wcs. The time is that of the whole bench on one core.
+The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q and the wake time, and runs biquad_ac and a wake transient of the circuit at the same corner. Row model_fo holds the model's fo within 3 % of the transistors'. The table below gives the results of ``signoff sim signoff/copquad.toml model --corner CORNER`` on the extracted CFOA, at commit af35c8f for tt, ss_cold and ff_hot (run by ``make records``) and at commit 0a0768d for ss_bcs and ff_wcs. The testbench at 0a0768d did not yet take the outputs at rest off its tones, which moved the model's fo by 0.03 % at most. The time is that of the whole bench on one core.
 
 ======= ============ =========== ============== ========
 Corner  fo error (%) Q error (%) wake error (%) Time (s)
 ======= ============ =========== ============== ========
-tt      0.47         0.34        1.43           32
-ss_cold 0.37         0.11        1.33           44
-ff_hot  0.51         0.50        1.57           27
+tt      0.44         0.38        1.43           34
+ss_cold 0.36         0.13        1.33           46
+ff_hot  0.52         0.50        1.57           32
 ss_bcs  0.49         0.47        1.68           33
 ff_wcs  0.37         0.15        1.19           39
 ======= ============ =========== ============== ========
