@@ -248,3 +248,24 @@ def test_environment_missing(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(model_bench.BenchError, match="SIGNOFF_NETLIST"):
         model_bench.corner_from_environment()
+
+
+# ============================================================================
+# Failed runs
+# ============================================================================
+
+def test_failed_simulation_raises(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nR1 a 0 1k\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(model_bench.BenchError, match="failed"):
+        model_bench.run(["ngspice", "-b", str(deck)], tmp_path, "run.log")
+
+
+def test_command_without_corner_exits_non_zero(tmp_path):
+    import subprocess
+    environment = {"PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/model_bench.py")], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "not set" in done.stderr
