@@ -15,7 +15,7 @@ NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget \
-        datasheet_plots datasheet_table clean
+        records datasheet_plots datasheet_table clean
 
 all: netlists rtl
 
@@ -156,6 +156,16 @@ ifeq ($(PSRR_OWN),)
 	        --out build/datasheet/psrr_$$corner || exit 1; \
 	done
 endif
+
+# ============================================================================
+# Model records, outside CI
+# ============================================================================
+# LP response, spectrum and wake-up over hold counts of the real-number model
+# in Verilator, with parameters from the model bench at each corner. Writes
+# doc/records.rst and its plots, failures included (about 5 minutes).
+records: setup
+	$(MAKE) netlists rtl layout
+	$(PYTHON) scripts/model_records.py --jobs 3
 
 # isolated-well NMOS, drawn, extracted and matched ahead of the CFOA layout
 isonmos:

@@ -71,6 +71,7 @@ The sources are listed in the table below.
 | spice/wireloads.txt | estimated wire and well loads added to each leaf cell |
 | rtl/copquad_seq.sv | the wake sequencer |
 | flow/ | the sequencer's stock ORFS flow (config.mk, constraint.sdc, run.sh), run as the flow bench |
+| model/ | the real-number model of the biquad and its wake-up, and its testbench (tones, wake-up, spectrum) |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
 | scripts/ | measurement scripts run after the benches, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
