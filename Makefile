@@ -96,6 +96,16 @@ build/rtl/copquad_seq.vvp: rtl/copquad_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # ============================================================================
+# Sequencer wake bench and reset test
+# ============================================================================
+# MODEL names the model source that the wake bench compiles.
+MODEL ?= model/copquad_model.sv
+
+.PHONY: logic
+logic:
+	$(PYTHON) scripts/logic.py --model $(MODEL) --out build/logic
+
+# ============================================================================
 # Main job: typical-corner filter response and its plot
 # ============================================================================
 main: setup

@@ -71,8 +71,8 @@ module copquad_seq_tb;
     // ========================================================================
     // Reference wake order
     // ========================================================================
-    // The phases follow the architecture's description, with the inputs seen
-    // SYNC clocks after they are sampled.
+    // Each input reaches the phases SYNC clocks after the edge that samples it,
+    // and reset clears that history as it clears the synchronisers.
     typedef enum int {OFF, BIASING, HOLDING, RELEASING, ON} phase_t;
 
     phase_t          phase    = OFF;
@@ -107,11 +107,13 @@ module copquad_seq_tb;
         if (!rst_n) begin
             if (!in_reset)
                 resets[phase]++;
-            in_reset = 1'b1;
-            phase    = OFF;
-            en_seen  = '0;
-            rdy_seen = '0;
-            en_was   = 1'b0;
+            in_reset   = 1'b1;
+            phase      = OFF;
+            en_seen    = '0;
+            rdy_seen   = '0;
+            en_was     = 1'b0;
+            en_sample  = 1'b0;
+            rdy_sample = 1'b0;
         end else begin
             in_reset = 1'b0;
             edges++;
@@ -347,7 +349,6 @@ module copquad_seq_tb;
 
         en = 1'b1;
         wait_phase(BIASING, SYNC + 4);
-        clocks(5);
         sleep();
 
         en = 1'b1;

@@ -68,6 +68,7 @@ The sources are listed in the table below.
 | spice/ | bias_gen, follower_trim, level_shifter, wake_switch and the biquad netlist copquad |
 | spice/wireloads.txt | estimated wire and well loads added to each leaf cell |
 | rtl/copquad_seq.sv | the wake sequencer |
+| tb/ | the sequencer's self-checking wake bench around the model and its reset test, run by scripts/logic.py (`make logic`) |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
 | scripts/ | measurement scripts run after the benches, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
