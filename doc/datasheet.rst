@@ -252,7 +252,41 @@ state returns it to idle with the bias off and the capacitors held.
 7. Using the model
 ==================
 
-MODEL
+model/copquad_model.sv is a real-number model of the cell for the chip's
+simulations. Its ports are those of the copquad cell, with VIN, VMID, LP, BP,
+HP, NOTCH, VDD, VDDL and VSS as real and EN_L, HOLD_L and RDY_L as logic. It
+runs in Icarus Verilog 13 (``iverilog -g2012``) and Verilator 5
+(``--binary --timing``) without change, on a fixed internal step of 1 ns.
+Each CFOA is a loaded gain with a first-order lag, the two integrators hold
+their capacitor voltages as state, and the outputs are limited where the W
+follower saturates. The bias starts T_BIAS after EN_L rises and RDY_L rises
+T_RDY after it. HOLD_L high, or VDDL lost, holds both capacitors at VMID.
+doc/model.rst gives the equations and every parameter with its source.
+
+The defaults are the tt values on the extracted CFOA. For another corner the
+model bench writes the parameters that it derived into
+``model_parameters.svh`` in its run folder, as a list of named parameter
+overrides. An instance in a chip simulation looks as follows.
+
+::
+
+    copquad_model #(
+        .ALPHA (0.98908), .K (1.6679), .BETA (0.91988),
+        .RX (2139.5), .RW (607.48), .T_BIAS (374.0), .T_RDY (640.0)
+    ) filter (
+        .VIN (vin), .VMID (vmid), .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
+        .EN_L (bias_en), .HOLD_L (hold), .RDY_L (bias_rdy),
+        .VDD (3.3), .VDDL (1.2), .VSS (0.0)
+    );
+
+The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
+as bias_rdy. The command bench ``model`` compares the model with the
+transistors at every corner. Its fo agreed within 0.36 to 0.52 %, Q within
+0.13 to 0.50 % and the wake time within 1.19 to 1.68 % (doc/model.rst, runs
+of the model bench at commits af35c8f and 0a0768d). The model has no weak
+nonlinearity, so its THD below the swing limits is only a numerical floor.
+``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
+spectrum and the wake-up over hold counts 0 to 15 (doc/records.rst).
 
 8. Verification summary
 =======================
@@ -271,7 +305,11 @@ stand beside the rows.
    * - Check
      - Result
    * - Planted faults
-     - FAULTS
+     - four, each caught: r4 taken from BP instead of HP (row notch_depth), the LP
+       integrator's resistor drawn at the summer resistor's length (row
+       model_fo), MN7's source and drain exchanged in the layout so that its
+       isolated p-well is strapped to VDD (LVS), and the sequencer's hold
+       count loaded one short (row logic_bench)
    * - Crossings
      - every block bench met every row at the eight crossings of the supply,
        temperature and passive ranges (doc/crossings.rst, ``make crossings``)
@@ -289,7 +327,17 @@ stand beside the rows.
 
 The items below are not met or not built, and stand in signoff/pending.
 
-PENDING
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - State
+   * - lp_offset (stretch)
+     - 12.3 mV sigma over 30 samples at tt against 5 mV. Three recorded
+       attempts reached 10.1 mV at best and cost the biquad loop 4.5 degrees
+       of phase margin. With both mirrors of every CFOA free of mismatch the
+       budget would still hold 8.2 mV.
 
 9. Changes from the original design
 ===================================

@@ -72,6 +72,7 @@ The sources are listed in the table below.
 | rtl/copquad_seq.sv | the wake sequencer |
 | flow/ | the sequencer's stock ORFS flow (config.mk, constraint.sdc, run.sh), run as the flow bench |
 | model/ | the real-number model of the biquad and its wake-up, and its testbench (tones, wake-up, spectrum) |
+| tb/ | the sequencer's self-checking wake bench around the model and its reset test, run by scripts/logic.py (`make logic`) |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
 | scripts/ | measurement scripts run after the benches, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
