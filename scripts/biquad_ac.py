@@ -39,6 +39,21 @@ def vertex(x, y, i):
     return -b / (2 * a), c - b * b / (4 * a)
 
 
+def bp_q(logf, bp, span):
+    """Q of BP from its peak and half-power points over log10 frequency."""
+    bp_db = db(bp)
+    last = len(logf) - 1
+    peak_index = int(np.argmax(bp_db))
+    peak = vertex(logf, bp_db, peak_index)
+    if peak is None:
+        raise MeasureError(f"|BP| peaks at an end of the {span}")
+    lower = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, 0)
+    upper = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, last)
+    if lower is None or upper is None:
+        raise MeasureError(f"a -3 dB point of |BP| lies outside the {span}")
+    return 10 ** peak[0] / (10 ** upper - 10 ** lower)
+
+
 def measure(folder):
     frequency, (lp, bp, hp, notch, vin) = read(
         folder, "ac.dat", 5, complex_values=True, min_points=POINTS_PER_DECADE)
@@ -58,16 +73,7 @@ def measure(folder):
     fo = 10 ** log_fo
 
     # BP Q from the half-power points
-    bp_db = db(bp)
-    peak_index = int(np.argmax(bp_db))
-    peak = vertex(logf, bp_db, peak_index)
-    if peak is None:
-        raise MeasureError("|BP| peaks at an end of the sweep")
-    lower = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, 0)
-    upper = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, last)
-    if lower is None or upper is None:
-        raise MeasureError("a -3 dB point of |BP| lies outside the sweep")
-    q = 10 ** peak[0] / (10 ** upper - 10 ** lower)
+    q = bp_q(logf, bp, "sweep")
 
     # notch: the lowest |NOTCH| within a factor of 3 of fo, since the outputs
     # of the real circuit roll off far above fo. Inside that window it is

@@ -16,7 +16,7 @@ import numpy as np
 
 import biquad_ac
 import settle
-from biquad_ac import HALF_POWER_DB, crossing, vertex
+from biquad_ac import crossing
 from wrdata import MeasureError, print_figures, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -215,18 +215,8 @@ def model_ac(folder):
     if log_fo is None:
         raise MeasureError("LP phase never moves 90 degrees from its DC phase")
 
-    # BP Q from the half-power points
-    bp_db = 20 * np.log10(np.abs(bp))
-    peak_index = int(np.argmax(bp_db))
-    peak = vertex(logf, bp_db, peak_index)
-    if peak is None:
-        raise MeasureError("|BP| peaks at an end of the tones")
-    lower = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, 0)
-    upper = crossing(logf, bp_db, peak[1] + HALF_POWER_DB, peak_index, last)
-    if lower is None or upper is None:
-        raise MeasureError("a -3 dB point of |BP| lies outside the tones")
     return {"fo_mhz": 10 ** log_fo / 1e6,
-            "q": 10 ** peak[0] / (10 ** upper - 10 ** lower),
+            "q": biquad_ac.bp_q(logf, bp, "tones"),
             "lp_offset_mv": dc["lp_offset_mv"],
             "lp_dc_gain": dc["lp_dc_gain"]}
 
