@@ -143,9 +143,8 @@ and the sequencer are idle while the filter runs.
 5. Typical curves
 =================
 
-The curves below come from the CI run of commit 557c585, except supply
-rejection, which comes from ``signoff sim`` runs of the psrr testbench at
-commit 6c73516 on the same netlists. Each plot shows the typical corner and
+The curves below come from the CI run of commit 536f51d. Each plot shows the
+typical corner and
 the worst one for its figure, and is drawn by scripts/datasheet_plots.py
 (``make datasheet_plots``).
 

@@ -31,7 +31,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the electrical characteristics
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 557c585 (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` to SIGNOFF PASS and `signoff run signoff/copquad.toml` to SIGNOFF OPEN. In the biquad the CFOA is the drawn one, extracted in all four positions with its well junctions added, and the other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
+The figures below come from `.ci/run` on a clean clone of commit 536f51d (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` and `signoff run signoff/copquad.toml`, each to SIGNOFF PASS. In the biquad the CFOA is the drawn one, extracted in all four positions with its well junctions added, and the other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -50,9 +50,13 @@ The figures below come from `.ci/run` on a clean clone of commit 557c585 (2026-1
 | lp_dc_gain (stretch) | +-0.2 dB | 0.030 dB | ss_bcs | extracted CFOA |
 | lp_offset (stretch), sigma | 5 mV | 12.3 mV, not met | tt, 30 samples | extracted CFOA |
 | x_gain_spread (signoff/cfoa.toml) | 0.02 | 0.012 | ss_cold | drawn CFOA alone, DRC and LVS clean |
-| model_fo, logic and flow rows | | not built yet | signoff/pending | |
+| model_fo, model fo against the transistors | 3 % | 0.52 % | ff_hot | model against extracted CFOA |
+| logic_bench, sequencer bench failures | 0 | 0 | RTL, with the model | model and RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL, Icarus | RTL |
+| flow_setup, flow_hold, worst slack with 5 % derate | 0 ns | 29.93 ns, 0.114 ns | slow, fast Liberty | routed sequencer |
+| flow_violations, flow_derate | 0, 5 % | 0, 5 % | stock ORFS flow | routed sequencer |
 
-The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). Every block bench also met every row at the eight crossings of the ranges (doc/crossings.rst, `make crossings` at commit 37a49f9).
+The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), the rejection of VDD at LP at 1 kHz (38.4 dB at ss_bcs), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). Every block bench also met every row at the eight crossings of the ranges (doc/crossings.rst, `make crossings` at commit 37a49f9).
 
 The response of the four outputs from the same run is shown below at tt and at the two corners where LP fo is lowest and highest.
 
