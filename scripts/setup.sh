@@ -38,7 +38,7 @@ if [ -n "$missing" ]; then
 fi
 
 # machine image
-for tool in ngspice xschem iverilog vvp magic netgen signoff yosys openroad klayout; do
+for tool in ngspice xschem iverilog vvp magic netgen signoff yosys openroad klayout verilator; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: missing tool: $tool" >&2; exit 1; }
 done
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}

@@ -89,7 +89,7 @@ The sources are listed in the table below.
 
 ## 4. Use
 
-The project needs the machine's ngspice 45, xschem, Icarus Verilog 13, Magic, netgen, the IHP SG13G2 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
+The project needs the machine's ngspice 45, xschem, Icarus Verilog 13, Verilator 5, Magic, netgen, KLayout, the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD, the IHP SG13G2 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
 
 The main job builds the netlists, the sequencer and the drawn CFOA with its extracted view, and runs the typical-corner filter response with its plot (build/plots/biquad_ac_tt.png):
 
