@@ -92,17 +92,16 @@ def report(target, runs):
         print(f"    {path}")
 
 
-def save(figure, target, source):
+def save(figure, target, source, runs):
+    """Lay out, stamp with the run, write and list the run folders read."""
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.text(0.99, 0.005, source, ha="right", va="bottom", fontsize=6, color="0.4")
     figure.savefig(target, dpi=DPI)
     plt.close(figure)
     size = os.path.getsize(target)
     if size >= SIZE_LIMIT:
         raise MeasureError(f"{target} is {size} bytes, more than {SIZE_LIMIT}")
-
-
-def db(value):
-    return 20 * np.log10(np.abs(value))
+    report(target, runs)
 
 
 # ============================================================================
@@ -123,7 +122,7 @@ def plot_response(run, corners, target, source):
         label = f"{corners.label(name)}, fo {fo[name]:.3f} MHz ({why})"
         for axis, (output, value) in zip(axes.flat, (("LP", lp), ("BP", bp),
                                                      ("HP", hp), ("NOTCH", notch))):
-            axis.semilogx(frequency, db(value / vin), style, label=label)
+            axis.semilogx(frequency, biquad_ac.db(value / vin), style, label=label)
             axis.set_title(output, fontsize=9)
             axis.set_ylim(*limits[output])
     for axis in axes.flat:
@@ -137,9 +136,7 @@ def plot_response(run, corners, target, source):
     axes[0, 0].legend(loc="lower left", fontsize=6)
     figure.suptitle(f"Response at tt and the fo extremes: {corners.label(lowest)} "
                     f"and {corners.label(highest)}", fontsize=9)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    save(figure, target, source)
-    report(target, [runs[name] for name, _ in chosen])
+    save(figure, target, source, [runs[name] for name, _ in chosen])
     return {corners.label(name): fo[name] for name, _ in chosen}
 
 
@@ -180,9 +177,7 @@ def plot_wake(run, corners, target, source):
     full.set_title(f"Wake-up from enable with VIN 0.3 V above VMID, band of 1 %\n"
                    f"{corners.label(chosen[0])} and {corners.label(slowest)} (slowest)",
                    fontsize=9)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    save(figure, target, source)
-    report(target, [runs[name] for name in chosen])
+    save(figure, target, source, [runs[name] for name in chosen])
     return {corners.label(name): times[name] for name in chosen}
 
 
@@ -195,7 +190,7 @@ def plot_thd(run, corners, target, source):
     amplitude = thd.spectrum(runs[worst], THD_F0, THD_PERIODS, THD_SETTLE)
     shown = THD_PERIODS * THD_SHOWN
     frequency = np.arange(shown + 1) * THD_F0 / THD_PERIODS
-    level = db(np.maximum(amplitude[:shown + 1], 1e-12) / amplitude[THD_PERIODS])
+    level = biquad_ac.db(np.maximum(amplitude[:shown + 1], 1e-12) / amplitude[THD_PERIODS])
     harmonics = np.arange(1, THD_SHOWN + 1) * THD_PERIODS
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
@@ -212,9 +207,7 @@ def plot_thd(run, corners, target, source):
     axis.legend(loc="upper right", fontsize=7)
     axis.set_title(f"LP spectrum, 100 kHz at 0.6 Vpp, {corners.label(worst)} (worst), "
                    f"THD {figures[worst]['lp_thd_dbc']:.1f} dBc", fontsize=9)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    save(figure, target, source)
-    report(target, [runs[worst]])
+    save(figure, target, source, [runs[worst]])
     return {corners.label(worst): figures[worst]["lp_thd_dbc"]}
 
 
@@ -245,9 +238,7 @@ def plot_noise(run, corners, target, source):
     axis.tick_params(labelsize=8)
     axis.legend(loc="lower left", fontsize=7)
     axis.set_title("LP output noise density from .noise, tt at 27 C and 85 C", fontsize=9)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    save(figure, target, source)
-    report(target, [runs[name] for name in chosen])
+    save(figure, target, source, [runs[name] for name in chosen])
     return totals
 
 
@@ -276,7 +267,7 @@ def rejection(path):
         raise MeasureError(f"{path}/psrr.dat does not span 1 kHz to 1 MHz")
     if np.any(vdd == 0):
         raise MeasureError(f"{path}/psrr.dat: v(vdd) is zero at some frequency")
-    return frequency, -db(lp / vdd)
+    return frequency, -biquad_ac.db(lp / vdd)
 
 
 def at(frequency, value, point):
@@ -306,9 +297,7 @@ def plot_psrr(run, extra, corners, target, source):
     axis.legend(loc="lower left", fontsize=7)
     axis.set_title(f"Supply rejection, LP - VMID over VDD, {corners.label(chosen[0])} "
                    f"and {corners.label(worst)} (worst at 1 kHz)", fontsize=9)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    save(figure, target, source)
-    report(target, [runs[name] for name in chosen])
+    save(figure, target, source, [runs[name] for name in chosen])
     return results
 
 

@@ -287,6 +287,14 @@ def model_parameters(cfoa, passives, wire_z, swing, bias):
 # Bench
 # ============================================================================
 
+def wake_run(image, folder):
+    """The model's wake time and its sequence edges, in ns."""
+    run_model(image, folder, "wake")
+    settle_us = settle.measure(folder, SETTLE_TOLERANCE, None)["settle_us"]
+    edges = read_values(folder / "edges.dat", ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "clock_ns"])
+    return settle_us, edges
+
+
 def corner_from_environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDL"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -320,10 +328,7 @@ def bench(corner):
     image = build_model(folder / "model", parameters, vdd, vddl)
     run_model(image, folder / "model_ac", "ac", "+f_start=2e5", "+f_stop=5e6", "+per_decade=40")
     model = model_ac(folder / "model_ac")
-    run_model(image, folder / "model_wake", "wake")
-    model_wake = settle.measure(folder / "model_wake", SETTLE_TOLERANCE, None)["settle_us"]
-    edges = read_values(folder / "model_wake/edges.dat",
-                        ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "clock_ns"])
+    model_wake, edges = wake_run(image, folder / "model_wake")
 
     # transistors
     simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner)
@@ -345,10 +350,7 @@ def bench(corner):
                              "in the model fall in different clock periods")
         note(f"RDY_L {rdy_ns:.1f} ns against {edges['rdy_l_ns']:.1f} ns in the model, rerun")
         image = build_model(folder / "model", dict(parameters, T_RDY=rdy_ns - edges["en_l_ns"]), vdd, vddl)
-        run_model(image, folder / "model_wake", "wake")
-        model_wake = settle.measure(folder / "model_wake", SETTLE_TOLERANCE, None)["settle_us"]
-        edges = read_values(folder / "model_wake/edges.dat",
-                            ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "clock_ns"])
+        model_wake, edges = wake_run(image, folder / "model_wake")
     circuit_wake = settle.measure(folder / "wake", SETTLE_TOLERANCE, None)["settle_us"]
 
     return {
