@@ -16,7 +16,7 @@ about 0.96 MHz with a Q of 0.82, and BP, HP and notch outputs are brought out
 from the same circuit. Every signal is referred to the mid-rail input VMID.
 The filter runs from one 3.0 to 3.6 V supply over -40 to 85 C, draws
 2.7 mW at 3.3 V and 0.1 uA when powered down, and settles within 3 us of
-enable.
+enable (CI run of commit 536f51d, section 4).
 
 The cell contains the four CFOAs, a constant-gm beta-multiplier bias with its
 start-up circuit and ready flag, a replica servo that nulls the follower
@@ -133,7 +133,7 @@ samples at tt.
 
 .. include:: datasheet_table.rst
 
-The LP fo stays 2.3 % inside its window at ss_cold and 85 C and 2.4 % at
+In the same run the LP fo stays 2.3 % inside its window at ss_cold and 85 C and 2.4 % at
 ff_hot and -40 C, against a fo mismatch spread of about 0.9 % sigma. The
 untrimmed LP offset has a sigma of 12.3 mV against the stretch limit of 5 mV.
 Its budget by device is in the note on the LP offset budget. The noise is from
@@ -185,7 +185,9 @@ from the bench and does not follow VDD.
 6. Power modes and wake-up
 ==========================
 
-The filter has the power modes listed below.
+The filter has the power modes listed below. Their figures, and those of
+the wake-up below, come from the CI run of commit 536f51d unless another run
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +213,8 @@ The filter has the power modes listed below.
    * - VDDL lost
      - any
      - any
-     - forced off and held within 0.2 to 0.4 us, 0.074 uA at worst 10 us later
+     - forced off and held within 0.2 to 0.4 us (vddl_loss runs of the note on
+       VDDL loss), 0.074 uA at worst 10 us later
 
 Without VDDL, or with VDDL rising after VDD, both level shifters start in
 their safe state (bias off, capacitors held). The sequencer runs the wake-up
@@ -220,11 +223,13 @@ as follows.
 1. en rises. After two synchroniser clocks the sequencer raises bias_en, which
    drives EN_L, while hold stays high.
 2. bias_gen starts within 0.7 us and raises RDY 98 ns or more after its last
-   line (VBPC at ff, 3.0 V and 85 C) is settled.
+   line is settled. At the crossing ff, 3.0 V and 85 C, outside CI, the
+   margin is 63 ns, with VBPC the last line (startup runs of the note on the
+   bias start-up).
 3. After two synchroniser clocks on RDY_L the sequencer holds the capacitors
    for hold_cycles clocks of 40 ns (a pin setting of 0 means 8), then drops
    hold.
-4. One clock later ready rises. LP is within 1 % of its final value 2.0 to
+4. One clock later ready rises. LP is within 1 % of its final value 1.8 to
    2.6 us after en with the default count of 8, and 2.8 us at worst with 15.
 
 The sequencer waits in its idle state until a previous ready flag has fallen,
@@ -412,6 +417,7 @@ reason for it.
    * - Measured figures
      - Table 1: open-loop gain 122 dB, unity-gain bandwidth 34.6 MHz, X and
        W impedance 1.65 kohm; Table 4: LP gain 0.978, Q 0.823 at 1 kHz
-     - Rx near 2.1 kohm and Rw near 0.6 kohm at tt; LP gain within 0.03 dB,
-       Q 0.80 to 0.84 at 1 MHz
+     - Rx near 2.1 kohm and Rw near 0.6 kohm at tt (cfoa bench, note on the
+       fo margin); LP gain within 0.03 dB, Q 0.80 to 0.84 at 1 MHz (CI run of
+       commit 536f51d)
      - the follower runs at 15 uA for noise and power
