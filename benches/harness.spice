@@ -22,3 +22,5 @@ REN    en_src    en_l      1k
 RHOLD  hold_src  hold_l    1k
 CLOAD  lp        0         1p
 CRDY   rdy_l     0         5f
+
+.include benches/trim_code.spice

@@ -11,14 +11,16 @@
 .param copquad_rq_len = 102.5u
 .param copquad_ri_len = 184.3u
 
-.subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS
-XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS HP VBN VBP VBN VBP copquad_core
+.subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L TRIM_L4 TRIM_L3 TRIM_L2 TRIM_L1 TRIM_L0 RDY_L VDD VDDL VSS
+XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L TRIM_L4 TRIM_L3 TRIM_L2 TRIM_L1 TRIM_L0 RDY_L VDD VDDL VSS HP VBN VBP VBN VBP
++ copquad_core
 .ends copquad
 
 * The summer output W1 and the trim sense inputs VBNS and VBPS are ports of
 * their own, so that the loop testbenches can break the biquad loop and the
 * two trim loops there. copquad ties W1 to HP, VBNS to VBN and VBPS to VBP.
-.subckt copquad_core VIN VMID LP BP HP NOTCH EN_L HOLD_L RDY_L VDD VDDL VSS W1 VBN VBP VBNS VBPS
+.subckt copquad_core VIN VMID LP BP HP NOTCH EN_L HOLD_L TRIM_L4 TRIM_L3 TRIM_L2 TRIM_L1 TRIM_L0 RDY_L VDD VDDL VSS
++ W1 VBN VBP VBNS VBPS
 
 * bias, follower trim and controls
 XBIAS EN RDY VBNR VBPR VBNC VBPC VDD VSS bias_gen
@@ -33,6 +35,13 @@ XLSHOLD HOLDB_L LOST RELEASE HOLD VDDL VDD VSS level_shifter
 * Both shifters hold their last state when VDDL goes away, so LOST forces
 * them to the safe one: bias off and capacitors held.
 XVDET VDDL LOST VDD VSS vddl_detector
+
+* fo trim code, forced to 0 by LOST like the other shifters
+XLST4 TRIM_L4 LOST T4 T4B VDDL VDD VSS level_shifter
+XLST3 TRIM_L3 LOST T3 T3B VDDL VDD VSS level_shifter
+XLST2 TRIM_L2 LOST T2 T2B VDDL VDD VSS level_shifter
+XLST1 TRIM_L1 LOST T1 T1B VDDL VDD VSS level_shifter
+XLST0 TRIM_L0 LOST T0 T0B VDDL VDD VSS level_shifter
 
 * RDY back to the 1.2 V domain. The first inverter takes the 3.3 V swing on
 * thick oxide, the kit inverter squares it up at full VDDL drive.
@@ -50,14 +59,15 @@ XR3 Z1 VMID VSS rppd w=2u l={copquad_r_len} b=0
 * A2 integrator, BP out
 XA2 HP X2 Z2 BP VBN VBP VBNC VBPC VDD VSS cfoa
 XRI1 X2 VMID VSS rppd w=2u l={copquad_ri_len} b=0
-XC1 Z2 VMID cap_cmim w=81.6u l=81.6u
 XSW1 Z2 VMID HOLD RELEASE VDD VSS wake_switch
 
 * A3 integrator, LP out
 XA3 BP X3 Z3 LP VBN VBP VBNC VBPC VDD VSS cfoa
 XRI2 X3 VMID VSS rppd w=2u l={copquad_ri_len} b=0
-XC2 Z3 VMID cap_cmim w=81.6u l=81.6u
 XSW2 Z3 VMID HOLD RELEASE VDD VSS wake_switch
+
+* C1 and C2, one trimmed array for both
+XCT Z2 Z3 VMID T4 T3 T2 T1 T0 VSS trim_array
 
 * A4 notch summer
 XA4 VMID X4 Z4 NOTCH VBN VBP VBNC VBPC VDD VSS cfoa
