@@ -15,7 +15,7 @@ NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget \
-        records datasheet_plots datasheet_table clean
+        trim_sweep records datasheet_plots datasheet_table clean
 
 all: netlists rtl
 
@@ -131,6 +131,13 @@ signoff: netlists rtl layout
 crossings: setup
 	$(MAKE) netlists rtl layout
 	$(PYTHON) scripts/crossings.py --jobs 2
+
+# LP fo at all 32 trim codes at tt and the passive extremes, outside CI
+# (about 3 minutes on 8 cores). Writes doc/trim_sweep.rst and its plot,
+# failures included.
+trim_sweep: setup
+	$(MAKE) netlists rtl layout
+	$(PYTHON) scripts/trim_sweep.py
 
 # LP offset sigma by device, outside CI (about 10 minutes)
 offset_budget: setup

@@ -144,3 +144,68 @@ def test_step_garbled_sweep_fails(tmp_path):
     write_lp(tmp_path / "ac_code15.dat", 1e6)
     (tmp_path / "ac_code16.dat").write_text("1e5 0.1 nan-ish\n")
     assert_fails(run("trim_step", tmp_path), "ac_code16.dat")
+
+
+# ============================================================================
+# Code ladder record
+# ============================================================================
+
+import trim_sweep  # noqa: E402
+
+
+def write_values(path, corner, fo_by_code, extra=""):
+    lines = ["row,where,value,unit,netlist"]
+    for code, fo in fo_by_code.items():
+        lines.append(f"lp_fo,{corner} temp=27.0 trim={code}.0,{fo},MHz,schematic")
+        lines.append(f"bp_q,{corner} temp=27.0 trim={code}.0,0.82,,schematic")
+        lines.append(f"main_typical,{corner} temp=27.0 trim={code}.0,{fo},MHz,schematic")
+    path.write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_sweep_reads_its_corner_only(tmp_path):
+    values = tmp_path / "values.csv"
+    write_values(values, "tt", {0: 1.3, 1: 1.28})
+    with open(values, "a") as handle:
+        handle.write("lp_fo,ss_cold temp=27.0 trim=0.0,9.9,MHz,schematic\n")
+    fo, q = trim_sweep.read_sweep(values, "tt")
+    assert fo == {0: 1.3, 1: 1.28} and q[1] == 0.82
+
+
+def test_sweep_steps_known_answer():
+    fo = {code: 1.3 * 0.985 ** code for code in range(32)}
+    steps, failures = trim_sweep.analyse(fo)
+    assert failures == []
+    assert steps[1] == pytest.approx(1.5) and steps[31] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("bump", [5, 26])
+def test_sweep_reports_a_rise_wherever_it_is(bump):
+    fo = {code: 1.3 * 0.985 ** code for code in range(32)}
+    fo[bump] = fo[bump - 1] * 1.004
+    _, failures = trim_sweep.analyse(fo)
+    assert f"code {bump - 1} to {bump}: fo rises by 0.40 %, not monotonic" in failures
+
+
+def test_sweep_reports_a_large_step_and_a_missing_code():
+    fo = {code: 1.3 * 0.985 ** code for code in range(32)}
+    fo[16] = fo[15] * 0.96
+    del fo[30]
+    _, failures = trim_sweep.analyse(fo)
+    assert "code 15 to 16: step 4.00 % outside 0.5 to 3.0 %" in failures
+    assert "code 30: no fo" in failures
+
+
+def test_sweep_garbled_value_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    write_values(values, "tt", {0: "1.3x"})
+    with pytest.raises(trim_sweep.SweepError, match="is not a number"):
+        trim_sweep.read_sweep(values, "tt")
+
+
+def test_sweep_missing_file_and_corner_fail(tmp_path):
+    with pytest.raises(trim_sweep.SweepError, match="cannot read"):
+        trim_sweep.read_sweep(tmp_path / "none.csv", "tt")
+    values = tmp_path / "values.csv"
+    write_values(values, "tt", {0: 1.3})
+    with pytest.raises(trim_sweep.SweepError, match="no lp_fo value at ff_hot"):
+        trim_sweep.read_sweep(values, "ff_hot")
