@@ -80,7 +80,9 @@ def micron(layout, value):
 
 
 def lu_b(layout, cell, layers):
-    """N+ Activ outside NWell farther than 20 um from a P+ tie of the same substrate."""
+    """N+ Activ farther than 20 um from a P+ tie of its own isolated p-well,
+    or of the substrate outside every NBulay and n-well. Each piece of NBulay
+    not under NWell is one isolated p-well."""
     activ = region(layout, cell, layers, "Activ")
     psd = region(layout, cell, layers, "pSD")
     nwell = region(layout, cell, layers, "NWell")
@@ -88,13 +90,13 @@ def lu_b(layout, cell, layers):
     nplus = activ - psd - nwell
     ties = (activ & psd) - nwell
     reach = micron(layout, LU_B_DISTANCE)
-    far = db.Region()
-    # An isolated p-well is tied by its own taps, the substrate by those outside NBulay.
-    for inside in (True, False):
-        part = (nplus & buried) if inside else (nplus - buried)
-        taps = (ties & buried) if inside else (ties - buried)
-        far += part - taps.sized(reach)
-    return far.merged()
+    wells = buried - nwell
+
+    far = (nplus - buried) - (ties - buried).sized(reach)
+    for well in wells.each():
+        inside = db.Region(well)
+        far += (nplus & inside) - (ties & inside).sized(reach)
+    return far.merged(), wells.count()
 
 
 def wide_spacing(layout, cell, layers, name, width, run, spacing):
@@ -118,13 +120,12 @@ def places(layout, shapes, count=3):
 def check(gds, cell_name, lyp):
     layers = read_layer_map(lyp)
     layout, cell = read_layout(gds, cell_name)
-    results = []
-    far = lu_b(layout, cell, layers)
-    results.append(("LU.b", far.count(), places(layout, far)))
+    far, wells = lu_b(layout, cell, layers)
+    results = [("LU.b", far.count(), places(layout, far), f"{wells} isolated p-wells and the substrate")]
     for rule, names, width, run, spacing in WIDE_RULES:
         for name in names:
             errors = wide_spacing(layout, cell, layers, name, width, run, spacing)
-            results.append((f"{rule} {name}", errors.count(), places(layout, errors)))
+            results.append((f"{rule} {name}", errors.count(), places(layout, errors), ""))
     return results
 
 
@@ -141,9 +142,10 @@ def main():
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
     failed = 0
-    for rule, count, where in results:
+    for rule, count, where, checked in results:
         status = "FAIL" if count else "pass"
-        print(f"{status}  {rule:16s} {count} violations" + (f" at {where}" if count else ""))
+        print(f"{status}  {rule:16s} {count} violations" + (f" at {where}" if count else "")
+              + (f" ({checked})" if checked else ""))
         failed += count
     print(f"layout_rules: {args.gds}: {failed} violations")
     return 1 if failed else 0

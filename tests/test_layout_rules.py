@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_layout_rules.py    LU.b and wide-metal spacing on small drawn cases
 # ----------------------------------------------------------------------------
+import re
+
 import klayout.db as db
 import pytest
 
@@ -58,6 +60,59 @@ def test_lu_b_isolated_well_needs_its_own_tap(tmp_path):
     shapes = nplus_and_tie(3) + [("nBuLay", -1, -1, 3, 3)]
     result = run("layout_rules", draw(tmp_path / "lu.gds", shapes))
     assert violations(result, "LU.b") == 1 and result.code == 1
+
+
+# ============================================================================
+# LU.b, each isolated well on its own taps
+# ============================================================================
+
+def isolated_well(x0, x1):
+    # NBulay from x0 to x1, 10 um high, under a 1 um NWell ring on its edge
+    return [("nBuLay", x0, 0, x1, 10),
+            ("NWell", x0 - 0.5, -0.5, x1 + 0.5, 0.5), ("NWell", x0 - 0.5, 9.5, x1 + 0.5, 10.5),
+            ("NWell", x0 - 0.5, 0.5, x0 + 0.5, 9.5), ("NWell", x1 - 0.5, 0.5, x1 + 0.5, 9.5)]
+
+
+def nplus(x):
+    return [("Activ", x, 4, x + 2, 6)]
+
+
+def ptap(x):
+    return [("Activ", x, 4, x + 0.3, 6), ("pSD", x - 0.1, 3.9, x + 0.4, 6.1)]
+
+
+def mirrored(shapes):
+    return [(name, -x1, y0, -x0, y1) for name, x0, y0, x1, y1 in shapes]
+
+
+def two_wells(own_tap):
+    # well A from 0 to 30 um with its N+ at its right end, well B beside it
+    # with its tap 5 um from that N+
+    return (isolated_well(0, 30) + nplus(26) + ptap(own_tap)
+            + isolated_well(32, 42) + ptap(33) + nplus(38))
+
+
+@pytest.mark.parametrize("own_tap, count", [(2, 1), (7.5, 1), (8.5, 0), (23, 0)])
+@pytest.mark.parametrize("mirror", [False, True])
+def test_lu_b_counts_only_the_wells_own_taps(tmp_path, own_tap, count, mirror):
+    # A's own tap at 2, 7.5 or 8.5 um leaves the far edge of A's N+ 25.7,
+    # 20.2 or 19.2 um away
+    shapes = two_wells(own_tap)
+    result = run("layout_rules", draw(tmp_path / "wells.gds", mirrored(shapes) if mirror else shapes))
+    assert violations(result, "LU.b") == count, result.stdout
+    assert "(2 isolated p-wells and the substrate)" in result.stdout
+    if count:
+        x = float(re.search(r"LU.b .* at \(([-\d.]+),", result.stdout).group(1))
+        assert 26 < abs(x) <= 28 and (x < 0) == mirror
+
+
+@pytest.mark.parametrize("tie, count", [(-33, 1), (-27, 0)])
+def test_lu_b_substrate_ignores_a_wells_tap(tmp_path, tie, count):
+    # substrate N+ 11.3 um from a well's tap, and 24.7 or 18.7 um from a substrate tie
+    shapes = isolated_well(0, 30) + ptap(1) + nplus(20) + ptap(21) + nplus(-10) + ptap(tie)
+    result = run("layout_rules", draw(tmp_path / "lu.gds", shapes))
+    assert violations(result, "LU.b") == count, result.stdout
+    assert ("(-9.000, 5.000)" in result.stdout) == bool(count)
 
 
 def pair(layer, width, gap, run_length, other=0.3):
