@@ -61,8 +61,8 @@ layout: build/gds/cfoa.gds build/spice/cfoa_extracted.spice
 # signoff extract gives Magic's netlist. fingers.py merges its parallel
 # fingers, which ngspice needs for the biquad's operating point at ss and
 # -40 C, and isolwells.py adds the junctions of the isolated p-wells and the
-# follower n-wells, which Magic leaves out. The result is the CFOA's
-# simulated view.
+# follower n-wells, which Magic leaves out, on nets that the schematic must
+# have. The result is the CFOA's simulated view.
 build/gds/cfoa.gds: layout/cfoa/cfoa.tcl layout/cfoa/write.tcl
 	@mkdir -p build/gds/cfoa
 	rm -f $@ build/gds/cfoa_wells.txt build/gds/cfoa_nwells.txt
@@ -79,11 +79,12 @@ build/spice/cfoa_fingers.spice: build/extracted/cfoa.spice scripts/fingers.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/fingers.py $< $@
 
-build/spice/cfoa_extracted.spice: build/spice/cfoa_fingers.spice scripts/isolwells.py
+build/spice/cfoa_extracted.spice: build/spice/cfoa_fingers.spice build/xschem/cfoa.spice scripts/isolwells.py
 	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice \
-	    --nwells build/gds/cfoa_nwells.txt
+	    --nwells build/gds/cfoa_nwells.txt --schematic build/xschem/cfoa.spice
 
-# LU.b tap distance and wide-metal spacing, which the kit's deck leaves out
+# LU.b tap distance, wide-metal spacing and the NBulay ties to VDD, which
+# the kit's deck leaves out
 rules: build/gds/cfoa.gds
 	$(PYTHON) scripts/layout_rules.py $< --cell cfoa
 

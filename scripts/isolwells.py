@@ -2,16 +2,20 @@
 # ----------------------------------------------------------------------------
 # isolwells.py    Isolated-well junctions that Magic does not extract
 # ----------------------------------------------------------------------------
-# Usage: isolwells.py WELLS EXTRACTED OUT_EXTRACTED OUT_LEAKAGE [--nwells NWELLS]
-# WELLS lists "net width_um length_um" for each isolated p-well, as the
-# layout driver writes it. The kit's isolbox gives each well's two junction
-# capacitances at tt and 27 C: p-well to NBulay with the p-well at VDD/2 and
-# NBulay at VDD, and NBulay to substrate with the p-well shorted to NBulay.
-# NWELLS lists the follower PMOS n-wells in the same form. The kit has no
-# model of a plain n-well, so each takes the isolbox's outer junction to the
-# substrate at VDD/2. Both are added as capacitors to the extracted cell,
-# which OUT_EXTRACTED receives. OUT_LEAKAGE is a subcircuit cfoa_wells
-# (VDD VSS) of the same isolboxes for the power-down testbench.
+# Usage: isolwells.py WELLS EXTRACTED OUT_EXTRACTED OUT_LEAKAGE --schematic SPICE
+#                     [--nwells NWELLS]
+# WELLS lists "net ring width_um length_um" for each isolated p-well, as the
+# layout driver writes it, with the NBulay node as Magic names it. The kit's
+# isolbox gives each well's two junction capacitances at tt and 27 C: p-well
+# to NBulay with the p-well at VDD/2 and NBulay at VDD, and NBulay to
+# substrate with the p-well shorted to NBulay. NWELLS lists the follower PMOS
+# n-wells as "net width_um length_um". The kit has no model of a plain n-well,
+# so each takes the isolbox's outer junction to the substrate at VDD/2. Both
+# are added as capacitors to the extracted cell, which OUT_EXTRACTED receives.
+# OUT_LEAKAGE is a subcircuit cfoa_wells (VDD VSS) of the same isolboxes for
+# the power-down testbench. Every well net must be a net of the schematic
+# netlist SPICE, so a ring that reaches no label, which Magic names itself,
+# is refused.
 
 import argparse
 import math
@@ -24,30 +28,37 @@ import tempfile
 FREQUENCY = 1e6
 
 
-def read_wells(path):
+def read_wells(path, columns):
+    """Rows of the well list, the nets as text and the sizes as numbers."""
+    try:
+        table = open(path).read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error.strerror}")
     wells = []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            line = line.split("#", 1)[0].strip()
-            if not line:
-                continue
-            fields = line.split()
-            if len(fields) != 3:
-                raise SystemExit(f"{path}:{number}: expected 'net width_um length_um'")
-            try:
-                width, length = float(fields[1]), float(fields[2])
-            except ValueError:
-                raise SystemExit(f"{path}:{number}: size is not a number")
-            if not (width > 2.1 and length > 2.1):
-                raise SystemExit(f"{path}:{number}: an isolbox must be wider than 2.1 um")
-            wells.append((fields[0], width, length))
+    for number, line in enumerate(table, 1):
+        # Magic's own node names end in '#', so only a '#' after a space opens a comment.
+        fields = re.sub(r"(^|\s)#.*", "", line).split()
+        if not fields:
+            continue
+        if len(fields) != len(columns):
+            raise SystemExit(f"{path}:{number}: expected '{' '.join(columns)}'")
+        try:
+            width, length = float(fields[-2]), float(fields[-1])
+        except ValueError:
+            raise SystemExit(f"{path}:{number}: size is not a number")
+        if not (width > 2.1 and length > 2.1):
+            raise SystemExit(f"{path}:{number}: an isolbox must be wider than 2.1 um")
+        wells.append((*fields[:-2], width, length))
     if not wells:
         raise SystemExit(f"{path}: no wells")
     return wells
 
 
 def read_cell(path):
-    lines = open(path).read().splitlines()
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error.strerror}")
     start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s", line, re.I)), None)
     if start is None:
         raise SystemExit(f"{path}: no subcircuit")
@@ -56,7 +67,7 @@ def read_cell(path):
         raise SystemExit(f"{path}: subcircuit has no .ends")
     nets = {}
     for line in lines[start:end]:
-        if line.startswith("*") or "=" in line.split()[0]:
+        if not line.split() or line.startswith("*") or "=" in line.split()[0]:
             continue
         for token in line.split()[1:]:
             if "=" not in token:
@@ -71,12 +82,12 @@ def junctions(wells, vdd, kit, nwells=()):
             f".lib {kit}/ngspice/models/cornerDIO.lib dio_tt",
             ".temp 27",
             f"VSUP nbl 0 {vdd}"]
-    for index, (_, width, length) in enumerate(wells):
+    for index, (*_, width, length) in enumerate(wells):
         deck += [f"VPW{index} pw{index} 0 dc {vdd / 2} ac 1",
                  f"XPW{index} pw{index} nbl 0 isolbox w={width}u l={length}u",
                  f"VNB{index} nb{index} 0 dc {vdd} ac 1",
                  f"XNB{index} nb{index} nb{index} 0 isolbox w={width}u l={length}u"]
-    for index, (_, width, length) in enumerate(nwells):
+    for index, (*_, width, length) in enumerate(nwells):
         deck += [f"VNW{index} nw{index} 0 dc {vdd / 2} ac 1",
                  f"XNW{index} nw{index} nw{index} 0 isolbox w={width}u l={length}u"]
     names = []
@@ -111,23 +122,30 @@ def main():
     parser.add_argument("out_extracted")
     parser.add_argument("out_leakage")
     parser.add_argument("--nwells")
+    parser.add_argument("--schematic", required=True)
     parser.add_argument("--vdd", type=float, default=3.3)
     args = parser.parse_args()
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech")
 
-    wells = read_wells(args.wells)
-    nwells = read_wells(args.nwells) if args.nwells else []
+    wells = read_wells(args.wells, ["net", "ring", "width_um", "length_um"])
+    nwells = read_wells(args.nwells, ["net", "width_um", "length_um"]) if args.nwells else []
+    named = [("p-well", net) for net, ring, *_ in wells] + [("NBulay", ring) for net, ring, *_ in wells]
+    named += [("n-well", net) for net, *_ in nwells]
+    schematic = read_cell(args.schematic)[3]
+    for kind, net in named:
+        if net.upper() not in schematic:
+            raise SystemExit(f"{args.wells}: {kind} net {net} is not a net of the schematic {args.schematic}")
     lines, start, end, nets = read_cell(args.extracted)
-    for net in [well[0] for well in wells + nwells] + ["VDD", "VSS"]:
+    for net in [net for kind, net in named] + ["VDD", "VSS"]:
         if net.upper() not in nets:
             raise SystemExit(f"{args.extracted}: net {net} is not in the cell")
-    vdd, vss = nets["VDD"], nets["VSS"]
+    vss = nets["VSS"]
     caps, nwell_caps = junctions(wells, args.vdd, kit, nwells)
 
     added = [f"* isolated-well junctions from {args.wells}, kit isolbox at tt, 27 C"]
-    for index, ((net, width, length), (well, buried)) in enumerate(zip(wells, caps)):
-        added.append(f"Cisow{index} {nets[net.upper()]} {vdd} {well * 1e15:.3f}f")
-        added.append(f"Cisob{index} {vdd} {vss} {buried * 1e15:.3f}f")
+    for index, ((net, ring, width, length), (well, buried)) in enumerate(zip(wells, caps)):
+        added.append(f"Cisow{index} {nets[net.upper()]} {nets[ring.upper()]} {well * 1e15:.3f}f")
+        added.append(f"Cisob{index} {nets[ring.upper()]} {vss} {buried * 1e15:.3f}f")
     if nwells:
         added.append(f"* n-well junctions from {args.nwells}, isolbox outer junction at tt, 27 C")
     for index, ((net, width, length), well) in enumerate(zip(nwells, nwell_caps)):
@@ -139,7 +157,7 @@ def main():
                "* Each p-well is taken to VSS and each n-well to VDD, which gives its",
                "* junction the whole supply and so bounds the leakage from above.",
                ".subckt cfoa_wells VDD VSS"]
-    for index, (net, width, length) in enumerate(wells):
+    for index, (net, ring, width, length) in enumerate(wells):
         leakage.append(f"XISO{index} VSS VDD VSS isolbox w={width:g}u l={length:g}u")
     for index, (net, width, length) in enumerate(nwells):
         leakage.append(f"XNW{index} VDD VDD VSS isolbox w={width:g}u l={length:g}u")
@@ -147,8 +165,8 @@ def main():
     with open(args.out_leakage, "w") as out:
         out.write("\n".join(leakage) + "\n")
 
-    for (net, width, length), (well, buried) in zip(wells, caps):
-        print(f"{net:5s} {width:7.2f} x {length:6.2f} um  {well * 1e15:6.1f} fF to NBulay  "
+    for (net, ring, width, length), (well, buried) in zip(wells, caps):
+        print(f"{net:5s} {width:7.2f} x {length:6.2f} um  {well * 1e15:6.1f} fF to NBulay on {ring}  "
               f"{buried * 1e15:6.1f} fF NBulay to substrate", file=sys.stderr)
     for (net, width, length), well in zip(nwells, nwell_caps):
         print(f"{net:5s} {width:7.2f} x {length:6.2f} um  {well * 1e15:6.1f} fF n-well to substrate",

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# layout_rules.py    LU.b tap distance and wide-metal spacing on a GDS
+# layout_rules.py    LU.b, wide-metal spacing and NBulay ties on a GDS
 # ----------------------------------------------------------------------------
 # Usage: layout_rules.py GDS [--cell NAME] [--layers LYP]
 # Prints one line for each rule with its count of violations and the first
-# places, and exits 1 when any rule is violated or the input can't be read.
+# places, and exits 1 when any rule is violated and 2 when the input can't
+# be read.
 
 import argparse
 import os
@@ -14,6 +15,7 @@ import sys
 import klayout.db as db
 
 LU_B_DISTANCE = 20.0
+SUPPLY        = "VDD"
 
 # rule, layers, width over which the rule applies, parallel run, spacing
 WIDE_RULES = [
@@ -23,8 +25,9 @@ WIDE_RULES = [
     ("TM2.bR", ["TopMetal2"], 5.0, 50.0, 5.0),
 ]
 
-NEEDED = ["Activ", "pSD", "NWell", "nBuLay", "Metal1", "Metal2", "Metal3",
-          "Metal4", "Metal5", "TopMetal2"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+NEEDED = ["Activ", "pSD", "GatPoly", "Cont", "NWell", "nBuLay"] + METALS + VIAS
 
 
 class RuleError(Exception):
@@ -32,18 +35,20 @@ class RuleError(Exception):
 
 
 def read_layer_map(path):
-    """Drawing layers of the kit's KLayout layer properties, name to (layer, datatype)."""
+    """Drawing and text layers of the kit's KLayout layer properties, as
+    Metal1 and Metal1.text to (layer, datatype)."""
     try:
         text = open(path).read()
     except OSError as error:
         raise RuleError(f"cannot read the layer map {path}: {error}")
     layers = {}
-    for name, layer, datatype in re.findall(
-            r"<name>\s*([\w]+)\.drawing\s*</name>\s*<source>\s*(\d+)/(\d+)", text):
-        layers[name] = (int(layer), int(datatype))
-    missing = [name for name in NEEDED if name not in layers]
-    if missing:
-        raise RuleError(f"{path}: no drawing layer for " + ", ".join(missing))
+    for name, purpose, layer, datatype in re.findall(
+            r"<name>\s*(\w+)\.(drawing|text)\s*</name>\s*<source>\s*(\d+)/(\d+)", text):
+        layers[name if purpose == "drawing" else f"{name}.text"] = (int(layer), int(datatype))
+    for purpose, names in (("drawing", NEEDED), ("text", [f"{metal}.text" for metal in METALS])):
+        missing = [name for name in names if name not in layers]
+        if missing:
+            raise RuleError(f"{path}: no {purpose} layer for " + ", ".join(missing))
     return layers
 
 
@@ -99,6 +104,55 @@ def lu_b(layout, cell, layers):
     return far.merged(), wells.count()
 
 
+def ring_ties(layout, cell, layers):
+    """NBulay that reaches no VDD label of the top cell. NBulay joins the NWell
+    over it (its ring), NWell joins the N+ Activ inside it (the ring tap), Cont
+    joins Activ outside the gates and GatPoly to Metal1, and the vias lead on
+    up to TopMetal2. P+ Activ in an n-well and all Activ outside one join Cont
+    only, because toward the wells they are junctions or p-well taps."""
+    buried = region(layout, cell, layers, "nBuLay")
+    if buried.is_empty():
+        return buried, "no NBulay"
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    l2n.threads = 1
+    drawn = {}
+    for name in NEEDED:
+        index = layout.find_layer(*layers[name])
+        drawn[name] = l2n.make_layer(index if index is not None else layout.layer(*layers[name]), name)
+    diffusion = drawn["Activ"] - drawn["GatPoly"]
+    tap = (diffusion - drawn["pSD"]) & drawn["NWell"]
+    other = diffusion - tap
+    l2n.register(tap, "tap")
+    l2n.register(other, "diffusion")
+
+    stack = [drawn["nBuLay"], drawn["NWell"], tap, drawn["Cont"], drawn["Metal1"]]
+    for via, metal in zip(VIAS, METALS[1:]):
+        stack += [drawn[via], drawn[metal]]
+    for layer in stack + [other, drawn["GatPoly"]]:
+        l2n.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(other, drawn["Cont"])
+    l2n.connect(drawn["GatPoly"], drawn["Cont"])
+    l2n.extract_netlist()
+
+    supply, labels = db.Region(), 0
+    for metal in METALS:
+        index = layout.find_layer(*layers[f"{metal}.text"])
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if not shape.is_text() or shape.text.string != SUPPLY:
+                continue
+            labels += 1
+            net = l2n.probe_net(drawn[metal], db.Point(shape.text.x, shape.text.y))
+            if net is not None:
+                supply += l2n.shapes_of_net(net, drawn["nBuLay"], True)
+    checked = f"{buried.count()} NBulay to {SUPPLY}" + ("" if labels else f", no {SUPPLY} label in {cell.name}")
+    return buried.not_interacting(supply), checked
+
+
 def wide_spacing(layout, cell, layers, name, width, run, spacing):
     metal = region(layout, cell, layers, name)
     half = micron(layout, width / 2)
@@ -122,6 +176,8 @@ def check(gds, cell_name, lyp):
     layout, cell = read_layout(gds, cell_name)
     far, wells = lu_b(layout, cell, layers)
     results = [("LU.b", far.count(), places(layout, far), f"{wells} isolated p-wells and the substrate")]
+    untied, checked = ring_ties(layout, cell, layers)
+    results.append(("ring tie", untied.count(), places(layout, untied), checked))
     for rule, names, width, run, spacing in WIDE_RULES:
         for name in names:
             errors = wide_spacing(layout, cell, layers, name, width, run, spacing)

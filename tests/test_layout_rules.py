@@ -1,25 +1,31 @@
 # ----------------------------------------------------------------------------
-# test_layout_rules.py    LU.b and wide-metal spacing on small drawn cases
+# test_layout_rules.py    Layout rules on drawn cases and the drawn CFOA
 # ----------------------------------------------------------------------------
 import re
+import shutil
+import subprocess
 
 import klayout.db as db
 import pytest
 
-from support import run
+from support import CASES, ROOT, run
 
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
-          "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "TopMetal2": (134, 0)}
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0), "Cont": (6, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25),
+          "Metal3": (30, 0), "TopMetal2": (134, 0)}
 
 
-def draw(path, shapes):
-    """Write a one-cell GDS from (layer name, x0, y0, x1, y1) in um."""
+def draw(path, shapes, labels=()):
+    """Write a one-cell GDS from (layer name, x0, y0, x1, y1) in um and
+    (layer name, text, x, y) labels."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("case")
     for name, x0, y0, x1, y1 in shapes:
         index = layout.layer(*LAYERS[name])
         cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+    for name, text, x, y in labels:
+        cell.shapes(layout.layer(*LAYERS[name])).insert(db.DText(text, x, y))
     layout.write(str(path))
     return path
 
@@ -99,6 +105,7 @@ def test_lu_b_counts_only_the_wells_own_taps(tmp_path, own_tap, count, mirror):
     # 20.2 or 19.2 um away
     shapes = two_wells(own_tap)
     result = run("layout_rules", draw(tmp_path / "wells.gds", mirrored(shapes) if mirror else shapes))
+    # the rings are left untied, which the ring tie reports
     assert violations(result, "LU.b") == count, result.stdout
     assert "(2 isolated p-wells and the substrate)" in result.stdout
     if count:
@@ -113,6 +120,66 @@ def test_lu_b_substrate_ignores_a_wells_tap(tmp_path, tie, count):
     result = run("layout_rules", draw(tmp_path / "lu.gds", shapes))
     assert violations(result, "LU.b") == count, result.stdout
     assert ("(-9.000, 5.000)" in result.stdout) == bool(count)
+
+
+# ============================================================================
+# Ring tie, each NBulay and its ring on the VDD label
+# ============================================================================
+
+def ring_tap(x, via=True, kind="N+"):
+    # N+ tap in the ring's left side, Cont to Metal1, Via1 to the Metal2 track
+    shapes = [("Activ", x - 0.4, 4, x + 0.4, 6), ("Cont", x - 0.1, 4.9, x + 0.1, 5.1),
+              ("Metal1", x - 0.4, 4.5, x + 0.4, 5.5)]
+    if kind == "P+":
+        shapes.append(("pSD", x - 0.45, 3.95, x + 0.45, 6.05))
+    if via:
+        shapes.append(("Via1", x - 0.1, 4.9, x + 0.1, 5.1))
+    return shapes
+
+
+TRACK = [("Metal2", -20, 4.6, 33, 5.4)]
+LABEL = [("Metal2.text", "VDD", -19, 5)]
+
+
+@pytest.mark.parametrize("tied, places", [
+    ((True, True), []),
+    ((False, True), ["(5.000, 5.000)"]),
+    ((True, False), ["(25.000, 5.000)"]),
+    ((False, False), ["(5.000, 5.000)", "(25.000, 5.000)"]),
+])
+def test_ring_tie_finds_each_untied_well(tmp_path, tied, places):
+    shapes = TRACK[:]
+    for x0, via in zip((0, 20), tied):
+        shapes += isolated_well(x0, x0 + 10) + ring_tap(x0, via)
+    result = run("layout_rules", draw(tmp_path / "rings.gds", shapes, LABEL))
+    assert violations(result, "ring tie") == len(places), result.stdout
+    assert result.code == (1 if places else 0)
+    assert "(2 NBulay to VDD)" in result.stdout
+    for place in places:
+        assert place in result.stdout
+
+
+@pytest.mark.parametrize("case", ["P+ tap", "ring beside the NBulay", "label off the metal", "VSS label"])
+def test_ring_tie_needs_the_whole_path(tmp_path, case):
+    well = isolated_well(0, 10)
+    tap = ring_tap(0, kind="P+" if case == "P+ tap" else "N+")
+    label = LABEL
+    if case == "ring beside the NBulay":
+        well = [("nBuLay", 1, 1, 9, 9)] + well[1:]
+    if case == "label off the metal":
+        label = [("Metal2.text", "VDD", -19, 7)]
+    if case == "VSS label":
+        label = [("Metal2.text", "VSS", -19, 5)]
+    result = run("layout_rules", draw(tmp_path / "ring.gds", TRACK + well + tap, label))
+    assert violations(result, "ring tie") == 1 and result.code == 1, result.stdout
+    if case == "VSS label":
+        assert "no VDD label in case" in result.stdout
+
+
+def test_ring_tie_finds_nbulay_without_a_ring(tmp_path):
+    shapes = TRACK + isolated_well(0, 10) + ring_tap(0) + [("nBuLay", 30, 0, 40, 10)]
+    result = run("layout_rules", draw(tmp_path / "ring.gds", shapes, LABEL))
+    assert violations(result, "ring tie") == 1 and "(35.000, 5.000)" in result.stdout
 
 
 def pair(layer, width, gap, run_length, other=0.3):
@@ -165,3 +232,79 @@ def test_layer_map_without_metal_fails(tmp_path):
                    "<source>1/0</source></properties></layer-properties>\n")
     result = run("layout_rules", draw(tmp_path / "lu.gds", nplus_and_tie(3)), "--layers", lyp)
     assert result.code == 2 and "no drawing layer for" in result.stderr
+
+
+# ============================================================================
+# Drawn CFOA with MN7's ring untied
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def floating_ring(tmp_path_factory):
+    """The CFOA drawn by Magic, as the Makefile does, from a copy of
+    layout/cfoa with the floating-ring patch applied."""
+    folder = tmp_path_factory.mktemp("floating_ring")
+    shutil.copytree(ROOT / "layout" / "cfoa", folder / "layout" / "cfoa")
+    subprocess.run(["git", "apply", str(CASES / "layout_rules" / "mn7_ring_floating.patch")],
+                   cwd=folder, check=True)
+    subprocess.run(["make", "-s", "-f", str(ROOT / "Makefile"), "build/gds/cfoa.gds"],
+                   cwd=folder, check=True, capture_output=True, timeout=120)
+    return folder
+
+
+def widest_well(path):
+    """Box of the widest piece of NBulay outside NWell, which is MN7's p-well."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    shapes = {name: db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS[name])))
+              for name in ("nBuLay", "NWell", "Activ", "pSD")}
+    well = max((shapes["nBuLay"] - shapes["NWell"]).each(), key=lambda polygon: polygon.bbox().width())
+    return layout, cell, shapes, well.bbox()
+
+
+def place(result, rule):
+    match = re.search(rf"FAIL  {re.escape(rule)} +\d+ violations at \(([-\d.]+), ([-\d.]+)\)", result.stdout)
+    assert match, result.stdout
+    return db.DPoint(float(match.group(1)), float(match.group(2)))
+
+
+def test_floating_ring_fails_the_ring_tie(floating_ring):
+    gds = floating_ring / "build" / "gds" / "cfoa.gds"
+    result = run("layout_rules", gds, "--cell", "cfoa")
+    assert violations(result, "ring tie") == 1 and result.code == 1, result.stdout
+    assert violations(result, "LU.b") == 0
+    layout, cell, shapes, well = widest_well(gds)
+    assert well.to_dtype(layout.dbu).contains(place(result, "ring tie"))
+
+
+def test_floating_ring_is_refused_by_isolwells(floating_ring):
+    schematic = ROOT / "build" / "xschem" / "cfoa.spice"
+    assert schematic.is_file(), "make netlists writes the schematic netlist"
+    (floating_ring / "build" / "xschem").mkdir()
+    shutil.copy(schematic, floating_ring / "build" / "xschem")
+    subprocess.run(["signoff", "extract", "layout/cfoa/extract.toml", "cfoa"],
+                   cwd=floating_ring, check=True, capture_output=True, timeout=120)
+    gds = floating_ring / "build" / "gds"
+    wells = [line.split() for line in (gds / "cfoa_wells.txt").read_text().splitlines()
+             if not line.startswith("#")]
+    assert [ring for net, ring, *_ in wells if ring != "VDD"] == [ring for net, ring, *_ in wells if net == "W"]
+    result = run("isolwells", gds / "cfoa_wells.txt", floating_ring / "build" / "extracted" / "cfoa.spice",
+                 floating_ring / "out.spice", floating_ring / "leak.spice",
+                 "--nwells", gds / "cfoa_nwells.txt", "--schematic", floating_ring / "build" / "xschem" / "cfoa.spice")
+    assert result.code != 0 and not (floating_ring / "out.spice").exists()
+    assert re.search(r"NBulay net \S+# is not a net of the schematic", result.stderr), result.stderr
+
+
+def test_well_tapped_at_one_end_fails_lu_b(floating_ring, tmp_path):
+    # MN7's p-well taps kept within 3 um of its left end, the taps of the
+    # neighbouring wells left as drawn
+    layout, cell, shapes, well = widest_well(floating_ring / "build" / "gds" / "cfoa.gds")
+    cut = db.Region(db.Box(well.left + int(3 / layout.dbu), well.bottom, well.right, well.top))
+    activ = layout.find_layer(*LAYERS["Activ"])
+    kept = shapes["Activ"] - (shapes["Activ"] & shapes["pSD"] & cut)
+    cell.shapes(activ).clear()
+    cell.shapes(activ).insert(kept)
+    layout.write(str(tmp_path / "cut.gds"))
+    result = run("layout_rules", tmp_path / "cut.gds", "--cell", "cfoa")
+    assert violations(result, "LU.b") == 1, result.stdout
+    assert well.to_dtype(layout.dbu).contains(place(result, "LU.b"))

@@ -401,7 +401,7 @@ proc isolated {row x size source drain} {
     taps $row $x $size [split $size $source $drain]
     isolation [expr {$x - $half_x}] [expr {$y($row) - $half_y}] \
         [expr {$x + $half_x}] [expr {$y($row) + $half_y}]
-    lappend ::wells [list $source [expr {2 * $half_x + 1.61}] [expr {2 * $half_y + 1.61}]]
+    lappend ::wells [list $source [expr {2 * $half_x + 1.61}] [expr {2 * $half_y + 1.61}] $x $y($row)]
     foreach side {-1 1} {
         set ring [expr {$x + $side * ($half_x + 0.03)}]
         ring_tap $ring [expr {$y($row) + [dict get [set ::track($row)] VDD]}]
@@ -409,8 +409,8 @@ proc isolated {row x size source drain} {
     }
 }
 
-# the well list, source net and outer width and length, for the junctions
-# that Magic does not extract
+# the well list, source net, outer width and length and centre, for the
+# junctions that Magic does not extract
 set wells {}
 
 proc outer {size} { expr {[ring_x $size] + 1.7 + 0.805 + 0.4} }

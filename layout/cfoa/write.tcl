@@ -10,10 +10,16 @@ if {[catch {source ../../../layout/cfoa/cfoa.tcl} message]} {
 }
 gds write ../cfoa.gds
 
+# Each well's NBulay node is named by Magic from the labels, so a ring that
+# reaches no label gets a made-up name, which isolwells.py refuses.
 set file [open ../cfoa_wells.txt w]
-puts $file "# net  width_um  length_um   isolated p-wells of cfoa, outer ring size"
+puts $file "# net  ring  width_um  length_um   isolated p-wells of cfoa, NBulay node, outer ring size"
 foreach well $wells {
-    puts $file [format "%-5s %8.3f %8.3f" {*}$well]
+    lassign $well net width length centre_x centre_y
+    box [expr {$centre_x - 0.05}] [expr {$centre_y - 0.05}] [expr {$centre_x + 0.05}] [expr {$centre_y + 0.05}]
+    select clear
+    select area dnwell
+    puts $file [format "%-5s %-5s %8.3f %8.3f" $net [getnode] $width $length]
 }
 close $file
 
