@@ -16,9 +16,6 @@ set_timing_derate -early -net_delay  0.95
 set_timing_derate -late  -net_delay  1.05
 
 # ports
-# en and bias_rdy enter through two-stage synchronisers and rst_n is an
-# asynchronous reset. They still get a fifth of the period, so that the flow
-# buffers and times every input path.
 set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
@@ -29,3 +26,23 @@ set_output_delay -clock clk -min 0.0                    $outputs
 
 # level-shifter inputs in the analog cell
 set_load 0.01 $outputs
+
+# ============================================================================
+# Exceptions
+# ============================================================================
+# en and bias_rdy change at any time against clk and drive only the first
+# flop of their two-stage synchronisers, so they are not timed.
+set_false_path -from [get_ports {en bias_rdy}]
+
+# hold_cycles is a pin setting, changed only while en is low. count loads it
+# on the fourth edge after en rises at the earliest (two synchroniser stages,
+# the step into BIAS and the load), so the path gets three periods for setup.
+# It never changes next to a load edge, so it has no hold check.
+set_multicycle_path -setup 3 -from [get_ports hold_cycles*]
+set_false_path      -hold    -from [get_ports hold_cycles*]
+
+# rst_n asserts asynchronously. The RTL has no reset synchroniser, so its
+# release is timed as if the chip's own synchroniser on clk drives it, with
+# the input delays above. At the edge nearest the release every flop but the
+# synchronisers' first stages has its own reset value at D, so a release that
+# misses this budget still leaves a known state.
