@@ -1,14 +1,32 @@
 # ----------------------------------------------------------------------------
 # corners.tcl    Worst slack of each corner after the final report
 # ----------------------------------------------------------------------------
+# One line a corner and check: corner, check, slack in ns, start and end pin.
+# setup and hold cover every path and must agree with the flow's metrics.
+
+set registers [all_registers -clock_pins]
+set checks [list \
+    setup     max setup    {} \
+    hold      min hold     {} \
+    reg_setup max setup    [list -from $registers -to [all_registers -data_pins]] \
+    reg_hold  min hold     [list -from $registers -to [all_registers -data_pins]] \
+    recovery  max recovery [list -to [all_registers -async_pins]] \
+    removal   min removal  [list -to [all_registers -async_pins]]]
+
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 foreach corner $::env(CORNERS) {
-    foreach {check delay} {setup max hold min} {
-        set path [lindex [find_timing_paths -path_delay $delay -corner $corner -sort_by_slack] 0]
+    foreach {check delay role through} $checks {
+        set path [lindex [find_timing_paths -path_delay $delay -corner $corner -sort_by_slack {*}$through] 0]
         if { $path == "" } {
             error "corners.tcl: no $check path at corner $corner"
         }
-        puts $report [format "%-6s %-5s %.4f" $corner $check [sta::format_time [$path slack] 4]]
+        if { $check != "setup" && $check != "hold" && [$path check_role] != $role } {
+            error "corners.tcl: $check path at corner $corner ends in a [$path check_role] check"
+        }
+        set start [get_full_name [[[$path path] start_path] pin]]
+        set end   [get_full_name [$path pin]]
+        puts $report [format "%-6s %-9s %.4f %s %s" $corner $check \
+                          [sta::format_time [$path slack] 4] $start $end]
     }
 }
 close $report

@@ -3,10 +3,11 @@
 # flow_report.py    Slack, route and derate figures of an ORFS run
 # ----------------------------------------------------------------------------
 # The slacks are the worst of the per-corner report that flow/corners.tcl adds
-# to the final stage, and must agree with the flow's own worst-slack metrics.
-# The derate is the least margin that the final SDC sets, early and late, on
-# cell and net delays of clock and data paths. A combination that no
-# set_timing_derate covers counts as 0 %.
+# to the final stage. Its setup and hold cover every path and must agree with
+# the flow's own worst-slack metrics, and no register-to-register or reset
+# check may be worse than them. The derate is the least margin that the final
+# SDC sets, early and late, on cell and net delays of clock and data paths. A
+# combination that no set_timing_derate covers counts as 0 %.
 
 import argparse
 import itertools
@@ -18,29 +19,38 @@ from pathlib import Path
 
 from wrdata import MeasureError, print_figures
 
-CORNER_LINE = re.compile(r"(\S+)\s+(setup|hold)\s+(-?\d+(?:\.\d+)?)")
+CHECKS = ("setup", "hold", "reg_setup", "reg_hold", "recovery", "removal")
+WITHIN = {"setup": ("reg_setup", "recovery"), "hold": ("reg_hold", "removal")}
+CORNER_LINE = re.compile(r"(\S+)\s+(\S+)\s+(-?\d+(?:\.\d+)?)\s+(\S+)\s+(\S+)")
 AGREEMENT_NS = 1e-3
 
 
-def worst_slacks(text, corners):
+def worst_paths(text, corners):
+    """Worst path of each check over CORNERS: slack, corner, start and end."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         match = CORNER_LINE.fullmatch(line.strip())
-        if not match:
-            raise MeasureError(f"corner report line {number} is not 'CORNER setup|hold SLACK': {line!r}")
-        corner, check, slack = match.groups()
+        if not match or match.group(2) not in CHECKS:
+            raise MeasureError(f"corner report line {number} is not 'CORNER CHECK SLACK START END': {line!r}")
+        corner, check, slack, start, end = match.groups()
         if (corner, check) in found:
             raise MeasureError(f"corner report gives {check} at {corner} twice")
-        found[corner, check] = float(slack)
+        found[corner, check] = (float(slack), corner, start, end)
 
     worst = {}
-    for check in ("setup", "hold"):
+    for check in CHECKS:
         missing = [corner for corner in corners if (corner, check) not in found]
         if missing:
             raise MeasureError(f"corner report has no {check} slack at {', '.join(missing)}")
-        worst[check] = min(found[corner, check] for corner in corners)
+        worst[check] = min((found[corner, check] for corner in corners), key=lambda path: path[0])
+
+    for check, parts in WITHIN.items():
+        for part in parts:
+            if worst[part][0] < worst[check][0] - AGREEMENT_NS:
+                raise MeasureError(f"{part} slack {worst[part][0]} ns is below the worst {check} "
+                                   f"slack {worst[check][0]} ns")
     return worst
 
 
@@ -63,10 +73,11 @@ TRANSITIONS = ("rise", "fall")
 def derate_pct(sdc_text):
     factors = {}
     specific = []
-    for command in sdc_text.splitlines():
-        words = shlex.split(command, comments=True)
-        if not words or words[0] != "set_timing_derate":
+    # write_sdc breaks long commands with a backslash at the end of the line
+    for command in re.sub(r"\\\n\s*", " ", sdc_text).splitlines():
+        if command.split()[:1] != ["set_timing_derate"]:
             continue
+        words = shlex.split(command, comments=True)
         flags = {word[1:] for word in words[1:] if word.startswith("-")}
         values = [word for word in words[1:] if not word.startswith("-")]
         if not values:
@@ -112,22 +123,22 @@ def figures(work, design, platform, corners, variant="base"):
     logs = work / "logs" / platform / design / variant
     results = work / "results" / platform / design / variant
 
-    worst = worst_slacks(read_text(reports / "6_corners.rpt"), corners)
+    worst = worst_paths(read_text(reports / "6_corners.rpt"), corners)
     finish = read_json(logs / "6_report.json")
     for check in ("setup", "hold"):
         flow_worst = metric(finish, f"finish__timing__{check}__ws")
-        if abs(flow_worst - worst[check]) > AGREEMENT_NS:
-            raise MeasureError(f"{check} slack {worst[check]} ns of the corner report differs from "
+        if abs(flow_worst - worst[check][0]) > AGREEMENT_NS:
+            raise MeasureError(f"{check} slack {worst[check][0]} ns of the corner report differs from "
                                f"the flow's worst {flow_worst} ns")
 
     violations = metric(read_json(logs / "5_2_route.json"), "detailedroute__route__drc_errors")
     if violations != int(violations) or violations < 0:
         raise MeasureError(f"route violations are not a count: {violations}")
 
-    return {"setup_slack_ns": worst["setup"],
-            "hold_slack_ns": worst["hold"],
-            "route_violations": int(violations),
-            "derate_pct": derate_pct(read_text(results / "6_final.sdc"))}
+    found = {f"{check}_slack_ns": worst[check][0] for check in CHECKS}
+    found["route_violations"] = int(violations)
+    found["derate_pct"] = derate_pct(read_text(results / "6_final.sdc"))
+    return found, worst
 
 
 def main():
@@ -138,11 +149,14 @@ def main():
     parser.add_argument("--corners", default="slow,fast")
     arguments = parser.parse_args()
     try:
-        found = figures(arguments.work, arguments.design, arguments.platform,
-                        arguments.corners.split(","))
+        found, worst = figures(arguments.work, arguments.design, arguments.platform,
+                               arguments.corners.split(","))
     except MeasureError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
+    for check in CHECKS:
+        slack, corner, start, end = worst[check]
+        print(f"flow_report: worst {check} {slack:.4f} ns at {corner}, {start} to {end}", file=sys.stderr)
     print_figures(found)
     return 0
 

@@ -34,29 +34,64 @@ def copy(tmp_path):
 def test_run_excerpt():
     result = report(RUN)
     assert result.code == 0, result.stderr
-    assert result.figures == {"setup_slack_ns": pytest.approx(29.9319, abs=1e-4),
-                              "hold_slack_ns": pytest.approx(0.1139, abs=1e-4),
+    assert result.figures == {"setup_slack_ns": pytest.approx(30.6527, abs=1e-4),
+                              "hold_slack_ns": pytest.approx(0.1270, abs=1e-4),
+                              "reg_setup_slack_ns": pytest.approx(38.1439, abs=1e-4),
+                              "reg_hold_slack_ns": pytest.approx(0.1270, abs=1e-4),
+                              "recovery_slack_ns": pytest.approx(30.6527, abs=1e-4),
+                              "removal_slack_ns": pytest.approx(0.3054, abs=1e-4),
                               "route_violations": 0,
                               "derate_pct": pytest.approx(5.0, abs=1e-6)}
+    assert ("worst reg_setup 38.1439 ns at slow, state[2]$_DFF_PN0_/Q to count[1]$_DFFE_PN0P_/D"
+            in result.stderr)
+    assert "worst removal 0.3054 ns at fast, rst_n to rdy_sync[0]$_DFF_PN0_/RESET_B" in result.stderr
 
 
 # worst over corners
-@pytest.mark.parametrize("lines, setup, hold", [
-    (["slow setup 1.5", "slow hold 0.4", "fast setup 3.0", "fast hold 0.2"], 1.5, 0.2),
-    (["fast setup 1.5", "fast hold 0.4", "slow setup 3.0", "slow hold 0.2"], 1.5, 0.2),
-    (["slow setup -0.3", "fast setup 0.7", "slow hold 0.05", "fast hold -0.01"], -0.3, -0.01),
-    (["fast setup 0.7", "slow setup -0.3", "fast hold -0.01", "slow hold 0.05"], -0.3, -0.01),
-])
-def test_worst_in_both_orders(lines, setup, hold):
-    worst = flow_report.worst_slacks("\n".join(lines), ["slow", "fast"])
-    assert worst == {"setup": setup, "hold": hold}
+def corner_report(slacks):
+    """A report in which every check has slack 5 ns, setup and hold 1 ns, but SLACKS."""
+    lines = []
+    for corner in ("slow", "fast"):
+        for check in flow_report.CHECKS:
+            slack = slacks.get((corner, check), 1.0 if check in ("setup", "hold") else 5.0)
+            lines.append(f"{corner} {check} {slack:.4f} {corner}_{check}/Q {corner}_{check}/D")
+    return "\n".join(lines)
 
 
-def test_flow_metric_must_agree(copy):
-    (copy / CORNERS).write_text("slow setup 29.9319\nslow hold 0.3450\n"
-                                "fast setup 31.0028\nfast hold 0.2139\n")
+@pytest.mark.parametrize("check", flow_report.CHECKS)
+@pytest.mark.parametrize("worse", ["slow", "fast"])
+def test_worst_in_both_orders(check, worse):
+    better = "fast" if worse == "slow" else "slow"
+    low, high = (0.25, 0.75) if check in ("setup", "hold") else (2.5, 3.5)
+    text = corner_report({(worse, check): low, (better, check): high})
+    worst = flow_report.worst_paths(text, ["slow", "fast"])
+    assert worst[check] == (low, worse, f"{worse}_{check}/Q", f"{worse}_{check}/D")
+
+
+def test_negative_slack_is_worst():
+    text = corner_report({("slow", "setup"): -0.3, ("fast", "setup"): 0.7,
+                          ("slow", "reg_setup"): -0.3, ("fast", "hold"): -0.01,
+                          ("fast", "removal"): -0.01})
+    worst = flow_report.worst_paths(text, ["slow", "fast"])
+    assert worst["setup"][:2] == (-0.3, "slow") and worst["hold"][:2] == (-0.01, "fast")
+    assert worst["removal"][:2] == (-0.01, "fast")
+
+
+@pytest.mark.parametrize("check, part", [("setup", "reg_setup"), ("setup", "recovery"),
+                                         ("hold", "reg_hold"), ("hold", "removal")])
+def test_part_below_the_whole_fails(check, part):
+    text = corner_report({("fast", part): 0.5})
+    with pytest.raises(MeasureError, match=f"{part} slack 0.5 ns is below the worst {check}"):
+        flow_report.worst_paths(text, ["slow", "fast"])
+
+
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_flow_metric_must_agree(copy, check):
+    metrics = json.loads((copy / FINISH).read_text())
+    metrics[f"finish__timing__{check}__ws"] += 0.002
+    (copy / FINISH).write_text(json.dumps(metrics))
     result = report(copy)
-    assert result.code != 0 and "differs" in result.stderr
+    assert result.code != 0 and f"{check} slack" in result.stderr and "differs" in result.stderr
 
 
 # derate
@@ -77,6 +112,9 @@ def test_flow_metric_must_agree(copy):
     ("set_timing_derate -early 0.95\nset_timing_derate -late 1.05\n"
      "set_timing_derate -late 1.03 [get_cells {u1}]\n", 3.0),
     ("create_clock -name clk -period 40.0 [get_ports {clk}]\n", 0.0),
+    ("set_timing_derate -early\\\n    0.95\nset_timing_derate -late\\\n    1.05\n", 5.0),
+    ("set_false_path\\\n    -from [list [get_ports {en}]\\\n    [get_ports {bias_rdy}]]\n"
+     "set_timing_derate -early 0.95\nset_timing_derate -late 1.05\n", 5.0),
 ])
 def test_derate(sdc, expected):
     assert flow_report.derate_pct(sdc) == pytest.approx(expected, abs=1e-9)
@@ -100,11 +138,22 @@ def test_missing_report(copy, name):
     assert result.figures == {}
 
 
+def rewritten(text, old, new):
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+WHOLE = (RUN / CORNERS).read_text()
+
+
 @pytest.mark.parametrize("text", [
-    "slow setup 29.9319\nslow hold 0.3450\nfast setup 31.0028\n",
-    "slow setup 29.9319\nslow hold 0.3450\nfast setup 31.0028\nfast hold 0.11x9\n",
-    "slow setup 29.9319\nslow hold 0.3450\nfast setup 31.0028\nfast hold\n",
-    "slow setup 29.9319\nslow hold 0.3450\nslow hold 0.3450\nfast setup 31.0028\nfast hold 0.1139\n",
+    rewritten(WHOLE, "fast   removal   0.3054 rst_n rdy_sync[0]$_DFF_PN0_/RESET_B\n", ""),
+    rewritten(WHOLE, "0.3054", "0.3O54"),
+    rewritten(WHOLE, "0.3054 rst_n rdy_sync[0]$_DFF_PN0_/RESET_B", "0.3054"),
+    rewritten(WHOLE, "0.3054 rst_n rdy_sync[0]$_DFF_PN0_/RESET_B", "0.3054 rst_n"),
+    rewritten(WHOLE, "fast   removal", "fast   release"),
+    WHOLE + "fast   hold      0.1270 state[3]$_DFF_PN0_/Q state[2]$_DFF_PN0_/D\n",
+    "slow setup 29.9319\nslow hold 0.3450\nfast setup 31.0028\nfast hold 0.1139\n",
     "",
 ])
 def test_garbled_corner_report(copy, text):
