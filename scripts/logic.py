@@ -72,6 +72,7 @@ def measure(arguments):
     if arguments.only in (None, "reset"):
         log = simulate("reset", [arguments.reset_bench, arguments.rtl], folder)
         figures["unknown_outputs"] = figure(log, "unknown_outputs", "reset")
+        figures["unknown_state"] = figure(log, "unknown_state", "reset")
         sys.stderr.write(log)
 
     if arguments.only in (None, "wake"):

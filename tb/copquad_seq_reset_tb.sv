@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// copquad_seq_reset_tb.sv    Unknown outputs of the sequencer after reset
+// copquad_seq_reset_tb.sv    Unknown outputs and state of the sequencer after reset
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -27,6 +27,32 @@ module copquad_seq_reset_tb;
         .ready       (ready)
     );
 
+    // ========================================================================
+    // Second sequencer, every input known
+    // ========================================================================
+    // It sees the same stimulus with en and bias_rdy low, hold_cycles at 15
+    // and rst_n high wherever the first sees them unknown, so any unknown flop
+    // after its reset is the design's own.
+    logic       known_rst_n, known_en, known_bias_rdy;
+    logic [3:0] known_hold_cycles;
+    logic       known_bias_en, known_hold, known_ready;
+
+    assign known_rst_n       = (rst_n === 1'b0) ? 1'b0 : 1'b1;
+    assign known_en          = (en === 1'b1) ? 1'b1 : 1'b0;
+    assign known_bias_rdy    = (bias_rdy === 1'b1) ? 1'b1 : 1'b0;
+    assign known_hold_cycles = $isunknown(hold_cycles) ? 4'd15 : hold_cycles;
+
+    copquad_seq known (
+        .clk         (clk),
+        .rst_n       (known_rst_n),
+        .en          (known_en),
+        .bias_rdy    (known_bias_rdy),
+        .hold_cycles (known_hold_cycles),
+        .bias_en     (known_bias_en),
+        .hold        (known_hold),
+        .ready       (known_ready)
+    );
+
     // the clock starts only after reset is asserted, as at power-up
     always #(PERIOD_NS / 2.0) clk = clock_on ? ~clk : 1'b0;
 
@@ -48,6 +74,30 @@ module copquad_seq_reset_tb;
                 unknown_hold++;
             if ($isunknown(ready))
                 unknown_ready++;
+        end
+    end
+
+    // ========================================================================
+    // Unknown flops of the second sequencer, on the same samples
+    // ========================================================================
+    int unknown_en_sync  = 0;
+    int unknown_rdy_sync = 0;
+    int unknown_state    = 0;
+    int unknown_count    = 0;
+    int unknown_outputs  = 0;
+
+    initial #0.25 forever #1 begin
+        if (counting) begin
+            if ($isunknown(known.en_sync))
+                unknown_en_sync++;
+            if ($isunknown(known.rdy_sync))
+                unknown_rdy_sync++;
+            if ($isunknown(known.state))
+                unknown_state++;
+            if ($isunknown(known.count))
+                unknown_count++;
+            if ($isunknown(known_bias_en) || $isunknown(known_hold) || $isunknown(known_ready))
+                unknown_outputs++;
         end
     end
 
@@ -99,6 +149,10 @@ module copquad_seq_reset_tb;
         $display("unknown samples, 1 ns apart: bias_en %0d, hold %0d, ready %0d",
                  unknown_bias_en, unknown_hold, unknown_ready);
         $display("logic.unknown_outputs = %0d", unknown_bias_en + unknown_hold + unknown_ready);
+        $display("unknown samples, every input known: en_sync %0d, rdy_sync %0d, state %0d, count %0d, outputs %0d",
+                 unknown_en_sync, unknown_rdy_sync, unknown_state, unknown_count, unknown_outputs);
+        $display("logic.unknown_state = %0d",
+                 unknown_en_sync + unknown_rdy_sync + unknown_state + unknown_count + unknown_outputs);
         $finish;
     end
 
