@@ -67,7 +67,7 @@ def test_reset_counts_an_unreset_counter(tmp_path):
 
 
 @pytest.mark.parametrize("line, samples, shown", [
-    # two edges after the release at 280 ns shift en and bias_rdy through
+    # the edges at 280 and 320 ns after the release shift en and bias_rdy in
     ("            en_sync  <= 2'b00;\n", 309, "en_sync 309, rdy_sync 0"),
     ("            rdy_sync <= 2'b00;\n", 309, "en_sync 0, rdy_sync 309"),
     # the first edge after the release leaves IDLE from the default branch

@@ -13,7 +13,7 @@ The RTL resets every flop, so it was not changed. The table below gives the samp
 | Flop without reset | unknown_state | Unknown until |
 |---|---|---|
 | count (tests/cases/logic/count_without_reset.patch) | 909 | its first load, at 920 ns |
-| en_sync or rdy_sync | 309 | the second edge after the release at 280 ns |
-| state | 269 | the first edge after the release |
+| en_sync or rdy_sync | 309 | the second edge after the release, at 320 ns |
+| state | 269 | the first edge after the release, at 280 ns |
 
 Run build/logic_final (`signoff sim signoff/copquad.toml logic --corner tt`) gave 0 for unknown_state, unknown_outputs and failures.
