@@ -70,7 +70,7 @@ def test_reset_counts_an_unreset_counter(tmp_path):
     # the edges at 280 and 320 ns after the release shift en and bias_rdy in
     ("            en_sync  <= 2'b00;\n", 309, "en_sync 309, rdy_sync 0"),
     ("            rdy_sync <= 2'b00;\n", 309, "en_sync 0, rdy_sync 309"),
-    # the first edge after the release leaves IDLE from the default branch
+    # the first edge after the release loads IDLE through the default branch
     ("            state   <= IDLE;\n", 269, "state 269, count 0"),
 ])
 def test_reset_counts_other_unreset_flops(tmp_path, line, samples, shown):
