@@ -80,6 +80,8 @@ module copquad_seq_reset_tb;
     // ========================================================================
     // Unknown flops of the second sequencer, on the same samples
     // ========================================================================
+    // Icarus 13 can report a concatenation of known bits as unknown, so each
+    // signal gets an $isunknown call of its own.
     int unknown_en_sync  = 0;
     int unknown_rdy_sync = 0;
     int unknown_state    = 0;
