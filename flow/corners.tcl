@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # corners.tcl    Worst slack of each corner after the final report
 # ----------------------------------------------------------------------------
-# One line a corner and check: corner, check, slack in ns, start and end pin.
-# setup and hold cover every path and must agree with the flow's metrics.
 
+# checks
+# setup and hold cover every path, as the flow's worst-slack metrics do.
 set registers [all_registers -clock_pins]
 set checks [list \
     setup     max setup    {} \
@@ -13,6 +13,7 @@ set checks [list \
     recovery  max recovery [list -to [all_registers -async_pins]] \
     removal   min removal  [list -to [all_registers -async_pins]]]
 
+# one line a corner and check, slack in ns with its start and end pin
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 foreach corner $::env(CORNERS) {
     foreach {check delay role through} $checks {
