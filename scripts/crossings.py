@@ -42,6 +42,7 @@ BENCHES = [
     ("vddl_detector", "vddl_loss"),
     ("copquad",       "biquad_ac"),
     ("copquad loop",  "loop"),
+    ("trim_array",    "trim_step"),
     ("wake_switch",   "wake"),
 ]
 
