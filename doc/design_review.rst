@@ -6,15 +6,20 @@
 Copquad design review record
 =============================
 
+Each review below worked concrete cases through the design and kept only the
+faults that it could show. The findings are numbered once across all the
+tables. Rows in ``signoff/copquad.toml`` are the project's own, and rows in
+the locked limits are the specification's.
+
 1. Plan review
 ==============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan, and who worked each case by hand from the kit's
-model files. The table below keeps each failing case, its severity, the fix
-taken into the plan and the bench or run that now shows it. Rows in
-``signoff/copquad.toml`` are the project's own; rows in the locked limits are
-the specification's.
+The plan was reviewed before any design work in three independent readings
+that started from the specification and the plan alone, each hunting one kind
+of failure: ordinary operation, limits and mode changes, and the budgets. The
+readings worked by reading and hand calculation from the kit's model files,
+and nothing was simulated. The table below keeps each failing case, its
+severity, the fix taken into the plan and the bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +62,8 @@ the specification's.
        fo spread.
      - medium
      - lp_fo and bp_q run at -40, 27 and 85 C at every corner.
-     - rows lp_fo and bp_q, nine AC runs each.
+     - rows lp_fo and bp_q, fifteen AC runs each (-40, 27 and 85 C at
+       each of the five corners).
    * - 5
      - Without VDDL the shifter latches could settle with the bias on or the
        capacitors floating, and the sequencer could finish its hold before
@@ -128,9 +134,10 @@ bench that shows it.
 
 The first cut was reviewed at the sign-off corners, at the crossings of the
 supply and temperature ranges, with transistors against passives, with a
-second mismatch seed and in mode changes. The table below keeps each finding
-with its repair and the test or run that shows it. The set-up of the two
-README commands, found in the same review, is listed first.
+second mismatch seed and in mode changes, all on schematic netlists. The
+table below keeps each finding with its repair and the test or run that
+covers it. The set-up of the two README commands, found in the same review,
+is listed first.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +148,7 @@ README commands, found in the same review, is listed first.
      - Severity
      - Fix
      - Covered by
-   * - --
+   * - 11
      - ``make main`` and ``make test`` failed in a clean clone with an empty
        HOME, because the python3 on PATH had no numpy, matplotlib or pytest.
      - high
@@ -149,24 +156,30 @@ README commands, found in the same review, is listed first.
        packages that they use where they are missing, and the Makefile runs
        ``/usr/bin/python3``.
      - both README commands in a clean clone with an empty HOME, ``make main``
-       first, recorded in README section 2.
-   * - 8, 9
+       first, recorded in section 2 of the README.
+   * - 12
      - bias_gen at ff transistors with wcs passives, 3.6 V and -40 C never
-       settled, because the start-up kick kept refiring. At ss transistors
-       with bcs passives, 3.0 V and 85 C, RDY rose 5.9 ns before the bias
-       was within 5 %.
+       settled, because the start-up kick fired every 0.29 us. RDY stayed
+       low and the filter never woke.
      - high
      - The start-up pull-up is a fixed stack of four long PMOS devices with
        their gates on VSS (0.3 to 0.7 uA), against a half-unit detector that
        takes 4 uA or more once the core runs. The cascode boost is gone, each
        cascode generator runs at two units, and the qualifier stays on while
        EN is high, so nothing switches between the kick and RDY.
-     - project corners ss_bcs and ff_wcs in ``signoff/copquad.toml``, where
-       every row runs, and the rows bias_startup_ss_bcs_cold,
-       bias_rdy_order_ss_bcs_cold, bias_startup_ff_wcs_hot and
-       bias_rdy_order_ff_wcs_hot at the other supply and temperature ends;
-       ``doc/crossings.rst``.
-   * - 10
+     - project corner ff_wcs in ``signoff/copquad.toml``, where every row
+       runs, and the rows bias_startup_ff_wcs_hot and
+       bias_rdy_order_ff_wcs_hot at its other supply and temperature end;
+       the startup runs of the record of the block benches at the crossings.
+   * - 13
+     - At ss transistors with bcs passives, 3.0 V and 85 C, RDY rose 5.9 ns
+       before the bias was within 5 %.
+     - medium
+     - As 12.
+     - row bias_rdy_order at the project corner ss_bcs, and the rows
+       bias_startup_ss_bcs_cold and bias_rdy_order_ss_bcs_cold at its other
+       supply and temperature end.
+   * - 14
      - RDY watched only bias_gen's own lines, while the trimmed VBN and VBP
        and the cascode line VBPC, with its real load of about 2.1 pF, settled
        after it.
@@ -175,9 +188,12 @@ README commands, found in the same review, is listed first.
        line carries its real load, and counts the bias as settled only when
        the trimmed unit currents are within 5 % and both cascode lines within
        5 mV. The ready timer capacitor went from 0.94 to 1.05 pF, so RDY
-       clears VBPC, the last line to settle, by 63 ns or more.
-     - row bias_rdy_order at every corner and at the crossing rows above.
-   * - 11
+       clears VBPC, the last line to settle.
+     - row bias_rdy_order at every corner and the crossing rows of 12 and 13.
+       The least margin, 63 ns at ff, 3.0 V and 85 C in the startup runs of
+       the note on the bias start-up, is run in CI by the row
+       bias_rdy_order_ff_hot_low_supply (corner ff_hot at 3.0 V).
+   * - 15
      - VDDL lost while enabled kept the filter at full current, because the
        shifters returned to their safe state only by leakage.
      - high
@@ -187,32 +203,33 @@ README commands, found in the same review, is listed first.
        0.04 to 0.13 uA while VDDL is present.
      - ``benches/vddl_loss.sp``, rows vddl_loss_current and vddl_loss_held at
        every corner; the note on VDDL loss.
-   * - 12
+   * - 16
      - The two follower_trim OTA loops had no stability bench.
      - medium
-     - ``benches/trim_loop.sp`` breaks both loops at the OTA outputs, and
-       ``scripts/loop_margin.py`` reads their margins. The biquad loop's gain
-       margin is read in the same way.
+     - ``benches/trim_loop.sp`` breaks each loop between its trimmed line and
+       the replica shifter gate, and ``scripts/loop_margin.py`` reads their
+       margins. The biquad loop's gain margin is read in the same way.
      - rows trim_phase_margin, trim_gain_margin and loop_gain_margin at every
-       corner (84.1 degrees and 26.2 dB at tt, 83.3 and 28.4 at ss_cold,
-       84.3 and 23.8 at ff_hot on the schematic); ``tests/test_loop_margin.py``.
-   * - 13
+       corner, the trim loops at 83.1 degrees and 23.8 dB at worst in the CI
+       run of commit 536f51d; ``tests/test_loop_margin.py``.
+   * - 17
      - The powered-down testbench did not converge at ff, 3.6 V and -40 C.
      - medium
      - ``benches/powerdown.sp`` ramps VDD from zero instead of starting from
        the powered-down operating point, with VDDL up before VDD, up 2 us
        after it, or absent.
      - rows powerdown_current, powerdown_novddl, powerdown_held and
-       powerdown_held_novddl; the powerdown and wake runs of
-       ``doc/crossings.rst``; the note on the powered-down operating point.
-   * - 14
+       powerdown_held_novddl; the powerdown and wake runs of the record of the
+       block benches at the crossings; the note on the powered-down operating
+       point.
+   * - 18
      - ``scripts/noise_share.py`` added per-device totals, which do not add in
        power, so its shares were wrong.
      - low
      - Each contributor's density is integrated over the band, and the
        contributions add in power to the total.
      - ``tests/test_noise_share.py`` on a density plot with a known answer.
-   * - 15
+   * - 19
      - The CFOA schematic was a script-typed grid of labelled devices with no
        wires and no symbol.
      - medium
@@ -222,7 +239,7 @@ README commands, found in the same review, is listed first.
        beside the N sink's.
      - the netgen match against the old netlist, recorded once in the note
        on the drawn CFOA schematic; row cfoa_source_headroom at every corner.
-   * - 16
+   * - 20
      - LP fo sat 2.3 % and 2.4 % inside its window, and the CFOAs added
        about 3 % of fo drift over temperature on top of rppd's 2.1 %.
      - medium
@@ -249,7 +266,7 @@ biquad.
      - Severity
      - Fix
      - Covered by
-   * - 17
+   * - 21
      - Magic wrote each finger of the drawn CFOA as a device of its own, 187
        in each position, and ngspice lost the enabled operating point at
        ss_cold and the powered-down one at ff_hot.
@@ -258,5 +275,171 @@ biquad.
        its finger count, keeping each junction on its own net, before the
        well junctions are added.
      - ``tests/test_fingers.py``; every row of ``signoff/copquad.toml`` on
-       the extracted CFOA; the note on the operating point lost with Magic's
-       fingers.
+       the extracted CFOA; the note on the operating point lost with the
+       extracted CFOA.
+
+5. Review of the drawn CFOA, the model, the logic and the datasheet
+===================================================================
+
+The release that met every row in CI was reviewed in four readings, each in
+a clean clone of its own. The layout reading extracted the CFOA again, listed
+the device order of every row from the GDS and ran the layout-rules script on
+altered copies of the drawing. The model reading ran the model bench at
+corners that CI does not run and on altered copies of the model. The
+documents reading compared every figure of the README and the datasheet with
+a fresh CI run. The table below keeps each finding with its repair and the
+test or run that covers it. Where the repair is still in work, the fix is the
+one planned and the covering rows are named without figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The LU.b check gathered the P+ taps of every isolated well into one
+       set, so a well's N+ could count the taps of a neighbouring well on
+       another net. With MN7's p-well tapped only at its left end, 31.1 um²
+       of its N+ lay more than 20 um from any tap of its own well, and the
+       check passed.
+     - high
+     - ``scripts/layout_rules.py`` takes each piece of NBulay outside NWell
+       as one well and measures its N+ against that well's own P+ taps, and
+       the substrate's N+ against substrate ties.
+     - tests test_lu_b_counts_only_the_wells_own_taps (two drawn wells, in
+       both orders) and test_well_tapped_at_one_end_fails_lu_b (MN7 tapped
+       at one end in the drawn CFOA, which the old check passed and the new
+       one fails); ``make rules`` on the drawn CFOA.
+   * - 23
+     - Nothing showed that the NBulay rings reach VDD. With MN7's two ring
+       taps left out, the GDS built and the layout rules passed. Magic named
+       the floating ring dw_2559_n16316#, a node that reaches no device, and
+       ``scripts/isolwells.py`` still put the well junctions on VDD, so the
+       simulated view showed a tied well over a floating PNP base.
+     - high
+     - ``make rules`` follows KLayout connectivity from the VDD label to
+       every NBulay and its ring, and ``scripts/isolwells.py`` refuses a well
+       net that the schematic lacks.
+     - the planted patch ``tests/cases/layout_rules/mn7_ring_floating.patch``,
+       built by Magic in a copy, which must fail both (tests
+       test_floating_ring_fails_the_ring_tie and
+       test_floating_ring_is_refused_by_isolwells).
+   * - 24
+     - The model was judged on fo alone, against 3 %. Altered models without
+       the Z-node capacitance (fo 1.56 % off) or with the CFOA lags replaced
+       (Q 4.5 % off) passed. The model's LP DC gain, 1.1 % low at every
+       corner, was compared with nothing. Its wake time was compared with a
+       circuit driven by the model's own EN_L and HOLD_L edges rather than
+       from the release, where the model settles 26 to 40 ns late (2.7 to
+       4.0 %), and the bench reran the model with the circuit's RDY time
+       whenever the two disagreed.
+     - high
+     - Project rows on the model bench for fo, Q, the LP DC gain and the
+       wake error from the release, the RDY disagreement given as a figure
+       without a rerun, and a planted fault in the model itself.
+     - the model bench's rows for fo, Q, LP DC gain and wake error at every
+       corner, and the planted model fault.
+   * - 25
+     - The flow's slack came from input and output constraints of its own
+       making. The 0.114 ns hold slack was en into its first synchroniser
+       flop with a 0 ns minimum input delay, and the 29.9 ns setup slack an
+       input path with 8 ns of input delay. Register-to-register slack and
+       the recovery and removal of the reset were not reported, and the
+       routed block had no DRC.
+     - medium
+     - en and bias_rdy are constrained as asynchronous inputs, the
+       register-to-register slack and the recovery and removal slack of
+       rst_n are reported, and the kit's minimal KLayout deck runs on the
+       routed GDS.
+     - rows flow_reg_setup, flow_reg_hold, flow_recovery, flow_removal and
+       flow_klayout_drc.
+   * - 26
+     - The datasheet said that every figure came from the sign-off run while
+       it quoted figures from notes, the crossings and older runs. Its fo
+       mismatch sigma of 0.9 % was the first cut's, where CI's own samples
+       give 1.0 %, so about one part in a hundred fails lp_fo at the slow,
+       hot end. Power stood at tt alone (2.69 mW) while ff_hot draws 3.73 mW.
+       It gave no corners, operating conditions, input resistance or
+       sequencer timing, did not say which cells are drawn or how large the
+       block is, and wrote "extracted" and "passes DRC" without saying what
+       the extraction holds and which rules were run.
+     - medium
+     - The verification summary holds what the sign-off runs, and every
+       other figure names its run. The datasheet gives the corners, the
+       operating conditions, the input resistance, the output loads, the
+       sequencer's ports and timing, the drawn cells and an area estimate,
+       and qualifies the extracted view and the DRC in full. The row
+       power_every_corner holds power at every corner, and the
+       characteristics table keeps out the rows that check the design.
+     - row power_every_corner; ``tests/test_datasheet_table.py``, which
+       requires every row of the configuration to be a characteristic or a
+       verification row; reading at review.
+   * - 27
+     - This record reused the finding numbers 8 to 10, said nine AC runs
+       where CI makes fifteen, quoted the trim-loop margins from no run and
+       covered the 63 ns RDY case with a row that never ran it.
+     - low
+     - One numbering, figures from named runs, and a row at ff_hot and 3.0 V
+       for the RDY case.
+     - row bias_rdy_order_ff_hot_low_supply; reading at review.
+
+6. Review of the plan for the trim and the modes
+================================================
+
+The plan for the fo trim, the balanced notch summer and the all-pass mode was
+reviewed before any design work in one reading of the specification and the
+plan, by hand calculation from the kit's files. The all-pass weights were
+checked and hold in sign and value. Findings 28, 31 and 32 belong to the
+notch summer and the all-pass mode, which are later work, and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Opening r4 and r5 and adding the all-pass resistor r8 changes the
+       loads on HP, LP and BP, so in the all-pass mode Q rises 3 to 4 % and
+       fo falls by up to 0.8 %. A code searched in one mode then misses by
+       about 1.5 % in the other.
+     - high
+     - Open, later work.
+     - nothing yet.
+   * - 29
+     - With a 7.7 pF fixed part the slow end kept only 0.35 LSB once the off
+       segments' bottom plates and switch junctions (about 66 fF at code 0)
+       and the Z-node capacitance were counted, so a slow-passive part
+       2.5 sigma low ended at code 0 at 0.981 MHz.
+     - medium
+     - The fixed part (6.97 pF) and the LSB (0.175 pF units) are sized for
+       margin at both ends of the code range.
+     - row trim_code_range at every corner.
+   * - 30
+     - Bisection against 1.000 MHz ends on one side of the target, up to a
+       whole step (1.77 %) away. A slow-passive part at +0.8 sigma got code 0
+       at 1.0177 MHz where code 1 gives 1.000 MHz.
+     - medium
+     - The search compares the neighbouring code and keeps the nearer.
+     - row trim_fo and the search tests of ``tests/test_trim.py``.
+   * - 31
+     - Changeover gates sized like the wake switches (1.2 kohm at ss and
+       -40 C) in series with r8 lower the BP weight by 11 %, so the all-pass
+       response dips 2.2 dB at fo by an amount that moves with the corner.
+     - medium
+     - Open, later work.
+     - nothing yet.
+   * - 32
+     - The plan moved the notch zero with A4's gain and with r4/r5 as well as
+       r3, which would overshoot it to 1.03 to 1.05 fo. About 0.9 dB of HP's
+       gain at five times fo is the loop's excess phase, not the summer gain.
+     - low
+     - Open, later work.
+     - nothing yet.

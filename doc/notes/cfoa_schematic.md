@@ -4,7 +4,7 @@
 
 The CFOA is drawn in xschem/cfoa.sch with the kit's sg13_hv_nmos and sg13_hv_pmos symbols joined by wires, VDD along the top and VSS along the bottom. The signal flows from Y on the left to W on the right. The Y-X follower (MP1S, MP1, MN2, MN2S) is on the left, the X stage (MN3, MP4) in the middle with the P cascode mirror (MPM1, MPC1, MPM2, MPC2) above it and the N cascode mirror (MNM1, MNC1, MNM2, MNC2) below it, and the Z node leads to the Z-W follower (MP5S, MP5, MN6, MN6S, MN7, MP8) on the right. Every follower body is wired to its own source, and each device carries its size and the reason for it. The internal nets keep their names (A1, B1, DP, DN, PA, PB, NA, NB, A2, B2), because the wire loads and the layout refer to them.
 
-The schematic replaces a grid of devices that a script typed out with a label on every pin (Copquad design review record, finding 15). The script is retired and the drawing is the source. Instance names, ports, device parameters and connections are unchanged.
+The schematic replaces a grid of devices that a script typed out with a label on every pin (Copquad design review record, section 3, finding 19). The script is retired and the drawing is the source. Instance names, ports, device parameters and connections are unchanged.
 
 The symbol xschem/cfoa.sym has the pins listed below, in the order of the subcircuit.
 
