@@ -22,6 +22,48 @@ SETTING_UNITS = {"temp": " C", "vdd": " V"}
 TYPICAL_TEMP = 27.0
 
 
+# Characteristics in the order of the table, with their datasheet names.
+# Every other row checks the design rather than the part, and must be named
+# below or belong to one of the groups, so that a new row fails here until
+# it is placed.
+CHARACTERISTICS = {
+    "lp_fo":              "LP pole frequency fo",
+    "bp_q":               "Q at BP",
+    "bp_q_mismatch":      "Q at BP over mismatch samples",
+    "lp_dc_gain":         "LP gain at DC against unity",
+    "lp_offset_mean":     "LP offset from VMID",
+    "lp_offset":          "LP offset sigma, untrimmed",
+    "notch_ratio":        "Notch frequency over LP fo",
+    "notch_depth":        "Notch depth against the notch passband",
+    "hp_gain":            "HP gain at five times fo",
+    "lp_thd":             "LP THD at 100 kHz, 0.6 Vpp",
+    "lp_thd_mismatch":    "LP THD over mismatch samples",
+    "lp_noise":           "LP output noise, 1 kHz to 2 MHz",
+    "psrr_lp_1k":         "Rejection of VDD at LP, 1 kHz",
+    "power":              "Active power at 3.3 V and 27 C",
+    "power_every_corner": "Active power",
+    "powerdown_current":  "Supply current, powered down",
+    "powerdown_novddl":   "Supply current, powered down without VDDL",
+    "vddl_loss_current":  "Supply current 10 us after VDDL is lost while running",
+    "wake_settle":        "Wake time, enable to LP within 1 %",
+    "wake_hold_counts":   "Wake time at hold counts 1 and 15",
+    "wake_vdd_after_en":  "Wake time with en high before VDD, from VDD",
+    "trim_fo":            "LP fo at the searched trim code, 27 C",
+    "trim_fo_low":        "Lowest LP fo at the searched code, -40 to 85 C",
+    "trim_fo_high":       "Highest LP fo at the searched code, -40 to 85 C",
+    "trim_q_low":         "Lowest Q at the searched code, -40 to 85 C",
+    "trim_q_high":        "Highest Q at the searched code, -40 to 85 C",
+    "trim_noise":         "LP output noise at the searched code, 85 C",
+}
+VERIFICATION = {
+    "main_typical", "loop_stability", "loop_gain_margin", "trim_phase_margin",
+    "trim_gain_margin", "powerdown_held", "powerdown_held_novddl", "vddl_loss_held",
+    "wake_sequence", "wake_vdd_after_en_sequence", "rppd_thermal_noise",
+    "trim_code_range", "trim_step",
+}
+VERIFICATION_GROUPS = ("bias_", "cfoa_", "model_", "logic_", "flow_")
+
+
 class TableError(Exception):
     pass
 
@@ -54,6 +96,16 @@ def load_config(path):
         else:
             merged[key] = value
     return merged
+
+
+def characteristics(specs):
+    """Characteristic rows of the configuration in the table's order."""
+    names = [spec["name"] for spec in specs]
+    for name in names:
+        if name not in CHARACTERISTICS and name not in VERIFICATION \
+                and not name.startswith(VERIFICATION_GROUPS):
+            raise TableError(f"row {name} is neither a characteristic nor a verification row")
+    return [name for name in CHARACTERISTICS if name in names]
 
 
 # ============================================================================
@@ -216,11 +268,12 @@ def cell(text):
     return str(text).replace("\n", " ").strip() or " "
 
 
-def write_table(config, value_files, label, generator):
+def write_table(config, value_files, label, generator, name="datasheet_table.rst"):
     specs = config.get("spec", [])
     names = [spec["name"] for spec in specs]
     if len(set(names)) != len(names):
         raise TableError("a row name appears twice in the configuration")
+    shown = characteristics(specs)
     corners = {corner["name"]: corner for corner in config.get("corner", [])}
 
     # values by row, each with its view
@@ -246,8 +299,11 @@ def write_table(config, value_files, label, generator):
     lead = f"The electrical characteristics below come from the {label}. Minimum and " \
            "maximum are taken over every corner, temperature and setting that a row " \
            "covers, and typical is the tt value at 27 C and 3.3 V where the row has one. " \
-           "A row that the run did not measure says so."
-    lines = [".. " + textwrap.fill(source, 76, subsequent_indent="   ",
+           "A row that the run did not measure says so. Rows that check the design " \
+           "rather than state a figure of the part are left out."
+    rule = ".. " + "-" * 76
+    lines = [rule, f".. {name}    Electrical characteristics of the datasheet", rule,
+             ".. " + textwrap.fill(source, 76, subsequent_indent="   ",
                                    break_long_words=False, break_on_hyphens=False),
              "",
              textwrap.fill(lead, 78),
@@ -259,9 +315,9 @@ def write_table(config, value_files, label, generator):
     ]
     heading = ["Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Conditions", "View"]
     table = [heading]
-    for spec in specs:
+    for spec in (specs[names.index(row)] for row in shown):
         entries = rows[spec["name"]]
-        about = f"{spec.get('about', spec['name'])} (``{spec['name']}``)"
+        about = f"{CHARACTERISTICS[spec['name']]} (``{spec['name']}``)"
         if entries:
             low, typical, high, view = summarise(spec, entries, corners)
             where = conditions(entries)
@@ -285,7 +341,7 @@ def main():
     arguments = parser.parse_args()
     try:
         text = write_table(load_config(arguments.config), arguments.values, arguments.run,
-                           "scripts/datasheet_table.py")
+                           "scripts/datasheet_table.py", os.path.basename(arguments.out))
     except (TableError, KeyError) as error:
         sys.exit(f"datasheet_table: {error}")
     with open(arguments.out, "w") as handle:

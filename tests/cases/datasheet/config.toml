@@ -27,3 +27,18 @@ figure = "model.fo_error_pct"
 max    = 3.0
 unit   = "%"
 about  = "model fo error"
+
+[[spec]]
+name   = "loop_stability"
+figure = "loop.phase_margin_deg"
+min    = 45
+unit   = "deg"
+about  = "loop phase margin"
+
+[[spec]]
+name    = "lp_noise"
+figure  = "noise.lp_noise_uvrms"
+max     = 250
+unit    = "uVrms"
+corners = ["tt"]
+about   = "LP noise"
