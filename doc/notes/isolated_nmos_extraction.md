@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Every follower NMOS of the CFOA sits in its own p-well, isolated from the substrate by NBulay under a thick-oxide n-well ring and tied to the device's source. One such device is drawn in layout/isonmos/isonmos.tcl with the kit's Magic generators: an sg13_hv_nmos (w 4 um, l 1 um) whose guard ring is strapped to its source on Metal1, a deep n-well of 6.4 x 9.2 um with a 1.55 um HV n-well ring and its taps, and a substrate tap outside the ring. The cell measures 9.2 x 10.8 um. layout/isonmos/match.sh draws it, extracts it with capacitance only and matches it against layout/isonmos/isonmos.spice, all in a build folder.
+Every follower NMOS of the CFOA sits in its own p-well, isolated from the substrate by NBulay under a thick-oxide n-well ring and tied to the device's source. One such device is drawn in layout/isonmos/isonmos.tcl with the kit's Magic generators: an sg13_hv_nmos (w 4 um, l 1 um) whose guard ring is strapped to its source on Metal1, a deep n-well of 6.4 x 9.2 um with a 1.55 um HV n-well ring and its taps, and a substrate tap outside the ring. The cell measures 9.5 x 10.8 um (102.86 um²). layout/isonmos/match.sh draws it, extracts it with capacitance only and matches it against layout/isonmos/isonmos.spice, all in a build folder.
 
 The ports are listed below.
 
@@ -58,10 +58,10 @@ sg13_hv_nmos_draw, called in the top cell, sets the device's FIXED_BBOX on that 
 
 ## 6. Consequences for the CFOA layout
 
-Magic can represent the isolated p-well, and netgen matches it, as long as the schematic holds only sg13_hv_nmos with its body on its source. xschem/cfoa.sch must therefore not carry the kit's isolbox, or signoff leaves Magic for the KLayout deck, which refuses it.
+Magic can represent the isolated p-well, and netgen matches it, as long as the schematic holds only sg13_hv_nmos with its body on its source. xschem/cfoa.sch therefore carries no isolbox, since signoff would otherwise leave Magic for the KLayout deck, which refuses it.
 
-The extracted CFOA will lack about 40 fF on the source node (X or W) of every isolated follower, and the diodes' leakage, which belongs in the powered-down supply current. Both must be added either to the CFOA's wire-load estimate or to a netlist of the project's own named as its extracted view.
+Magic's netlist lacks about 40 fF on the source node (X or W) of every isolated follower, and the diodes' leakage, which belongs in the powered-down supply current. For the drawn CFOA, scripts/isolwells.py adds the junctions as capacitors to the simulated view, and the subcircuit cfoa_wells carries their leakage in the powerdown testbench (the note on the drawn CFOA, section 4).
 
-LVS cannot prove that the ring is tied to VDD, because VDD reaches no device. It only proves that each p-well is apart from the substrate and on its source. The ring ties must be checked on the layout itself.
+LVS cannot prove that the ring is tied to VDD, because VDD reaches no device. It only proves that each p-well is apart from the substrate and on its source. `make rules` therefore follows the layout's connectivity from the VDD label to every NBulay and its ring, and isolwells.py refuses a well net that the schematic lacks (Copquad design review record, section 5, finding 23).
 
-As drawn here, with margins not yet reduced, each well takes 8.0 x 10.8 um around a 4 um by 1 um device. Devices that share a source can share a well, so common-centroid follower pairs should be arranged with this in mind.
+As drawn here, each well takes 8.0 x 10.8 um around a 4 um by 1 um device. Devices on one source could share a well, but the translinear pairs of the CFOA's followers sit on different sources, so every follower half in the drawn CFOA has a well of its own (the note on the drawn CFOA, section 3).

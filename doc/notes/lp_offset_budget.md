@@ -2,9 +2,9 @@
 
 ## Budget
 
-The untrimmed LP offset has a sigma of 12.9 mV over the 30 fixed-seed samples of the offset bench at tt, against the stretch limit of 5 mV. `scripts/offset_budget.py` finds where it comes from. It steps the threshold (1 mV) and the mobility factor (1 %) of every MOSFET of the four CFOAs, the follower_trim cell and bias_gen in turn, takes the LP shift of each step from an operating point, and weights it with the kit's mismatch sigma for the device's area (NMOS 7 mV um and 0.5 % um, PMOS 4.5 mV um and 0.4 % um, over the square root of W L). The CFOA is taken on its schematic netlist so that the devices keep their names. A device drawn as several units has the same mismatch in all, so the budget holds for the drawn CFOA too.
+The untrimmed LP offset has a sigma of 12.3 mV over the 30 fixed-seed samples of the offset bench at tt on the extracted CFOA (CI runs of commits 557c585 and 536f51d), against the stretch limit of 5 mV. On the schematic netlists of commit 7414236 it was 12.9 mV. `scripts/offset_budget.py` finds where it comes from. It steps the threshold (1 mV) and the mobility factor (1 %) of every MOSFET of the four CFOAs, the follower_trim cell and bias_gen in turn, takes the LP shift of each step from an operating point, and weights it with the kit's mismatch sigma for the device's area (NMOS 7 mV um and 0.5 % um, PMOS 4.5 mV um and 0.4 % um, over the square root of W L). The CFOA is taken on its schematic netlist so that the devices keep their names. ngspice draws the mismatch of every instance on its own, with a sigma set by that instance's area, so the units of a device drawn as several units average to the sigma of its whole area, which is the sigma that the budget uses. The budget therefore holds for the drawn CFOA too, whose simulated view merges the units of each device into one (the note on the operating point lost with the extracted CFOA).
 
-The run at tt on the schematic netlists of 2026-12-24 (165 devices, 331 operating points) gave a root sum of 13.0 mV, which agrees with the mismatch run. The table below groups the contributions by device, adding the four CFOAs in power.
+The run at tt on the schematic netlists of commit 7414236 (165 devices, 331 operating points, before bias_gen's start-up was redrawn) gave a root sum of 13.0 mV, which agrees with the mismatch run. The table below groups the contributions by device, adding the four CFOAs in power.
 
 | Device | Role | Sigma at LP (mV) | Share of the variance |
 |---|---|---|---|
@@ -32,4 +32,4 @@ Each attempt was simulated on copies of the schematic netlists, with the offset 
 
 ## Conclusion
 
-The limit is out of reach within the power and the loop margin that the binding rows leave. With both mirrors of every CFOA free of mismatch the budget would still hold 8.2 mV, of which the follower_trim cell alone gives 6.4 mV, and its replica devices must keep the follower's own sizes and currents. Halving the mirror sigma costs the biquad loop 4.5 degrees of its phase margin, so no attempt was kept. The row stays in signoff/pending, at 12.3 mV on the extracted CFOA in the CI run of commit 557c585 (12.9 mV on the schematic), with 10.1 mV as the best figure of an attempt. The project's own row lp_offset_mean keeps the offset inside the 50 mV that the headroom budget leaves beside 0.6 Vpp at every corner.
+The limit is out of reach within the power and the loop margin that the binding rows leave. With both mirrors of every CFOA free of mismatch the budget would still hold 8.2 mV, of which the follower_trim cell alone gives 6.4 mV, and its replica devices must keep the follower's current densities (twice its sizes at twice its current). Halving the mirror sigma costs the biquad loop 4.5 degrees of its phase margin, so no attempt was kept. The row stays in the pending list at 12.3 mV, with 10.1 mV as the best figure of an attempt. The project's own row lp_offset_mean keeps the offset inside the 50 mV that the headroom budget leaves beside 0.6 Vpp at every corner.
