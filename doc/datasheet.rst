@@ -62,12 +62,60 @@ the CFOA is shown below.
 .. image:: plots/cfoa_schematic.png
    :width: 100%
 
-One CFOA is drawn (83.5 x 106.3 um) and used, extracted, in all four
-positions. Its layout is shown below, with the P mirror and cascode rows at
-the top, the follower rows in the middle and the N rows at the bottom.
+One CFOA is drawn (83.5 x 106.3 um) and used in all four positions. Its
+layout is shown below, with the P mirror and cascode rows at the top, the
+follower rows in the middle and the N rows at the bottom.
 
 .. image:: plots/cfoa_layout.png
    :width: 60%
+
+The CFOA is the only cell drawn. bias_gen, follower_trim, level_shifter,
+wake_switch, vddl_detector and trim_array are schematic netlists, each with
+the estimated wire and well loads of spice/wireloads.txt. The biquad's
+resistors and capacitors are kit devices in the netlist of copquad, with
+estimated wire loads between the cells. Wherever this datasheet calls the
+CFOA extracted, its view is Magic's extraction with capacitance only and no
+resistance. The parallel fingers of each device are merged into one by
+scripts/fingers.py, and the junctions of the isolated p-wells and follower
+n-wells, which Magic does not extract, are added as capacitors by
+scripts/isolwells.py. Their leakage is carried by the powerdown testbench.
+
+The area is estimated in the table below from the drawn CFOA and the device
+sizes in the netlists. Capacitors count their plate area and resistors their
+body area. The transistors of the other cells count their gate area times
+4.9, which is the ratio of the drawn CFOA's area to its own gate area
+(1812.5 um²) and so covers diffusions, wells and guard rings as the CFOA
+draws them. The routing between the cells and the spacing around the
+passives are not counted, so the drawn block will be larger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Part
+     - Basis
+     - Area (um²)
+   * - Four CFOAs
+     - drawn, 8871.8 um² each
+     - 35,490
+   * - C1 and C2
+     - cap_cmim, two 68.1 um squares and 62 units of 10.75 um square
+     - 16,440
+   * - follower_trim line capacitors
+     - cap_cmim, two 57.7 um squares
+     - 6,660
+   * - bias_gen ready timer
+     - cap_cmim, one 26.5 um square
+     - 700
+   * - Resistors
+     - rppd bodies, r1 to r6, rq, R1, R2 and two in bias_gen
+     - 2,740
+   * - Transistors of the other cells
+     - 3,210 um² of gate area times 4.9
+     - 15,730
+   * - Total
+     - before routing and spacing
+     - about 78,000 (0.078 mm²)
 
 3. Pins
 =======
@@ -77,35 +125,39 @@ subcircuit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 76
+   :widths: 18 12 70
 
    * - Pin
      - Type
      - Function
    * - VIN
      - analog in
-     - filter input, referred to VMID, 0.6 Vpp for the THD figure
+     - filter input, referred to VMID
    * - VMID
      - analog in
-     - mid-rail reference, VDD/2, supplied through 50 ohm by the chip
+     - mid-rail reference at VDD/2, supplied by the chip
    * - LP
      - analog out
      - low-pass output, inverting, unity gain at DC, drives 1 pF
    * - BP
      - analog out
-     - band-pass output
+     - band-pass output, to be buffered (section 4.4)
    * - HP
      - analog out
-     - high-pass output, the summer A1
+     - high-pass output, the summer A1, to be buffered (section 4.4)
    * - NOTCH
      - analog out
-     - notch output, A4
+     - notch output, A4, to be buffered (section 4.4)
    * - EN_L
      - 1.2 V in
      - bias enable, high turns the filter on
    * - HOLD_L
      - 1.2 V in
      - high holds both integrating capacitors at VMID
+   * - TRIM_L4..TRIM_L0
+     - 1.2 V in
+     - fo trim code, static; may change only while HOLD_L holds the
+       capacitors; must be driven from the VDDL domain
    * - RDY_L
      - 1.2 V out
      - high once every bias line is settled
@@ -114,7 +166,7 @@ subcircuit.
      - 3.0 to 3.6 V analog supply
    * - VDDL
      - supply
-     - 1.2 V logic supply of the pins EN_L, HOLD_L and RDY_L
+     - 1.2 V logic supply of the 1.2 V pins
    * - VSS
      - ground
      - ground and substrate
@@ -122,31 +174,202 @@ subcircuit.
 4. Electrical characteristics
 =============================
 
-The table below gives each figure's minimum, typical and maximum over the
-corners tt, ss_cold and ff_hot of the specification and the two corners ss_bcs
-and ff_wcs that pair the transistors with the opposite passives, at the
-temperatures that each row names. It is generated from the sign-off run named
-in its first line. In the biquad the CFOA is the drawn one, extracted in all
-four positions with its well junctions added, and the other cells are
-schematic netlists with estimated wire loads. Mismatch rows are fixed-seed
-samples at tt.
+4.1 Operating conditions
+------------------------
+
+The filter is specified under the operating conditions listed below. The
+testbenches of the biquad drive VMID and VIN and load LP as given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 8 32
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Condition
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     -
+   * - VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - VMID
+     -
+     - VDD/2
+     -
+     - V
+     - through at most 50 ohm, with 100 pF on the pin
+   * - VIN
+     - VMID - 0.3
+     -
+     - VMID + 0.3
+     - V
+     - 0.6 Vpp for the THD figure, from 50 ohm
+   * - LP load
+     -
+     -
+     - 1
+     - pF
+     - capacitive
+   * - BP, HP and NOTCH load
+     -
+     - none
+     -
+     -
+     - buffered outside the cell (section 4.4)
+   * - Sequencer clock
+     -
+     - 25
+     -
+     - MHz
+     - period 40 ns
+
+4.2 Corners
+-----------
+
+The corners of the sign-off are listed below. tt, ss_cold and ff_hot are the
+specification's, and ss_bcs and ff_wcs are the project's, which pair the
+transistors with the opposite passives. The passive corner applies to the
+rppd resistors, the cap_cmim capacitors and the HBT models together, with
+wcs at their high values of R and C and bcs at their low values. A row runs
+at its corner's temperature unless it names others, and lp_fo and bp_q run
+at -40, 27 and 85 C at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 14 14 20
+
+   * - Corner
+     - Process
+     - rppd, cmim, hbt
+     - VDD
+     - VDDL
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+   * - ss_bcs
+     - ss
+     - bcs
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+   * - ff_wcs
+     - ff
+     - wcs
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+
+4.3 Characteristics
+-------------------
+
+The table below gives each characteristic's minimum, typical and maximum over
+the corners of section 4.2, at the temperatures and settings that each row
+names, from the sign-off run named in its first line. The CFOA is the drawn
+one, extracted as section 2 describes, in all four positions, and the other
+cells are schematic netlists. Mismatch rows are fixed-seed samples at tt.
+The rows that check the design rather than state a figure of the part are
+listed in section 8.
 
 .. include:: datasheet_table.rst
 
-In the same run the LP fo stays 2.3 % inside its window at ss_cold and 85 C and 2.4 % at
-ff_hot and -40 C, against a fo mismatch spread of about 0.9 % sigma. The
-untrimmed LP offset has a sigma of 12.3 mV against the stretch limit of 5 mV.
-Its budget by device is in the note on the LP offset budget. The noise is from
-.noise, since ngspice has no periodic noise analysis, and the wake switches
-and the sequencer are idle while the filter runs.
+In the same run LP fo stays 2.3 % inside its window at ss_cold and 85 C
+(0.768 MHz) and 2.4 % at ff_hot and -40 C (1.220 MHz). The run's own
+mismatch samples give a fo sigma of 1.0 % (0.0097 MHz over the 10 samples of
+biquad_ac at tt). With that sigma the slow, hot end sits 2.3 sigma inside
+its limit, so about one untrimmed part in a hundred fails lp_fo at ss_cold
+and 85 C. The fo trim removes this spread.
+
+The power row holds the specification's condition, tt at 3.3 V and 27 C. At
+ff_hot, 3.6 V and 85 C the power bench gave 3.73 mW (``signoff sim`` at
+commit 1bc4341, the note on the drawn CFOA, section 6), and the row
+power_every_corner holds the power at every corner and its supply against the
+same 4 mW.
+
+The untrimmed LP offset has a sigma of 12.3 mV against the stretch limit of
+5 mV. Its budget by device is in the note on the LP offset budget. The noise
+is from .noise, since ngspice has no periodic noise analysis, and the wake
+switches and the sequencer are idle while the filter runs.
+
+4.4 Input and outputs
+---------------------
+
+The input resistance at DC is r1, about 16.1 kohm at tt (rppd at
+260 ohm/sq, 123.5 um long and 2 um wide), and it follows rppd over the
+corners. At DC the loop holds the current into X1 at zero, because the
+integrators hold HP, and with it Z1, at VMID. Rx1 (about 2.1 kohm at tt,
+from the cfoa bench in the note on the fo margin) therefore carries no input
+current and does not add to r1.
+
+LP was simulated with a 1 pF load, and BP, HP and NOTCH only with the loads
+inside the cell, which are listed below. An external load on BP or HP enters
+the biquad loop and moves fo and Q, and one on NOTCH lowers the gain of A4,
+so each of these outputs must be buffered before it leaves the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Output
+     - Loads inside the cell
+     - Load in the testbenches
+   * - LP (W3)
+     - r2 to X1, r5 to X4, 60 fF of wire
+     - 1 pF
+   * - BP (W2)
+     - Y3 of the LP integrator, rq to X1, 50 fF of wire
+     - none
+   * - HP (W1)
+     - Y2 of the BP integrator, r4 to X4, 50 fF of wire
+     - none
+   * - NOTCH (W4)
+     - none beyond A4's own output
+     - none
+
+The output swing is not given here. The model bench measures the levels at
+which the W follower saturates at each corner (its figures swing_low_v and
+swing_high_v, from a DC sweep of Z in benches/model_cfoa.sp), and no run
+named in this datasheet records them. The THD figure holds at 0.6 Vpp.
 
 5. Typical curves
 =================
 
-The curves below come from the CI run of commit 536f51d. Each plot shows the
-typical corner and
-the worst one for its figure, and is drawn by scripts/datasheet_plots.py
-(``make datasheet_plots``).
+The curves below come from the CI run of commit 536f51d and are drawn by
+scripts/datasheet_plots.py (``make datasheet_plots``). The response, wake-up
+and supply-rejection plots show the typical corner beside the worst one for
+their figure. The THD plot shows the worst corner alone, and the noise plot
+tt alone, at 27 C and 85 C, which is the corner of the noise row.
 
 The response of all four outputs is shown below at tt and at the two corners
 where LP fo is lowest (ss_cold, 3.0 V, 85 C, 0.768 MHz) and highest (ff_hot,
@@ -216,16 +439,17 @@ is named.
      - forced off and held within 0.2 to 0.4 us (vddl_loss runs of the note on
        VDDL loss), 0.074 uA at worst 10 us later
 
-Without VDDL, or with VDDL rising after VDD, both level shifters start in
+Without VDDL, or with VDDL rising after VDD, the level shifters start in
 their safe state (bias off, capacitors held). The sequencer runs the wake-up
 as follows.
 
 1. en rises. After two synchroniser clocks the sequencer raises bias_en, which
    drives EN_L, while hold stays high.
 2. bias_gen starts within 0.7 us and raises RDY 98 ns or more after its last
-   line is settled. At the crossing ff, 3.0 V and 85 C, outside CI, the
-   margin is 63 ns, with VBPC the last line (startup runs of the note on the
-   bias start-up).
+   line is settled. The least margin, 63 ns at ff, 3.0 V and 85 C where VBPC
+   settles last, comes from the startup runs of the note on the bias
+   start-up, and the row bias_rdy_order_ff_hot_low_supply now runs that case
+   in CI.
 3. After two synchroniser clocks on RDY_L the sequencer holds the capacitors
    for hold_cycles clocks of 40 ns (a pin setting of 0 means 8), then drops
    hold.
@@ -234,24 +458,106 @@ as follows.
 
 The sequencer waits in its idle state until a previous ready flag has fallen,
 so a slow-falling RDY_L cannot start a hold count early. Dropping en in any
-state returns it to idle with the bias off and the capacitors held.
+state returns it to idle with the bias off and the capacitors held. The wake
+time at the ends of the hold count is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 24 16 60
 
    * - Setting
      - Hold time
-     - Wake time to LP within 1 %, ss_cold
+     - Wake time to LP within 1 %
    * - hold_cycles = 1
      - 40 ns
-     - 2.2 us
+     - 2.21 us at ss_cold (row wake_hold_counts)
    * - hold_cycles = 0 (8)
      - 320 ns
-     - 2.5 us
+     - 1.80 to 2.56 us over the five corners (row wake_settle)
    * - hold_cycles = 15
      - 600 ns
-     - 2.77 us
+     - 2.77 us at ss_cold (row wake_hold_counts)
+
+6.1 Sequencer
+-------------
+
+The wake sequencer copquad_seq (rtl/copquad_seq.sv) runs in the chip's 1.2 V
+logic from the 25 MHz clock. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 66
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 25 MHz clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low: idle, bias_en low, hold high, ready low
+   * - en
+     - in
+     - 1
+     - wake request, asynchronous, through a two-flop synchroniser
+   * - bias_rdy
+     - in
+     - 1
+     - RDY_L of copquad, asynchronous, through a two-flop synchroniser
+   * - hold_cycles
+     - in
+     - 4
+     - hold time in clocks, 0 selects 8; read when the hold count starts,
+       so it must be static during a wake-up
+   * - bias_en
+     - out
+     - 1
+     - drives EN_L
+   * - hold
+     - out
+     - 1
+     - drives HOLD_L, high while the capacitors are held
+   * - ready
+     - out
+     - 1
+     - high from one clock after the release until en or bias_rdy falls
+
+Every output is registered. The timing of the sequence is given below in
+clock periods, counted from the input edge. An asynchronous input takes two
+to three periods, depending on where its edge falls in the period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 28 16 20
+
+   * - From
+     - To
+     - Periods
+     - Time at 25 MHz
+   * - en rises, bias_rdy low
+     - bias_en rises
+     - 2 to 3
+     - 80 to 120 ns
+   * - bias_rdy rises
+     - hold count starts
+     - 2 to 3
+     - 80 to 120 ns
+   * - hold count starts
+     - hold falls
+     - hold_cycles (8 for 0)
+     - 40 to 600 ns
+   * - hold falls
+     - ready rises
+     - 1
+     - 40 ns
+   * - en falls, or bias_rdy falls after the hold count started
+     - bias_en low, hold high, ready low
+     - 2 to 3
+     - 80 to 120 ns
 
 7. Using the model
 ==================
@@ -295,41 +601,179 @@ spectrum and the wake-up over hold counts 0 to 15 (doc/records.rst).
 8. Verification summary
 =======================
 
-Every figure above comes from ``signoff run`` on signoff/copquad.toml (kind
-models) and signoff/cfoa.toml (kind analog), which CI runs whole on every
-landing. The rows are listed in section 4. The drawn CFOA passes DRC with the
-kit's deck and LVS against its schematic, and the project's own script checks
-the LU.b tap distance and the wide-metal spacing on it. The following checks
-stand beside the rows.
+CI runs ``make test`` on every landing. It builds everything from source,
+runs the tests of the measurement scripts, the isolated-NMOS match and
+``make rules``, and then runs ``signoff run`` whole on signoff/cfoa.toml (kind
+analog) and signoff/copquad.toml (kind models), which are the sign-off. In
+the CI run of commit 536f51d both ended SIGNOFF PASS. The checks that the
+sign-off made in that run are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 72
+   :widths: 24 36 40
 
    * - Check
+     - Scope
      - Result
+   * - Rows of signoff/copquad.toml
+     - every row at its corners, temperatures and samples, with the CFOA
+       extracted wherever the circuit runs
+     - every row met except the stretch row lp_offset, which stands in the
+       pending list below
+   * - DRC of the drawn CFOA
+     - the kit's KLayout deck, without its density and antenna rules
+     - no violation
+   * - LVS of the drawn CFOA
+     - Magic's extraction against the schematic
+     - match
+   * - Row x_gain_spread of signoff/cfoa.toml
+     - the drawn CFOA alone, extracted
+     - 0.012 at ss_cold, against at most 0.02
    * - Planted faults
-     - four, each caught: r4 taken from BP instead of HP (row notch_depth), the LP
-       integrator's resistor drawn at the summer resistor's length (row
+     - each patch applied to a copy
+     - four, each caught: r4 taken from BP instead of HP (row notch_depth),
+       the LP integrator's resistor drawn at the summer resistor's length (row
        model_fo), MN7's source and drain exchanged in the layout so that its
        isolated p-well is strapped to VDD (LVS), and the sequencer's hold
        count loaded one short (row logic_bench)
-   * - Crossings
-     - every block bench met every row at the eight crossings of the supply,
-       temperature and passive ranges (doc/crossings.rst, ``make crossings``)
    * - Mismatch
-     - 10 fixed-seed samples for Q and THD and 30 for the offset at tt
-   * - Stability
-     - biquad loop 50.2 degrees and 20.6 dB at worst, both follower_trim loops
-       83.1 degrees and 23.8 dB at worst
-   * - Start-up
-     - bias within 5 % in 0.39 to 0.70 us after enable and after a supply
-       ramp, at every corner and at both passive crossings
-   * - Design review
-     - every finding with its repair and covering run in
-       doc/design_review.rst
+     - fixed seeds at tt
+     - 10 samples for Q and THD, 30 for the offset
 
-The items below are not met or not built, and stand in signoff/pending.
+The rows that check the design rather than state a figure of the part are
+kept out of section 4.3. They are listed below with their worst figure in
+the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 14 22
+
+   * - Row
+     - Checks
+     - Limit
+     - Worst figure
+   * - main_typical
+     - LP fo at tt, the main function on transistors
+     - 0.90 to 1.10 MHz
+     - 0.956 MHz
+   * - loop_stability, loop_gain_margin
+     - the biquad loop, broken at the summer output
+     - 45 deg, 10 dB
+     - 50.2 deg, 20.6 dB
+   * - trim_phase_margin, trim_gain_margin
+     - the two follower_trim loops, each broken at its replica gate
+     - 45 deg, 10 dB
+     - 83.1 deg, 23.8 dB
+   * - bias_startup
+     - every bias line within 5 % after enable and after a supply ramp
+     - 1 us
+     - 0.70 us
+   * - bias_startup_ss_bcs_cold, bias_startup_ff_wcs_hot
+     - the same at the other supply and temperature end of ss_bcs and ff_wcs
+     - 1 us
+     - 0.39 us, 0.61 us
+   * - bias_rdy_order
+     - RDY after every bias line that the CFOAs use
+     - 0 ns
+     - 98 ns
+   * - bias_rdy_order_ss_bcs_cold, bias_rdy_order_ff_wcs_hot
+     - the same at the other end of ss_bcs and ff_wcs
+     - 0 ns
+     - 175 ns, 294 ns
+   * - bias_rdy_order_ff_hot_low_supply
+     - the same at ff_hot and 3.0 V
+     - 0 ns
+     - added after this run
+   * - cfoa_alpha, cfoa_beta, cfoa_k
+     - the CFOA's gains with real loads
+     - 0.98, 0.85, 1.58 to 1.75
+     - 0.988, 0.916, 1.667 to 1.669
+   * - cfoa_gain_spread
+     - dX/dY over VMID +- 0.35 V
+     - 0.02
+     - 0.015
+   * - cfoa_sink_headroom, cfoa_source_headroom
+     - follower shifter headroom at Y = VMID - 0.35 V and VMID + 0.35 V
+     - 200 mV
+     - 359 mV, 383 mV
+   * - powerdown_held, powerdown_held_novddl, vddl_loss_held
+     - bias off and capacitors held when powered down, without VDDL and
+       after VDDL is lost
+     - met
+     - met
+   * - wake_sequence, wake_vdd_after_en_sequence
+     - the order of RDY, the release and ready, with VDD up before and after
+       en
+     - met
+     - met
+   * - rppd_thermal_noise
+     - rppd bodies make thermal noise in .noise
+     - 20 uVrms
+     - 52.9 uVrms
+   * - model_fo
+     - the model's fo against the transistors'
+     - 3 %
+     - 0.52 %
+   * - logic_bench, logic_reset
+     - the sequencer's self-checking bench and its reset test
+     - 0, 0
+     - 0, 0
+   * - flow_setup, flow_hold
+     - worst slack of the routed sequencer, slow and fast Liberty, 5 %
+       derate
+     - 0 ns
+     - 29.93 ns, 0.114 ns
+   * - flow_violations, flow_derate
+     - routing violations, derate applied
+     - 0, 5 %
+     - 0, 5 %
+
+The hold slack of flow_hold is that of en into its first synchroniser flop,
+with a minimum input delay of 0 ns (Copquad design review record, section 5,
+finding 25).
+
+The checks below stand outside the sign-off, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Check
+     - Run
+     - Result
+   * - LU.b tap distance, NBulay ring ties to VDD and wide-metal spacing on
+       the drawn CFOA (scripts/layout_rules.py)
+     - ``make rules`` at commit 749954a
+     - no violation: 6 isolated p-wells and the substrate, 6 NBulay tied to
+       VDD, Metal1 to Metal5 and TopMetal2
+   * - Isolated-NMOS match (layout/isonmos/match.sh)
+     - ``make isonmos`` in the CI run of commit 536f51d
+     - circuits match uniquely
+   * - Block benches at the crossings
+     - ``make crossings`` at commit 37a49f9
+     - cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop and
+       wake each met every row at the eight crossings of the supply,
+       temperature and passive ranges
+   * - Model records
+     - ``make records`` at commit af35c8f
+     - LP response, spectrum and wake-up over hold counts of the model at
+       tt, ss_cold and ff_hot
+   * - LP offset budget
+     - ``make offset_budget`` on the netlists of commit 7414236
+     - 13.0 mV in all, by device (the note on the LP offset budget)
+   * - DRC of the routed sequencer
+     - ``make drc`` in the ORFS run folder of commit c0d9ffe
+     - 15 items, all density rules over the whole die (the note on the
+       sequencer flow)
+   * - LVS of the routed sequencer
+     - not run
+     - the flow's ``make lvs`` fails as installed (the note on the sequencer
+       flow)
+
+Every finding of the design reviews, with its repair and the test or run
+that covers it, is kept in the Copquad design review record.
+
+The item below is not met and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
