@@ -27,11 +27,11 @@ The drawn CFOA (83.5 x 106.3 um) is shown below, with its P mirror and cascode r
 
 ![drawn CFOA](doc/plots/cfoa_layout.png)
 
-The datasheet, doc/datasheet.rst, gives the pins, the electrical characteristics at every corner, the typical curves, the power modes and wake-up timing, the use of the model and the changes from the original design.
+The Copquad datasheet gives the pins, the operating conditions and corners, the electrical characteristics, the typical curves, the power modes and the sequencer's timing, the use of the model, the verification summary and the changes from the original design. The fo trim and its pins TRIM_L4..TRIM_L0 are described in the datasheet.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 536f51d (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` and `signoff run signoff/copquad.toml`, each to SIGNOFF PASS. In the biquad the CFOA is the drawn one, extracted in all four positions with its well junctions added, and the other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
+The figures below come from `.ci/run` on a clean clone of commit 536f51d (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` and `signoff run signoff/copquad.toml`, each to SIGNOFF PASS. In the biquad the CFOA is the drawn one in all four positions, in Magic's extraction with capacitance only, its parallel fingers merged and the junctions of its wells added. The other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -49,14 +49,16 @@ The figures below come from `.ci/run` on a clean clone of commit 536f51d (2026-1
 | bias_startup | 1 us | 0.70 us | ss_bcs | schematic bias_gen, extracted CFOA loads |
 | lp_dc_gain (stretch) | +-0.2 dB | 0.030 dB | ss_bcs | extracted CFOA |
 | lp_offset (stretch), sigma | 5 mV | 12.3 mV, not met | tt, 30 samples | extracted CFOA |
-| x_gain_spread (signoff/cfoa.toml) | 0.02 | 0.012 | ss_cold | drawn CFOA alone, DRC and LVS clean |
+| x_gain_spread (signoff/cfoa.toml) | 0.02 | 0.012 | ss_cold | drawn CFOA alone, LVS clean, DRC clean with the kit's deck without density and antenna rules |
 | model_fo, model fo against the transistors | 3 % | 0.52 % | ff_hot | model against extracted CFOA |
 | logic_bench, sequencer bench failures | 0 | 0 | RTL, with the model | model and RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL, Icarus | RTL |
 | flow_setup, flow_hold, worst slack with 5 % derate | 0 ns | 29.93 ns, 0.114 ns | slow, fast Liberty | routed sequencer |
 | flow_violations, flow_derate | 0, 5 % | 0, 5 % | stock ORFS flow | routed sequencer |
 
-The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), the rejection of VDD at LP at 1 kHz (38.4 dB at ss_bcs), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). Every block bench also met every row at the eight crossings of the ranges (doc/crossings.rst, `make crossings` at commit 37a49f9).
+The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), the rejection of VDD at LP at 1 kHz (38.3 dB at ss_bcs), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). The flow_hold figure is that of en into its first synchroniser flop, with a minimum input delay of 0 ns (Copquad design review record, section 5, finding 25).
+
+Some figures come from other runs, each named. At ff_hot, 3.6 V and 85 C the power bench gave 3.73 mW (`signoff sim` at commit 1bc4341), and the row power_every_corner now holds power at every corner. The shortest bench of each block (cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop and wake) met every row at the eight crossings of the supply, temperature and passive ranges in `make crossings` at commit 37a49f9 (Block benches at the crossings). `make rules` at commit 749954a found no LU.b, ring-tie or wide-metal spacing violation on the drawn CFOA.
 
 The response of the four outputs from the same run is shown below at tt and at the two corners where LP fo is lowest and highest.
 
@@ -84,8 +86,8 @@ The sources are listed in the table below.
 | layout/isonmos/ | one isolated-well sg13_hv_nmos, drawn, extracted and matched |
 | scripts/fingers.py | merges the parallel fingers of Magic's CFOA netlist |
 | scripts/isolwells.py | adds the isolated p-well and follower n-well junctions that Magic does not extract |
-| scripts/layout_rules.py | LU.b tap distance and wide-metal spacing on a GDS (`make rules`) |
-| doc/ | the design review record and design notes |
+| scripts/layout_rules.py | LU.b tap distance, NBulay ring ties to VDD and wide-metal spacing on a GDS (`make rules`) |
+| doc/ | the datasheet, the design review record, the records of the crossings and of the model, and the design notes |
 
 ## 4. Use
 
@@ -101,4 +103,4 @@ The tests build everything from source, including the CFOA layout, run the measu
 
 Both targets first install the Debian packages that they use (python3-numpy, python3-matplotlib, python3-pytest and klayout for its Python module), each only where it is missing, and work with an empty HOME. .ci/run installs them too and calls `make test`.
 
-Three more targets run outside CI. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes doc/crossings.rst. `make offset_budget` lists the LP offset sigma by device (doc/notes/lp_offset_budget.md). `make plots` redraws the schematic and layout plots in doc/plots.
+Three more targets run outside CI. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes doc/crossings.rst. `make offset_budget` lists the LP offset sigma by device (the note on the LP offset budget). `make plots` redraws the schematic and layout plots in doc/plots.
