@@ -114,7 +114,7 @@ bench that shows it.
        VMID with its output device at a fixed current, and two OTAs move the
        shifter bias lines until both replicas read VMID. The OTAs are sized
        so that their own noise stays below that of one CFOA.
-     - row lp_offset_mean on ``biquad_ac`` at every corner and temperature.
+     - row lp_offset_mean on ``biquad_ac`` at every corner.
    * - 9
      - A special A1 mirror passes in schematic but breaks when one drawn CFOA
        serves all four positions.
