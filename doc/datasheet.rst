@@ -174,8 +174,8 @@ subcircuit.
 4. Electrical characteristics
 =============================
 
-4.1 Operating conditions
-------------------------
+4.1 Recommended operating conditions
+------------------------------------
 
 The filter is specified under the operating conditions listed below. The
 testbenches of the biquad drive VMID and VIN and load LP as given here.
