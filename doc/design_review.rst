@@ -386,6 +386,19 @@ one planned and the covering rows are named without figures.
      - One numbering, figures from named runs, and a row at ff_hot and 3.0 V
        for the RDY case.
      - row bias_rdy_order_ff_hot_low_supply; reading at review.
+   * - 28
+     - The reset test checked only the outputs. With hold_cycles unknown
+       after reset the state machine sat in HOLD with an unknown count while
+       the outputs read as known, and the test passed.
+     - medium
+     - A second sequencer in the reset test has every input driven, and every
+       flop (the synchronisers, the state and the count) is checked for
+       unknown values from its reset on.
+     - row logic_reset_state; the planted
+       ``tests/cases/logic/count_without_reset.patch``, which must raise
+       logic.unknown_state while logic.unknown_outputs stays 0
+       (``tests/test_logic.py``).
+
 
 6. Review of the plan for the trim and the modes
 ================================================
@@ -393,7 +406,7 @@ one planned and the covering rows are named without figures.
 The plan for the fo trim, the balanced notch summer and the all-pass mode was
 reviewed before any design work in one reading of the specification and the
 plan, by hand calculation from the kit's files. The all-pass weights were
-checked and hold in sign and value. Findings 28, 31 and 32 belong to the
+checked and hold in sign and value. Findings 29, 32 and 33 belong to the
 notch summer and the all-pass mode, which are later work, and are open.
 
 .. list-table::
@@ -405,7 +418,7 @@ notch summer and the all-pass mode, which are later work, and are open.
      - Severity
      - Fix
      - Covered by
-   * - 28
+   * - 29
      - Opening r4 and r5 and adding the all-pass resistor r8 changes the
        loads on HP, LP and BP, so in the all-pass mode Q rises 3 to 4 % and
        fo falls by up to 0.8 %. A code searched in one mode then misses by
@@ -413,7 +426,7 @@ notch summer and the all-pass mode, which are later work, and are open.
      - high
      - Open, later work.
      - nothing yet.
-   * - 29
+   * - 30
      - With a 7.7 pF fixed part the slow end kept only 0.35 LSB once the off
        segments' bottom plates and switch junctions (about 66 fF at code 0)
        and the Z-node capacitance were counted, so a slow-passive part
@@ -422,24 +435,60 @@ notch summer and the all-pass mode, which are later work, and are open.
      - The fixed part (6.97 pF) and the LSB (0.175 pF units) are sized for
        margin at both ends of the code range.
      - row trim_code_range at every corner.
-   * - 30
+   * - 31
      - Bisection against 1.000 MHz ends on one side of the target, up to a
        whole step (1.77 %) away. A slow-passive part at +0.8 sigma got code 0
        at 1.0177 MHz where code 1 gives 1.000 MHz.
      - medium
      - The search compares the neighbouring code and keeps the nearer.
      - row trim_fo and the search tests of ``tests/test_trim.py``.
-   * - 31
+   * - 32
      - Changeover gates sized like the wake switches (1.2 kohm at ss and
        -40 C) in series with r8 lower the BP weight by 11 %, so the all-pass
        response dips 2.2 dB at fo by an amount that moves with the corner.
      - medium
      - Open, later work.
      - nothing yet.
-   * - 32
+   * - 33
      - The plan moved the notch zero with A4's gain and with r4/r5 as well as
        r3, which would overshoot it to 1.03 to 1.05 fo. About 0.9 dB of HP's
        gain at five times fo is the loop's excess phase, not the summer gain.
      - low
      - Open, later work.
      - nothing yet.
+
+7. Findings in the trim
+=======================
+
+Two failing cases were found while the trim array was simulated in the
+biquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - With TRIM_L driven from fixed 1.2 V sources, the vddl_loss bench left
+       the two set bits of code 17 high after VDDL fell. Their shifters then
+       had both latch sides pulled low and drew 93 uA at tt.
+     - medium
+     - The design was kept. The benches drive each bit as a fraction of
+       their own VDDL, as the 1.2 V logic would, and the datasheet requires
+       TRIM_L from the VDDL domain.
+     - rows vddl_loss_current and vddl_loss_held at every corner; the note
+       on the trim inputs without VDDL.
+   * - 35
+     - An off segment's bottom plate floats, and the kit's OSDI MOS models
+       add no gmin across their junctions, so the operating point of
+       biquad_ac failed at ff_hot and ff_wcs at -40 C at several codes,
+       code 17 among them.
+     - high
+     - The biquad's configuration sets rshunt to 1 Tohm, which draws a few
+       nA in all and leaves the floating plates as drawn.
+     - rows lp_fo and bp_q at -40 C at every corner, and the trim search at
+       three temperatures; the note on the floating trim plates.
