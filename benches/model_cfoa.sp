@@ -4,17 +4,25 @@ model_cfoa: CFOA parameters of the real-number model
 * ----------------------------------------------------------------------------
 * The CFOA sits as A3 with the loads of the cfoa testbench. The gains and
 * output resistances come from 10 kHz as there. The same four runs at 1 MHz
-* give the delay of each path from its phase, and the Z run gives the Z-node
-* admittance. A DC sweep of Z over the whole supply gives the W swing
-* (swing.dat).
+* give the delay of each path from its phase, the Y input capacitance and
+* the Z-node admittance. The X-Z delay is taken twice, with Y driven as in
+* an integrator and with X fed a current as in a summer, because the two
+* differ by about 2 ns. The Z run is repeated with a light W load, so that
+* the bench can place the W delay of each output on its own load. A DC
+* sweep of Z over the whole supply gives the W swing (swing.dat).
+*
+* VMID is ideal here. Y and Z are driven against ground, so a reference
+* behind 50 ohm would carry the W load current back into the X resistor and
+* read it as a Z-node conductance of about 0.4 uS, 20 times the real one.
 .include spice/copquad.spice
 .option num_threads=1 reltol=1e-4
 .csparam vddval = {vdd}
+.param cw_load = 1p cw_light = 0.1p
+.csparam cw_load = {cw_load}
+.csparam cw_light = {cw_light}
 
 VDD   vdd       0  {vdd}
-VREF  vmid_src  0  {vdd/2}
-RREF  vmid_src  vmid  50
-CREF  vmid      0  100p
+VREF  vmid      0  {vdd/2}
 VEN   en_src    0  {vdd}
 REN   en_src    en 1k
 XBIAS en rdy vbnr vbpr vbnc vbpc vdd 0 bias_gen
@@ -31,7 +39,7 @@ VZM   z_src     z  0
 VRW   w         wr 0
 XRW2  wr vmid 0 rppd w=2u l={copquad_r_len} b=0
 XRW5  wr vmid 0 rppd w=2u l={copquad_r_len} b=0
-CW    wr        0  1p
+CW    wr        0  {cw_load}
 IX    0         x  dc 0 ac 0
 IW    0         w  dc 0 ac 0
 
@@ -51,10 +59,12 @@ foreach frequency 10k 1meg
   let gx = v(x,vmid)/v(y,vmid)
   let rload = v(x,vmid)/i(vrx)
   let kz = i(vzm)/i(vrx)
+  let yy = -i(vy)/v(y,vmid)
   alter vy acmag=0
   alter ix acmag=1
   ac lin 1 $frequency $frequency
   let zx = v(x,vmid)
+  let kx = i(vzm)/(i(vrx) - 1)
   alter ix acmag=0
   alter vzs acmag=1
   ac lin 1 $frequency $frequency
@@ -82,7 +92,23 @@ let model_tk_ns = -1e9*cph(-ac5.kz)/omega
 let model_tw_ns = -1e9*cph(ac7.beta)/omega
 let model_cz_pf = 1e12*imag(ac7.yz)/omega
 let model_rz_mohm = 1e-6/real(ac7.yz)
+let model_tk_summer_ns = -1e9*cph(-ac6.kx)/omega
+let zx_out = 1/(1/ac6.zx - 1/ac5.rload)
+let model_lx_uh = 1e6*imag(zx_out)/omega
+let model_cy_pf = 1e12*imag(ac5.yy)/omega
+let model_cw_pf = 1e12*cw_load
+let model_cw_light_pf = 1e12*cw_light
 print model_tx_ns model_tk_ns model_tw_ns model_cz_pf model_rz_mohm
+print model_tk_summer_ns model_lx_uh model_cy_pf model_cw_pf model_cw_light_pf
+
+* plot ac9, the Z run again with the light W load
+alter cw = cw_light
+alter vzs acmag=1
+ac lin 1 1meg 1meg
+let model_tw_light_ns = -1e9*cph(v(w,vmid)/v(z,vmid))/(2*pi*1e6)
+print model_tw_light_ns
+alter vzs acmag=0
+alter cw = cw_load
 
 * ============================================================================
 * W swing

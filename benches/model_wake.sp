@@ -5,9 +5,9 @@ model_wake: wake-up of the whole circuit on the model's sequence
 * The model bench runs the sequencer with the model first and sets en_time,
 * en_l_time and release_time here from its edges, so that this run sees the
 * sequence of the wake testbench without the 25 MHz clock in the transient.
-* The bench checks that RDY_L rises here between the same two clock edges as
-* in the model. VIN sits 0.3 V above VMID, and the mark source only records
-* en for the settling time.
+* The bench compares the settling from each one's own HOLD_L edge, and RDY_L
+* from each one's own EN_L edge. VIN sits 0.3 V above VMID. The second
+* vector of wake.dat rises as HOLD_L falls.
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
@@ -19,12 +19,12 @@ XDUT vin vmid lp bp hp notch en_l hold_l rdy_l vdd vddl 0 copquad
 VIN   vin_src  0     {vdd/2 + 0.3}
 VEN   en_src   0     pwl(0 0 {en_l_time} 0 {en_l_time + 1n} {vddl})
 VHLD  hold_src 0     pwl(0 {vddl} {release_time} {vddl} {release_time + 1n} 0)
-VMARK mark     0     pwl(0 0 {en_time} 0 {en_time + 1n} {vddl})
 
-.save v(lp) v(vmid) v(rdy_l) v(mark)
+.save v(lp) v(vmid) v(rdy_l) v(en_l) v(hold_l) v(vddl)
 .control
 tran 1n $&tstop 0 5n
+meas tran t_en_l when v(en_l)=$&vhalf rise=1
 meas tran t_rdy_l when v(rdy_l)=$&vhalf rise=1
-wrdata wake.dat v(lp,vmid) v(mark)
+wrdata wake.dat v(lp,vmid) v(vddl,hold_l)
 .endc
 .end

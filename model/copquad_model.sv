@@ -6,26 +6,30 @@
 
 module copquad_model #(
     // CFOA in the LP position, cfoa bench loads
-    parameter real ALPHA      = 0.98908,     // Y-X gain
+    parameter real ALPHA      = 0.98925,     // Y-X gain
     parameter real K          = 1.6679,      // X-Z current gain
-    parameter real BETA       = 0.91988,     // Z-W gain into r2 || r5
-    parameter real RX         = 2139.5,      // ohm
-    parameter real RW         = 607.48,      // ohm
-    parameter real CZ         = 0.2068e-12,  // F, Z node and its wire
-    parameter real RZ         = 2.64e6,      // ohm, Z node
-    parameter real TX         = 1.286e-9,    // s, Y-X delay at fo
-    parameter real TK         = 4.367e-9,    // s, X-Z delay at fo
-    parameter real TW         = 1.996e-9,    // s, Z-W delay at fo
+    parameter real BETA       = 0.91987,     // Z-W gain into r2 || r5
+    parameter real RX         = 2143.9,      // ohm
+    parameter real RW         = 611.23,      // ohm
+    parameter real CZ         = 0.2107e-12,  // F, Z node and its wire
+    parameter real RZ         = 61.2e6,      // ohm, Z node
     parameter real X_OFFSET   = 1.74e-3,     // V, X - Y
     parameter real W_OFFSET   = 4.42e-3,     // V, W - Z
-    parameter real SWING_LOW  = 0.745,       // V, lowest W above VSS
+    parameter real SWING_LOW  = 0.746,       // V, lowest W above VSS
     parameter real SWING_HIGH = 0.750,       // V, highest W below VDD
 
-    // kit passives at the corner
+    // delay of each position at fo, input to output
+    parameter real T_HP       = 11.01e-9,    // s, A1 summer
+    parameter real T_BP       = 5.94e-9,     // s, A2 integrator
+    parameter real T_LP       = 6.51e-9,     // s, A3 integrator
+    parameter real T_NOTCH    = 10.89e-9,    // s, A4 summer
+
+    // kit passives and wake switch at the corner
     parameter real R          = 15994.3,     // ohm, r1 to r6
     parameter real RQ         = 13280.5,     // ohm
     parameter real RI         = 23851.1,     // ohm, integrator R1 and R2
     parameter real C          = 10.0009e-12, // F, C1 and C2
+    parameter real R_HOLD     = 662.5,       // ohm, wake switch on, at VMID
 
     // wake-up, from EN_L high
     parameter real T_BIAS     = 374.0,       // ns, every bias line within 5 %
@@ -48,7 +52,7 @@ module copquad_model #(
     // Loaded gains
     // ========================================================================
     // BETA is measured into r2 || r5. The unloaded gain is rescaled for the
-    // load of each output, taking the X node it drives as a virtual ground.
+    // resistive load of each output.
     localparam real DT        = STEP * 1.0e-9;
     localparam real R_LP_LOAD = R / 2.0;
     localparam real BETA_OPEN = BETA * (R_LP_LOAD + RW) / R_LP_LOAD;
@@ -63,28 +67,52 @@ module copquad_model #(
     localparam real G_HP      = K * BETA_HP * R_X1 / (R_X1 + RX);
     localparam real G_NO      = K * BETA_NO * R_X4 / (R_X4 + RX);
 
-    // integrators
+    // X1 and X4 sit behind Rx, so they move with the signals summed there.
+    // An output's load resistor returns to that X node and not to VMID, and
+    // Rw passes this share of the X voltage to the output. Left out, the
+    // current of r4 into X4 through Rw of A1 makes LP 0.3 % low at DC.
+    localparam real X_SHARE_1 = RX / (R_X1 + RX);
+    localparam real X_SHARE_4 = RX / (R_X4 + RX);
+    localparam real HP_FROM_X = RW / (R + RW);
+    localparam real BP_FROM_X = RW / (RQ + RW);
+    localparam real LP_FROM_X = RW / (R_LP_LOAD + RW);
+
+    // integrators, and held through the wake switch, which the Z current
+    // crosses, so the capacitor starts from that drop on release
     localparam real C_INT     = C + CZ;
     localparam real TAU_LEAK  = C_INT * RZ;
+    localparam real R_HELD    = RZ * R_HOLD / (RZ + R_HOLD);
+    localparam real TAU_HELD  = C_INT * R_HELD;
 
-    // Each CFOA's phase lag at fo is carried as a first-order lag. The
-    // summer reads its inputs one step late to break the loop, so its lag
-    // is one step shorter.
-    localparam real T_SUMMER  = TK + TW;
-    localparam real T_INT     = TX + TK + TW;
-    localparam real T_LOOP    = T_SUMMER - DT;
+    // Each position's excess phase is carried as a pure delay, because a
+    // first-order lag of the same phase at fo loses gain above it and moves
+    // Q. The summer reads its inputs one step late to break the loop, so its
+    // delay line is one step shorter.
+    localparam integer DEPTH  = 64;
+    localparam real D_HP      = T_HP / DT - 1.0;
+    localparam real D_BP      = T_BP / DT;
+    localparam real D_LP      = T_LP / DT;
+    localparam real D_NOTCH   = T_NOTCH / DT;
+    localparam integer LINE_HP    = 0;
+    localparam integer LINE_BP    = 1;
+    localparam integer LINE_LP    = 2;
+    localparam integer LINE_NOTCH = 3;
 
     // ========================================================================
     // State
     // ========================================================================
     real vin_old;
-    real hp, hp_in_old;
-    real z2, i_z2_old, bp, bp_in_old;
-    real z3, i_z3_old, lp, lp_in_old;
-    real notch, notch_in_old;
+    real hp;
+    real z2, i_z2_old, bp;
+    real z3, i_z3_old, lp;
+    real notch;
 
     logic supplied, enabled, biased, held;
     real  t_enable;
+
+    // four delay lines of DEPTH steps, written together at index head
+    real    line [0:4 * DEPTH - 1];
+    integer head;
 
     // First-order section y' = (gain u - y) / tau, trapezoidal over one step
     function automatic real section(input real y, input real u, input real u_old,
@@ -98,15 +126,42 @@ module copquad_model #(
         return (v < low) ? low : ((v > high) ? high : v);
     endfunction
 
-    initial begin
-        if (T_LOOP <= 0.0)
-            $fatal(1, "copquad_model: STEP %0.3f ns is not shorter than the summer lag %0.3f ns",
-                   STEP, T_SUMMER * 1.0e9);
+    // Write u into a line and read it back delay steps ago, between samples
+    // by linear interpolation
+    function automatic real delayed(input integer which, input real u, input real delay);
+        integer whole, newer, older;
+        real    part;
+        line[which * DEPTH + head] = u;
+        whole = $rtoi(delay);
+        part  = delay - whole;
+        newer = which * DEPTH + (head - whole + DEPTH) % DEPTH;
+        older = which * DEPTH + (head - whole - 1 + DEPTH) % DEPTH;
+        return (1.0 - part) * line[newer] + part * line[older];
+    endfunction
+
+    task automatic fill(input integer which, input real u);
+        integer n;
+        for (n = 0; n < DEPTH; n++)
+            line[which * DEPTH + n] = u;
+    endtask
+
+    initial begin : start
+        integer n;
+        if (D_HP < 0.0)
+            $fatal(1, "copquad_model: STEP %0.3f ns is longer than the summer delay %0.3f ns",
+                   STEP, T_HP * 1.0e9);
+        if (D_BP < 0.0 || D_LP < 0.0 || D_NOTCH < 0.0)
+            $fatal(1, "copquad_model: a negative position delay");
+        if (D_HP > DEPTH - 2 || D_BP > DEPTH - 2 || D_LP > DEPTH - 2 || D_NOTCH > DEPTH - 2)
+            $fatal(1, "copquad_model: a position delay exceeds %0d steps", DEPTH - 2);
+        for (n = 0; n < 4 * DEPTH; n++)
+            line[n] = 0.0;
+        head = 0;
         vin_old = 0.0;
-        hp = 0.0;    hp_in_old = 0.0;
-        z2 = 0.0;    i_z2_old  = 0.0;  bp = 0.0;  bp_in_old = 0.0;
-        z3 = 0.0;    i_z3_old  = 0.0;  lp = 0.0;  lp_in_old = 0.0;
-        notch = 0.0; notch_in_old = 0.0;
+        hp = 0.0;
+        z2 = 0.0;    i_z2_old  = 0.0;  bp = 0.0;
+        z3 = 0.0;    i_z3_old  = 0.0;  lp = 0.0;
+        notch = 0.0;
         supplied = 1'b0;
         enabled  = 1'b0;
         biased   = 1'b0;
@@ -121,9 +176,10 @@ module copquad_model #(
     // ========================================================================
     always begin : run
         real vin, low, high, hp_in, i_z2, bp_in, i_z3, lp_in, notch_in;
-        real z_low, z_high;
+        real z_low, z_high, x1, x4;
 
         #(STEP);
+        head = (head + 1) % DEPTH;
 
         // wake-up
         supplied = (VDD - VSS >= VDD_MIN) && (VDDL - VSS >= VDDL_MIN);
@@ -145,44 +201,50 @@ module copquad_model #(
         high = VDD - SWING_HIGH - VMID;
 
         if (biased) begin
+            // summing nodes, from the same step-old values as the summers
+            x1 = X_SHARE_1 * (R_X1 * ((vin_old + lp) / R + bp / RQ) - X_OFFSET) + X_OFFSET;
+            x4 = X_SHARE_4 * ((hp + lp) / 2.0 - X_OFFSET) + X_OFFSET;
+
             // A1 summer, HP
             hp_in = -G_HP * (vin_old + lp + R / RQ * bp)
-                    + G_HP * R * X_OFFSET / R_X1 + W_OFFSET;
-            hp = limit(section(hp, hp_in, hp_in_old, 1.0, T_LOOP), low, high);
-            hp_in_old = hp_in;
+                    + G_HP * R * X_OFFSET / R_X1 + W_OFFSET + HP_FROM_X * x4;
+            hp = limit(delayed(LINE_HP, hp_in, D_HP), low, high);
 
             // A2 integrator, BP
             z_low  = (low - W_OFFSET) / BETA_BP;
             z_high = (high - W_OFFSET) / BETA_BP;
             i_z2 = K * (ALPHA * hp + X_OFFSET) / (RI + RX);
-            z2 = held ? 0.0 : limit(section(z2, i_z2, i_z2_old, RZ, TAU_LEAK), z_low, z_high);
-            i_z2_old = held ? 0.0 : i_z2;
-            bp_in = BETA_BP * z2 + W_OFFSET;
-            bp = limit(section(bp, bp_in, bp_in_old, 1.0, T_INT), low, high);
-            bp_in_old = bp_in;
+            z2 = held ? section(z2, i_z2, i_z2_old, R_HELD, TAU_HELD)
+                      : limit(section(z2, i_z2, i_z2_old, RZ, TAU_LEAK), z_low, z_high);
+            i_z2_old = i_z2;
+            bp_in = BETA_BP * z2 + W_OFFSET + BP_FROM_X * x1;
+            bp = limit(delayed(LINE_BP, bp_in, D_BP), low, high);
 
             // A3 integrator, LP
             z_low  = (low - W_OFFSET) / BETA_LP;
             z_high = (high - W_OFFSET) / BETA_LP;
             i_z3 = K * (ALPHA * bp + X_OFFSET) / (RI + RX);
-            z3 = held ? 0.0 : limit(section(z3, i_z3, i_z3_old, RZ, TAU_LEAK), z_low, z_high);
-            i_z3_old = held ? 0.0 : i_z3;
-            lp_in = BETA_LP * z3 + W_OFFSET;
-            lp = limit(section(lp, lp_in, lp_in_old, 1.0, T_INT), low, high);
-            lp_in_old = lp_in;
+            z3 = held ? section(z3, i_z3, i_z3_old, R_HELD, TAU_HELD)
+                      : limit(section(z3, i_z3, i_z3_old, RZ, TAU_LEAK), z_low, z_high);
+            i_z3_old = i_z3;
+            lp_in = BETA_LP * z3 + W_OFFSET + LP_FROM_X * (x1 + x4) / 2.0;
+            lp = limit(delayed(LINE_LP, lp_in, D_LP), low, high);
 
             // A4 notch summer
             notch_in = -G_NO * (hp + lp) + G_NO * R * X_OFFSET / R_X4 + W_OFFSET;
-            notch = limit(section(notch, notch_in, notch_in_old, 1.0, T_SUMMER), low, high);
-            notch_in_old = notch_in;
+            notch = limit(delayed(LINE_NOTCH, notch_in, D_NOTCH), low, high);
         end else begin
             // Unbiased, the outputs float on the resistors back to VIN and
             // NOTCH, which drives no resistor, is taken at VMID. Z nodes keep
             // their charge unless held.
-            hp = vin;     hp_in_old = vin;
-            bp = vin;     bp_in_old = vin;
-            lp = vin;     lp_in_old = vin;
-            notch = 0.0;  notch_in_old = 0.0;
+            hp = vin;
+            bp = vin;
+            lp = vin;
+            notch = 0.0;
+            fill(LINE_HP, vin);
+            fill(LINE_BP, vin);
+            fill(LINE_LP, vin);
+            fill(LINE_NOTCH, 0.0);
             if (held) begin
                 z2 = 0.0;
                 z3 = 0.0;

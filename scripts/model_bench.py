@@ -23,10 +23,16 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/copquad_model.sv", "model/copquad_model_tb.sv", "rtl/copquad_seq.sv"]
 
 SETTLE_TOLERANCE = 3e-3
+WIRED_NODES = ["X1", "X2", "X3", "X4", "Z2", "Z3", "HP", "BP", "LP"]
+PASSIVE_FIGURES = ["model_r_kohm", "model_rq_kohm", "model_ri_kohm", "model_c_pf",
+                   "model_r_end_ff", "model_rq_end_ff", "model_ri_end_ff", "model_hold_kohm"]
+CFOA_FIGURES = ["model_alpha", "model_k", "model_beta", "model_rx_kohm", "model_rw_kohm",
+                "model_tx_ns", "model_tk_ns", "model_tk_summer_ns", "model_tw_ns", "model_tw_light_ns",
+                "model_lx_uh", "model_cy_pf", "model_cw_pf", "model_cw_light_pf",
+                "model_cz_pf", "model_rz_mohm", "model_x_offset_mv", "model_w_offset_mv"]
 BIAS_BAND = 0.05
 CASCODE_SCALE = 10.0
 FINAL_WINDOW = 0.3e-6
-CLOCK_NS = 40.0
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -56,13 +62,25 @@ def spice_number(text):
 
 
 def netlist_sizes(path):
-    """Integrating capacitor size and Z wire load as copquad.spice draws them."""
+    """Integrating capacitor size and the wire load on each node, as copquad.spice draws them."""
     text = Path(path).read_text()
     capacitor = re.search(r"^XC1\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.M)
-    wire = re.search(r"^CWZ2\s+\S+\s+\S+\s+(\S+)", text, re.M)
-    if not capacitor or not wire:
-        raise BenchError(f"{path}: no XC1 cap_cmim or CWZ2 line")
-    return capacitor[1], capacitor[2], spice_number(wire[1])
+    if not capacitor:
+        raise BenchError(f"{path}: no XC1 cap_cmim line")
+    wires = {match[1].upper(): spice_number(match[2])
+             for match in re.finditer(r"^CW\w*\s+(\S+)\s+VSS\s+(\S+)", text, re.M | re.I)}
+    missing = [node for node in WIRED_NODES if node not in wires]
+    if missing:
+        raise BenchError(f"{path}: no wire load on {', '.join(missing)}")
+    return capacitor[1], capacitor[2], wires
+
+
+def harness_load(path):
+    """The LP load capacitor of the testbench harness."""
+    match = re.search(r"^CLOAD\s+lp\s+\S+\s+(\S+)", Path(path).read_text(), re.M | re.I)
+    if not match:
+        raise BenchError(f"{path}: no CLOAD on lp")
+    return spice_number(match[1])
 
 
 def compose(bench, header, netlist, params=None):
@@ -190,8 +208,12 @@ def read_values(path, names):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
+    return read_values_text(text, names, path)
+
+
+def read_values_text(text, names, where):
     try:
-        return values(text, names, path)
+        return values(text, names, where)
     except BenchError as error:
         raise MeasureError(str(error))
 
@@ -221,15 +243,38 @@ def model_ac(folder):
             "lp_dc_gain": dc["lp_dc_gain"]}
 
 
-def same_clock(first_ns, second_ns, period=CLOCK_NS):
-    """True when no rising clock edge lies between the two times."""
-    return math.floor(first_ns / period) == math.floor(second_ns / period)
-
-
 def error_pct(model, circuit):
     if circuit == 0:
         raise MeasureError("the transistor figure is zero")
     return 100 * abs(model - circuit) / abs(circuit)
+
+
+def dc_error_db(model_gain, circuit_db):
+    """Distance in dB between the model's LP DC gain and the transistors'."""
+    if model_gain == 0:
+        raise MeasureError("the model's LP DC gain is zero")
+    return abs(20 * math.log10(abs(model_gain)) - circuit_db)
+
+
+def model_release(folder):
+    """Model's settling from its own HOLD_L release and its RDY_L after EN_L, in us and ns."""
+    edges = read_values(Path(folder) / "edges.dat", ["en_l_ns", "rdy_l_ns", "release_ns"])
+    if min(edges.values()) < 0:
+        raise MeasureError("the model's wake run missed an edge of EN_L, RDY_L or HOLD_L")
+    if not edges["en_l_ns"] < edges["rdy_l_ns"] < edges["release_ns"]:
+        raise MeasureError("the model's EN_L, RDY_L and release are out of order")
+    time, (lp, _) = read(folder, "wake.dat", 2)
+    settle_us = settle.settle_after(time, lp, edges["release_ns"] * 1e-9, SETTLE_TOLERANCE) * 1e6
+    return settle_us, edges["rdy_l_ns"] - edges["en_l_ns"]
+
+
+def circuit_release(folder, log_text):
+    """Circuit's settling from its own HOLD_L edge and its RDY_L after EN_L, in us and ns."""
+    times = read_values_text(log_text, ["t_en_l", "t_rdy_l"], "wake")
+    if not 0 < times["t_en_l"] < times["t_rdy_l"]:
+        raise MeasureError("the circuit's RDY_L does not follow its EN_L")
+    settle_us = settle.measure(folder, SETTLE_TOLERANCE, None)["settle_us"]
+    return settle_us, (times["t_rdy_l"] - times["t_en_l"]) * 1e9
 
 
 # ============================================================================
@@ -258,18 +303,63 @@ def run_model(image, folder, mode, *plusargs):
     run(command, folder, f"{mode}.log", re.compile(r"error|fatal|warning", re.I))
 
 
-def model_parameters(cfoa, passives, wire_z, swing, bias):
+def position_delays(cfoa, passives, wires, load):
+    """Delay of each position at fo, in s, from the block benches and the wire loads.
+
+    A summer takes the X-Z delay with X fed a current, the pole of its Z node
+    on r3 or r6, and the lag of X behind its resistors, which carry the
+    current. An integrator takes the Y-X and X-Z delays with Y driven, less
+    the lead of the current into the capacitance on X. The W delay of every
+    position is placed on its own load, linearly between the bench's two.
+    """
+    r, rq, ri = (passives[f"model_{name}_kohm"] * 1e3 for name in ("r", "rq", "ri"))
+    end_r, end_rq, end_ri = (passives[f"model_{name}_end_ff"] * 1e-15 for name in ("r", "rq", "ri"))
+    rx = cfoa["model_rx_kohm"] * 1e3
+    lx = cfoa["model_lx_uh"] * 1e-6
+    cy = cfoa["model_cy_pf"] * 1e-12
+    cz = cfoa["model_cz_pf"] * 1e-12
+
+    # W delay against the whole capacitance on W
+    heavy = cfoa["model_cw_pf"] * 1e-12 + 2 * end_r
+    light = cfoa["model_cw_light_pf"] * 1e-12 + 2 * end_r
+    if heavy <= light:
+        raise BenchError("the W delay's two loads are not in order")
+    slope = (cfoa["model_tw_ns"] - cfoa["model_tw_light_ns"]) * 1e-9 / (heavy - light)
+
+    def w_delay(capacitance):
+        return cfoa["model_tw_light_ns"] * 1e-9 + slope * (capacitance - light)
+
+    def x_lag(resistance, capacitance):
+        return (lx + capacitance * resistance * rx) / (resistance + rx)
+
+    def summer(r_x, c_x, z_node, w_load):
+        return (cfoa["model_tk_summer_ns"] * 1e-9 + x_lag(r_x, c_x)
+                + r * (cz + end_r + wires.get(z_node, 0.0)) + w_delay(w_load))
+
+    def integrator(x_node, w_load):
+        wire = wires[x_node]
+        return ((cfoa["model_tx_ns"] + cfoa["model_tk_ns"]) * 1e-9 + w_delay(w_load)
+                - ri * (end_ri + wire) + rx * ri / (rx + ri) * wire)
+
+    return {
+        "T_HP":    summer(1 / (2 / r + 1 / rq), wires["X1"] + 2 * end_r + end_rq, "Z1",
+                          end_r + wires["HP"] + cy),
+        "T_BP":    integrator("X2", end_rq + wires["BP"] + cy),
+        "T_LP":    integrator("X3", 2 * end_r + wires["LP"] + load),
+        "T_NOTCH": summer(r / 2, wires["X4"] + 2 * end_r, "Z4", wires.get("NOTCH", 0.0)),
+    }
+
+
+def model_parameters(cfoa, passives, wires, load, swing, bias):
     return {
         "ALPHA":      cfoa["model_alpha"],
         "K":          cfoa["model_k"],
         "BETA":       cfoa["model_beta"],
         "RX":         cfoa["model_rx_kohm"] * 1e3,
         "RW":         cfoa["model_rw_kohm"] * 1e3,
-        "CZ":         cfoa["model_cz_pf"] * 1e-12 + wire_z,
+        "CZ":         cfoa["model_cz_pf"] * 1e-12 + wires["Z2"],
         "RZ":         cfoa["model_rz_mohm"] * 1e6,
-        "TX":         cfoa["model_tx_ns"] * 1e-9,
-        "TK":         cfoa["model_tk_ns"] * 1e-9,
-        "TW":         cfoa["model_tw_ns"] * 1e-9,
+        **position_delays(cfoa, passives, wires, load),
         "X_OFFSET":   cfoa["model_x_offset_mv"] * 1e-3,
         "W_OFFSET":   cfoa["model_w_offset_mv"] * 1e-3,
         "SWING_LOW":  swing[0],
@@ -278,6 +368,7 @@ def model_parameters(cfoa, passives, wire_z, swing, bias):
         "RQ":         passives["model_rq_kohm"] * 1e3,
         "RI":         passives["model_ri_kohm"] * 1e3,
         "C":          passives["model_c_pf"] * 1e-12,
+        "R_HOLD":     passives["model_hold_kohm"] * 1e3,
         "T_BIAS":     bias[0],
         "T_RDY":      bias[1],
     }
@@ -291,7 +382,7 @@ def wake_run(image, folder):
     """The model's wake time and its sequence edges, in ns."""
     run_model(image, folder, "wake")
     settle_us = settle.measure(folder, SETTLE_TOLERANCE, None)["settle_us"]
-    edges = read_values(folder / "edges.dat", ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns", "clock_ns"])
+    edges = read_values(folder / "edges.dat", ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns"])
     return settle_us, edges
 
 
@@ -310,19 +401,18 @@ def corner_from_environment():
 def bench(corner):
     folder = corner["folder"]
     vdd, vddl = corner["vdd"], corner["vddl"]
-    cap_w, cap_l, wire_z = netlist_sizes(ROOT / "spice/copquad.spice")
+    cap_w, cap_l, wires = netlist_sizes(ROOT / "spice/copquad.spice")
+    load = harness_load(ROOT / "benches/harness.spice")
 
     # block benches
     text = simulate("benches/model_passives.sp", folder / "passives", corner, {"cap_w": cap_w, "cap_l": cap_l})
-    passives = values(text, ["model_r_kohm", "model_rq_kohm", "model_ri_kohm", "model_c_pf"], "passives")
+    passives = values(text, PASSIVE_FIGURES, "passives")
     text = simulate("benches/model_cfoa.sp", folder / "cfoa", corner)
-    cfoa = values(text, ["model_alpha", "model_k", "model_beta", "model_rx_kohm", "model_rw_kohm",
-                         "model_tx_ns", "model_tk_ns", "model_tw_ns", "model_cz_pf", "model_rz_mohm",
-                         "model_x_offset_mv", "model_w_offset_mv"], "cfoa")
+    cfoa = values(text, CFOA_FIGURES, "cfoa")
     swing = swing_limits(folder / "cfoa", vdd)
     simulate("benches/model_bias.sp", folder / "bias", corner)
     bias = bias_times(folder / "bias", vddl)
-    parameters = model_parameters(cfoa, passives, wire_z, swing, bias)
+    parameters = model_parameters(cfoa, passives, wires, load, swing, bias)
 
     # model
     image = build_model(folder / "model", parameters, vdd, vddl)
@@ -335,34 +425,31 @@ def bench(corner):
     circuit = biquad_ac.measure(folder / "biquad_ac")
     circuit_offset = values((folder / "biquad_ac/run.log").read_text(), ["lp_offset_mv"], "biquad_ac")
 
-    # The transistor wake takes the model's sequence. Where its own RDY_L
-    # falls in another clock period, the sequencer would release a clock
-    # earlier or later, so the model runs again with that RDY_L time.
-    for attempt in range(2):
-        wake_params = {"en_time": f"{edges['en_ns']}n", "en_l_time": f"{edges['en_l_ns']}n",
-                       "release_time": f"{edges['release_ns']}n"}
-        text = simulate("benches/model_wake.sp", folder / "wake", corner, wake_params)
-        rdy_ns = values(text, ["t_rdy_l"], "wake")["t_rdy_l"] * 1e9
-        if same_clock(rdy_ns, edges["rdy_l_ns"], edges["clock_ns"]):
-            break
-        if attempt == 1:
-            raise BenchError(f"RDY_L at {rdy_ns:.1f} ns in the circuit and {edges['rdy_l_ns']:.1f} ns "
-                             "in the model fall in different clock periods")
-        note(f"RDY_L {rdy_ns:.1f} ns against {edges['rdy_l_ns']:.1f} ns in the model, rerun")
-        image = build_model(folder / "model", dict(parameters, T_RDY=rdy_ns - edges["en_l_ns"]), vdd, vddl)
-        model_wake, edges = wake_run(image, folder / "model_wake")
-    circuit_wake = settle.measure(folder / "wake", SETTLE_TOLERANCE, None)["settle_us"]
+    # The transistor wake takes the model's EN_L and HOLD_L edges, and each
+    # one's settling counts from its own release.
+    wake_params = {"en_time": f"{edges['en_ns']}n", "en_l_time": f"{edges['en_l_ns']}n",
+                   "release_time": f"{edges['release_ns']}n"}
+    text = simulate("benches/model_wake.sp", folder / "wake", corner, wake_params)
+    model_settle, model_rdy = model_release(folder / "model_wake")
+    circuit_settle, circuit_rdy = circuit_release(folder / "wake", text)
 
     return {
         "fo_error_pct":         error_pct(model["fo_mhz"], circuit["lp_fo_mhz"]),
         "q_error_pct":          error_pct(model["q"], circuit["bp_q"]),
-        "wake_error_pct":       error_pct(model_wake, circuit_wake),
+        "lp_dc_error_db":       dc_error_db(model["lp_dc_gain"], circuit["lp_dc_db"]),
+        "wake_error_pct":       error_pct(model_settle, circuit_settle),
+        "rdy_error_ns":         abs(model_rdy - circuit_rdy),
         "model_fo_mhz":         model["fo_mhz"],
         "circuit_fo_mhz":       circuit["lp_fo_mhz"],
         "model_q":              model["q"],
         "circuit_q":            circuit["bp_q"],
+        "model_lp_dc_db":       20 * math.log10(abs(model["lp_dc_gain"])),
+        "circuit_lp_dc_db":     circuit["lp_dc_db"],
+        "model_release_us":     model_settle,
+        "circuit_release_us":   circuit_settle,
+        "model_rdy_ns":         model_rdy,
+        "circuit_rdy_ns":       circuit_rdy,
         "model_wake_us":        model_wake,
-        "circuit_wake_us":      circuit_wake,
         "model_lp_offset_mv":   model["lp_offset_mv"],
         "circuit_lp_offset_mv": circuit_offset["lp_offset_mv"],
         "alpha":                parameters["ALPHA"],
@@ -372,14 +459,17 @@ def bench(corner):
         "rw_kohm":              parameters["RW"] / 1e3,
         "cz_pf":                parameters["CZ"] * 1e12,
         "rz_mohm":              parameters["RZ"] / 1e6,
-        "delay_ns":             (parameters["TX"] + parameters["TK"] + parameters["TW"]) * 1e9,
+        "hp_delay_ns":          parameters["T_HP"] * 1e9,
+        "bp_delay_ns":          parameters["T_BP"] * 1e9,
+        "lp_delay_ns":          parameters["T_LP"] * 1e9,
+        "notch_delay_ns":       parameters["T_NOTCH"] * 1e9,
         "r_kohm":               parameters["R"] / 1e3,
         "ri_kohm":              parameters["RI"] / 1e3,
         "c_pf":                 parameters["C"] * 1e12,
+        "hold_kohm":            parameters["R_HOLD"] / 1e3,
         "swing_low_v":          parameters["SWING_LOW"],
         "swing_high_v":         parameters["SWING_HIGH"],
         "bias_ns":              parameters["T_BIAS"],
-        "rdy_ns":               parameters["T_RDY"],
     }
 
 

@@ -240,7 +240,8 @@ def document(results, path, command, commit, started, plots):
                          f"{bench['model_wake_us']:.3f}", f"{bench['wake_error_pct']:.2f}"])
         else:
             rows.append([result["corner"], "failed", "", "", "", "", ""])
-    lines += table(["Corner", "fo (MHz)", "fo error (%)", "Q", "Q error (%)", "wake (us)", "wake error (%)"], rows)
+    lines += table(["Corner", "fo (MHz)", "fo error (%)", "Q", "Q error (%)", "wake (us)",
+                    "wake error from release (%)"], rows)
 
     lines += ["2. LP response", "--------------", "",
               "The LP response was taken from 1 kHz to 50 MHz with 20 tones a decade. "

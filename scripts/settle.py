@@ -31,6 +31,14 @@ def measure(folder, tolerance, level):
         raise MeasureError(f"no rising edge of the enable through {level:.4g} V")
     edge = interpolate(time, enable, rising[0], level)
 
+    return {"settle_us": settle_after(time, lp, edge, tolerance) * 1e6}
+
+
+def settle_after(time, lp, edge, tolerance):
+    """Seconds from edge until LP enters its final band for good."""
+    if not time[0] <= edge < time[-1]:
+        raise MeasureError(f"the edge at {edge * 1e6:.4g} us lies outside the record")
+
     # final value
     tail = time >= time[-1] - FINAL_SHARE * (time[-1] - time[0])
     if np.count_nonzero(tail) < FINAL_SAMPLES:
@@ -41,7 +49,7 @@ def measure(folder, tolerance, level):
     # entry into the band for good
     outside = np.nonzero((np.abs(lp - final) > tolerance) & (time > edge))[0]
     if outside.size == 0:
-        raise MeasureError("LP never leaves the band after the enable edge")
+        raise MeasureError("LP never leaves the band after the edge")
     last = outside[-1]
     if last == len(time) - 1:
         raise MeasureError("LP never settles into the band")
@@ -50,8 +58,7 @@ def measure(folder, tolerance, level):
     if time[-1] - entry < HOLD_AFTER:
         raise MeasureError(f"record ends {(time[-1] - entry) * 1e6:.3f} us after settling, "
                            f"{HOLD_AFTER * 1e6:.1f} us needed for a trusted final value")
-
-    return {"settle_us": (entry - edge) * 1e6}
+    return entry - edge
 
 
 def main():

@@ -180,6 +180,149 @@ def test_swing_dead(tmp_path):
 
 
 # ============================================================================
+# Wake from the release
+# ============================================================================
+
+def step_record(release, settle, stop=5e-6, final=-0.3, points=5001):
+    """LP held at zero, released at release, a ramp into final that ends settle later."""
+    time = np.linspace(0, stop, points)
+    return time, final * np.clip((time - release) / settle, 0, 1)
+
+
+def write_edges(folder, en_l=1600.5, rdy_l=2241.5, release=2680.5):
+    (folder / "edges.dat").write_text(f"en_ns = 1500.0\nen_l_ns = {en_l:.6f}\nrdy_l_ns = {rdy_l:.6f}\n"
+                                      f"release_ns = {release:.6f}\nready_ns = 2720.5\nclock_ns = 40.0\n")
+
+
+def test_model_release_known(tmp_path):
+    time, lp = step_record(2.6805e-6, 1.0e-6)
+    write_wrdata(tmp_path / "wake.dat", time, lp, (time >= 1.5e-6) * 1.2)
+    write_edges(tmp_path)
+    settle_us, rdy_ns = model_bench.model_release(tmp_path)
+
+    # the ramp crosses the 3 mV band 1 % short of its end
+    assert settle_us == pytest.approx(0.99, abs=2e-4)
+    assert rdy_ns == pytest.approx(641.0)
+
+
+def test_model_release_counts_from_the_release(tmp_path):
+    time, lp = step_record(2.6805e-6, 1.0e-6)
+    write_wrdata(tmp_path / "wake.dat", time, lp, (time >= 1.5e-6) * 1.2)
+    write_edges(tmp_path, release=2600.5)
+    assert model_bench.model_release(tmp_path)[0] == pytest.approx(1.07, abs=2e-4)
+
+
+@pytest.mark.parametrize("edges, message", [
+    ({"rdy_l": -1.0}, "missed an edge"),
+    ({"release": -1.0}, "missed an edge"),
+    ({"rdy_l": 2700.0}, "out of order"),
+    ({"en_l": 2300.0}, "out of order")])
+def test_model_release_bad_edges(tmp_path, edges, message):
+    time, lp = step_record(2.6805e-6, 1.0e-6)
+    write_wrdata(tmp_path / "wake.dat", time, lp, (time >= 1.5e-6) * 1.2)
+    write_edges(tmp_path, **edges)
+    with pytest.raises(MeasureError, match=message):
+        model_bench.model_release(tmp_path)
+
+
+def test_model_release_missing(tmp_path):
+    write_edges(tmp_path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.model_release(tmp_path)
+
+
+def test_circuit_release_known(tmp_path):
+    # the mark crosses 0.6 V at 2681.5 ns and LP leaves 1 ns later
+    time, lp = step_record(2.6825e-6, 0.95e-6)
+    mark = 1.2 * np.clip((time - 2.6810e-6) / 1e-9, 0, 1)
+    write_wrdata(tmp_path / "wake.dat", time, lp, mark)
+    settle_us, rdy_ns = model_bench.circuit_release(tmp_path, "t_en_l = 1.601e-06\nt_rdy_l = 2.2417e-06\n")
+    assert settle_us == pytest.approx(0.001 + 0.99 * 0.95, abs=2e-4)
+    assert rdy_ns == pytest.approx(640.7)
+
+
+def test_circuit_release_rdy_before_enable(tmp_path):
+    time, lp = step_record(2.6815e-6, 0.95e-6)
+    write_wrdata(tmp_path / "wake.dat", time, lp, 1.2 * (time > 2.681e-6))
+    with pytest.raises(MeasureError, match="does not follow"):
+        model_bench.circuit_release(tmp_path, "t_en_l = 2.3e-06\nt_rdy_l = 2.2417e-06\n")
+
+
+def test_circuit_release_no_rdy(tmp_path):
+    time, lp = step_record(2.6815e-6, 0.95e-6)
+    write_wrdata(tmp_path / "wake.dat", time, lp, 1.2 * (time > 2.681e-6))
+    with pytest.raises(MeasureError, match="no value for t_rdy_l"):
+        model_bench.circuit_release(tmp_path, "t_en_l = 1.601e-06\nt_rdy_l failed!\n")
+
+
+def test_circuit_release_never_released(tmp_path):
+    time, lp = step_record(2.6815e-6, 0.95e-6)
+    write_wrdata(tmp_path / "wake.dat", time, lp, np.zeros_like(time))
+    with pytest.raises(MeasureError, match="no rising edge"):
+        model_bench.circuit_release(tmp_path, "t_en_l = 1.601e-06\nt_rdy_l = 2.2417e-06\n")
+
+
+# ============================================================================
+# Position delays
+# ============================================================================
+
+CFOA = {"model_rx_kohm": 2.0, "model_lx_uh": 0.0, "model_cy_pf": 0.0, "model_cz_pf": 0.0,
+        "model_tx_ns": 1.0, "model_tk_ns": 4.0, "model_tk_summer_ns": 6.0,
+        "model_tw_ns": 2.0, "model_tw_light_ns": 1.4, "model_cw_pf": 1.0, "model_cw_light_pf": 0.1}
+PASSIVES = {"model_r_kohm": 16.0, "model_rq_kohm": 13.0, "model_ri_kohm": 24.0,
+            "model_r_end_ff": 0.0, "model_rq_end_ff": 0.0, "model_ri_end_ff": 0.0}
+NO_WIRES = dict.fromkeys(model_bench.WIRED_NODES, 0.0)
+
+
+def test_delays_bare():
+    # W delay falls 0.6 ns over 0.9 pF, so an unloaded W takes 1.4 - 0.1 x 2/3 ns
+    delays = model_bench.position_delays(CFOA, PASSIVES, NO_WIRES, 0.0)
+    unloaded = 1.4 - 0.1 * 0.6 / 0.9
+    assert delays["T_HP"] == pytest.approx((6.0 + unloaded) * 1e-9)
+    assert delays["T_NOTCH"] == pytest.approx((6.0 + unloaded) * 1e-9)
+    assert delays["T_BP"] == pytest.approx((5.0 + unloaded) * 1e-9)
+    assert delays["T_LP"] == pytest.approx((5.0 + unloaded) * 1e-9)
+
+
+def test_delays_loads():
+    delays = model_bench.position_delays(CFOA, PASSIVES, NO_WIRES, 1.0e-12)
+    assert delays["T_LP"] == pytest.approx((5.0 + 2.0 - 0.1 * 0.6 / 0.9 + 0.6 / 0.9 * 0.1) * 1e-9)
+
+    # Z-node pole of the summers on r3 and r6
+    cfoa = dict(CFOA, model_cz_pf=0.2)
+    shift = {name: value - delays[name] for name, value in
+             model_bench.position_delays(cfoa, PASSIVES, NO_WIRES, 1.0e-12).items()}
+    assert shift["T_HP"] == pytest.approx(16e3 * 0.2e-12)
+    assert shift["T_NOTCH"] == pytest.approx(16e3 * 0.2e-12)
+    assert shift["T_BP"] == pytest.approx(0.0) and shift["T_LP"] == pytest.approx(0.0)
+
+
+def test_delays_x_lead():
+    # capacitance on X2 leads the integrator by RI C, less what Rx || RI lags
+    wires = dict(NO_WIRES, X2=50e-15)
+    delays = model_bench.position_delays(CFOA, PASSIVES, NO_WIRES, 0.0)
+    loaded = model_bench.position_delays(CFOA, PASSIVES, wires, 0.0)
+    assert loaded["T_BP"] - delays["T_BP"] == pytest.approx(-24e3 * 50e-15 + 24e3 * 2e3 / 26e3 * 50e-15)
+    assert loaded["T_LP"] == pytest.approx(delays["T_LP"])
+
+
+def test_delays_x_lag():
+    # the summer's X current lags its resistors through Lx and C on X1
+    cfoa = dict(CFOA, model_lx_uh=1.0)
+    wires = dict(NO_WIRES, X1=100e-15)
+    r_x1 = 1 / (2 / 16e3 + 1 / 13e3)
+    delays = model_bench.position_delays(CFOA, PASSIVES, NO_WIRES, 0.0)
+    loaded = model_bench.position_delays(cfoa, PASSIVES, wires, 0.0)
+    assert loaded["T_HP"] - delays["T_HP"] == pytest.approx((1e-6 + 100e-15 * r_x1 * 2e3) / (r_x1 + 2e3))
+    assert loaded["T_NOTCH"] - delays["T_NOTCH"] == pytest.approx(1e-6 / (8e3 + 2e3))
+
+
+def test_delays_loads_out_of_order():
+    with pytest.raises(model_bench.BenchError, match="not in order"):
+        model_bench.position_delays(dict(CFOA, model_cw_light_pf=1.0), PASSIVES, NO_WIRES, 0.0)
+
+
+# ============================================================================
 # Netlist, values and small helpers
 # ============================================================================
 
@@ -195,15 +338,35 @@ def test_spice_number_garbled():
 
 
 def test_netlist_sizes():
-    width, length, wire = model_bench.netlist_sizes(ROOT / "spice/copquad.spice")
+    width, length, wires = model_bench.netlist_sizes(ROOT / "spice/copquad.spice")
     assert (width, length) == ("81.6u", "81.6u")
-    assert wire == pytest.approx(40e-15)
+    assert wires["Z2"] == pytest.approx(40e-15)
+    assert wires["X1"] == pytest.approx(60e-15)
+    assert wires["X3"] == pytest.approx(30e-15)
+    assert wires["LP"] == pytest.approx(60e-15)
 
 
 def test_netlist_sizes_missing(tmp_path):
     (tmp_path / "copquad.spice").write_text("* nothing\n")
     with pytest.raises(model_bench.BenchError, match="XC1"):
         model_bench.netlist_sizes(tmp_path / "copquad.spice")
+
+
+def test_netlist_sizes_wire_missing(tmp_path):
+    text = (ROOT / "spice/copquad.spice").read_text()
+    (tmp_path / "copquad.spice").write_text(text.replace("CWX3 X3 VSS 30f\n", ""))
+    with pytest.raises(model_bench.BenchError, match="no wire load on X3"):
+        model_bench.netlist_sizes(tmp_path / "copquad.spice")
+
+
+def test_harness_load():
+    assert model_bench.harness_load(ROOT / "benches/harness.spice") == pytest.approx(1e-12)
+
+
+def test_harness_load_missing(tmp_path):
+    (tmp_path / "harness.spice").write_text("CRDY rdy_l 0 5f\n")
+    with pytest.raises(model_bench.BenchError, match="CLOAD"):
+        model_bench.harness_load(tmp_path / "harness.spice")
 
 
 def test_values():
@@ -230,10 +393,16 @@ def test_error_pct_either_order():
         model_bench.error_pct(1.0, 0.0)
 
 
-def test_same_clock():
-    assert model_bench.same_clock(2201.0, 2239.0)
-    assert not model_bench.same_clock(2239.0, 2241.0)
-    assert not model_bench.same_clock(2241.0, 2239.0)
+@pytest.mark.parametrize("model_gain, circuit_db, error", [
+    (-1.0, 0.0, 0.0), (1.0, 0.0, 0.0), (-1.0116, 0.0, 0.1), (-0.98855, 0.0, 0.1),
+    (-1.0, 0.1, 0.1), (-1.0, -0.1, 0.1)])
+def test_dc_error_db(model_gain, circuit_db, error):
+    assert model_bench.dc_error_db(model_gain, circuit_db) == pytest.approx(error, abs=1e-3)
+
+
+def test_dc_error_db_dead_model():
+    with pytest.raises(MeasureError, match="zero"):
+        model_bench.dc_error_db(0.0, 0.03)
 
 
 def test_compose(tmp_path):

@@ -2,10 +2,16 @@
 # test_settle.py    Tests of the wake-up settling time
 # ----------------------------------------------------------------------------
 
+import sys
+
 import numpy as np
 import pytest
 
-from support import CASES, assert_fails, run, write_wrdata
+from support import CASES, ROOT, assert_fails, run, write_wrdata
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import settle  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
 
 FO = 0.96e6
 ZETA = 0.61
@@ -105,6 +111,21 @@ def test_ngspice_rlc_step():
     expected = DELAY + settling_time(zeta, fo, 0.01)
     assert result.code == 0, result.stderr
     assert result.figures["settle_us"] == pytest.approx(expected * 1e6, abs=3e-3)
+
+
+@pytest.mark.parametrize("edge", [EDGE, EDGE + DELAY, EDGE + 2 * DELAY])
+def test_settle_after_a_given_edge(edge):
+    # the same record timed from another edge, before and after LP moves
+    time, lp, _ = record()
+    expected = EDGE + DELAY + settling_time(ZETA, FO, 0.01) - edge
+    assert settle.settle_after(time, lp, edge, 3e-3) == pytest.approx(expected, abs=2e-9)
+
+
+@pytest.mark.parametrize("edge", [-1e-9, 5e-6, 6e-6])
+def test_settle_after_edge_outside(edge):
+    time, lp, _ = record()
+    with pytest.raises(MeasureError, match="outside the record"):
+        settle.settle_after(time, lp, edge, 3e-3)
 
 
 def test_signoff_dir(tmp_path):
