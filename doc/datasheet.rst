@@ -261,10 +261,11 @@ simulations. Its ports are those of the copquad cell, with VIN, VMID, LP, BP,
 HP, NOTCH, VDD, VDDL and VSS as real and EN_L, HOLD_L and RDY_L as logic. It
 runs in Icarus Verilog 13 (``iverilog -g2012``) and Verilator 5
 (``--binary --timing``) without change, on a fixed internal step of 1 ns.
-Each CFOA is a loaded gain with a first-order lag, the two integrators hold
-their capacitor voltages as state, and the outputs are limited where the W
-follower saturates. The bias starts T_BIAS after EN_L rises and RDY_L rises
-T_RDY after it. HOLD_L high, or VDDL lost, holds both capacitors at VMID.
+Each CFOA is a loaded gain followed by the delay of its position, the two
+integrators hold their capacitor voltages as state, and the outputs are
+limited where the W follower saturates. The bias starts T_BIAS after EN_L
+rises and RDY_L rises T_RDY after it. HOLD_L high, or VDDL lost, holds both
+capacitors at VMID through the wake switch's resistance.
 doc/model.rst gives the equations and every parameter with its source.
 
 The defaults are the tt values on the extracted CFOA. For another corner the
@@ -275,8 +276,8 @@ overrides. An instance in a chip simulation looks as follows.
 ::
 
     copquad_model #(
-        .ALPHA (0.98908), .K (1.6679), .BETA (0.91988),
-        .RX (2139.5), .RW (607.48), .T_BIAS (374.0), .T_RDY (640.0)
+        .ALPHA (0.98925), .K (1.6679), .BETA (0.91987),
+        .RX (2143.9), .RW (611.23), .T_BIAS (374.0), .T_RDY (640.0)
     ) filter (
         .VIN (vin), .VMID (vmid), .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
         .EN_L (bias_en), .HOLD_L (hold), .RDY_L (bias_rdy),
@@ -285,9 +286,10 @@ overrides. An instance in a chip simulation looks as follows.
 
 The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
 as bias_rdy. The command bench ``model`` compares the model with the
-transistors at every corner. Its fo agreed within 0.36 to 0.52 %, Q within
-0.13 to 0.50 % and the wake time within 1.19 to 1.68 % (doc/model.rst, runs
-of the model bench at commits af35c8f and 0a0768d). The model has no weak
+transistors at every corner. Its fo agreed within 0.02 to 0.05 %, Q within
+0.03 to 0.17 %, the LP DC gain within 0.001 dB, the settling from the hold
+release within 0.66 to 1.03 % and RDY_L within 1 ns (doc/model.rst, runs of
+the model bench at commit 521cd37). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (doc/records.rst).

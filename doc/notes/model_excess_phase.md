@@ -11,3 +11,5 @@ A nodal solution of the four CFOAs with the measured Z-node capacitance (0.167 p
 ## Fix
 
 benches/model_cfoa.sp measures the phase of each path at 1 MHz and the Z-node admittance, and the model carries each CFOA's lag as a first-order section of the summed delays (k and beta for a summer, alpha, k and beta for an integrator). The model bench then gave fo within 0.37 to 0.51 % and Q within 0.11 to 0.50 % of the transistors at tt, ss_cold, ff_hot, ss_bcs and ff_wcs (runs under build/runs/model_CORNER of `signoff sim signoff/copquad.toml model`).
+
+The lags were later replaced by a delay for each position, composed from block benches (note on the model's Q after the Z-node fix).

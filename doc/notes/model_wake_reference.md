@@ -6,4 +6,6 @@ The model's wake time must be compared with the transistors' at each corner with
 
 ## Fix
 
-The model bench runs the sequencer with the model first and gives its en, EN_L and HOLD_L edges to benches/model_wake.sp, which drives copquad through the harness without a clock. The sequencer would act the same only when the circuit's RDY_L rises between the same two clock edges as the model's, so the bench checks this. Otherwise the model runs again with the circuit's RDY_L time, and the circuit once more with the new release, and a second mismatch fails the bench. At tt this run gave 2.137 us against 2.138 us from the wake testbench.
+The model bench runs the sequencer with the model first and gives its en, EN_L and HOLD_L edges to benches/model_wake.sp, which drives copquad through the harness without a clock. At tt this run gave 2.137 us against 2.138 us from the wake testbench.
+
+Timed from en, both runs shared the whole sequence up to the release, which hid most of a difference in the settling itself, and the first form of the bench replaced the model's RDY_L time by the circuit's and ran again wherever the two fell in different clock periods. The bench now times the settling from each one's own HOLD_L edge (row model_wake) and reports the model's RDY_L time after EN_L against the circuit's as rdy_error_ns (row model_rdy, one 40 ns clock), with no rerun.
