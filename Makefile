@@ -9,13 +9,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # The Debian packages serve /usr/bin/python3, not the python3 first on PATH
 PYTHON   ?= /usr/bin/python3
 export PYTHON
-LEAVES   := bias_gen follower_trim level_shifter vddl_detector wake_switch
+LEAVES   := bias_gen follower_trim level_shifter trim_array vddl_detector wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all setup netlists plots rtl layout rules isonmos main test unit signoff crossings offset_budget \
-        records datasheet_plots datasheet_table clean
+        trim_sweep records datasheet_plots datasheet_table clean
 
 all: netlists rtl
 
@@ -61,8 +61,8 @@ layout: build/gds/cfoa.gds build/spice/cfoa_extracted.spice
 # signoff extract gives Magic's netlist. fingers.py merges its parallel
 # fingers, which ngspice needs for the biquad's operating point at ss and
 # -40 C, and isolwells.py adds the junctions of the isolated p-wells and the
-# follower n-wells, which Magic leaves out. The result is the CFOA's
-# simulated view.
+# follower n-wells, which Magic leaves out, on nets that the schematic must
+# have. The result is the CFOA's simulated view.
 build/gds/cfoa.gds: layout/cfoa/cfoa.tcl layout/cfoa/write.tcl
 	@mkdir -p build/gds/cfoa
 	rm -f $@ build/gds/cfoa_wells.txt build/gds/cfoa_nwells.txt
@@ -79,11 +79,12 @@ build/spice/cfoa_fingers.spice: build/extracted/cfoa.spice scripts/fingers.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/fingers.py $< $@
 
-build/spice/cfoa_extracted.spice: build/spice/cfoa_fingers.spice scripts/isolwells.py
+build/spice/cfoa_extracted.spice: build/spice/cfoa_fingers.spice build/xschem/cfoa.spice scripts/isolwells.py
 	$(PYTHON) scripts/isolwells.py build/gds/cfoa_wells.txt $< $@ build/spice/cfoa_wells.spice \
-	    --nwells build/gds/cfoa_nwells.txt
+	    --nwells build/gds/cfoa_nwells.txt --schematic build/xschem/cfoa.spice
 
-# LU.b tap distance and wide-metal spacing, which the kit's deck leaves out
+# LU.b tap distance, wide-metal spacing and the NBulay ties to VDD, which
+# the kit's deck leaves out
 rules: build/gds/cfoa.gds
 	$(PYTHON) scripts/layout_rules.py $< --cell cfoa
 
@@ -131,6 +132,13 @@ signoff: netlists rtl layout
 crossings: setup
 	$(MAKE) netlists rtl layout
 	$(PYTHON) scripts/crossings.py --jobs 2
+
+# LP fo at all 32 trim codes at tt and the passive extremes, outside CI
+# (about 3 minutes on 8 cores). Writes doc/trim_sweep.rst and its plot,
+# failures included.
+trim_sweep: setup
+	$(MAKE) netlists rtl layout
+	$(PYTHON) scripts/trim_sweep.py
 
 # LP offset sigma by device, outside CI (about 10 minutes)
 offset_budget: setup
