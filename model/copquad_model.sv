@@ -24,11 +24,16 @@ module copquad_model #(
     parameter real T_LP       = 6.51e-9,     // s, A3 integrator
     parameter real T_NOTCH    = 10.89e-9,    // s, A4 summer
 
-    // kit passives and wake switch at the corner
+    // kit passives, trim arrays and wake switch at the corner
     parameter real R          = 15994.3,     // ohm, r1 to r6
     parameter real RQ         = 13280.5,     // ohm
     parameter real RI         = 23851.1,     // ohm, integrator R1 and R2
-    parameter real C          = 10.0009e-12, // F, C1 and C2
+    parameter real C_CODE0    = 7.0665e-12,  // F, C1 and C2 at trim code 0
+    parameter real C_BIT0     = 0.17258e-12, // F, added by segment 0
+    parameter real C_BIT1     = 0.34518e-12, // F, added by segment 1
+    parameter real C_BIT2     = 0.69037e-12, // F, added by segment 2
+    parameter real C_BIT3     = 1.38301e-12, // F, added by segment 3
+    parameter real C_BIT4     = 2.76663e-12, // F, added by segment 4
     parameter real R_HOLD     = 662.5,       // ohm, wake switch on, at VMID
 
     // wake-up, from EN_L high
@@ -41,11 +46,12 @@ module copquad_model #(
 
     parameter real STEP       = 1.0          // ns, fixed internal time step
 ) (
-    input  real  VIN, VMID,
-    output real  LP, BP, HP, NOTCH,
-    input  logic EN_L, HOLD_L,
-    output logic RDY_L,
-    input  real  VDD, VDDL, VSS
+    input  real        VIN, VMID,
+    output real        LP, BP, HP, NOTCH,
+    input  logic       EN_L, HOLD_L,
+    input  logic [4:0] TRIM_L,
+    output logic       RDY_L,
+    input  real        VDD, VDDL, VSS
 );
 
     // ========================================================================
@@ -77,12 +83,9 @@ module copquad_model #(
     localparam real BP_FROM_X = RW / (RQ + RW);
     localparam real LP_FROM_X = RW / (R_LP_LOAD + RW);
 
-    // integrators, and held through the wake switch, which the Z current
-    // crosses, so the capacitor starts from that drop on release
-    localparam real C_INT     = C + CZ;
-    localparam real TAU_LEAK  = C_INT * RZ;
+    // Held, each Z node leaks through the wake switch, which the Z current
+    // crosses, so the capacitor starts from that drop on release.
     localparam real R_HELD    = RZ * R_HOLD / (RZ + R_HOLD);
-    localparam real TAU_HELD  = C_INT * R_HELD;
 
     // Each position's excess phase is carried as a pure delay, because a
     // first-order lag of the same phase at fo loses gain above it and moves
@@ -107,8 +110,11 @@ module copquad_model #(
     real z3, i_z3_old, lp;
     real notch;
 
-    logic supplied, enabled, biased, held;
-    real  t_enable;
+    logic       supplied, enabled, biased, held;
+    real        t_enable;
+    logic [4:0] code, trim_seen;
+    logic       supplied_seen;
+    real        tau_leak, tau_held;
 
     // four delay lines of DEPTH steps, written together at index head
     real    line [0:4 * DEPTH - 1];
@@ -124,6 +130,12 @@ module copquad_model #(
 
     function automatic real limit(input real v, input real low, input real high);
         return (v < low) ? low : ((v > high) ? high : v);
+    endfunction
+
+    // Integrating capacitance at a trim code, with the Z node
+    function automatic real capacitance(input logic [4:0] trim);
+        return C_CODE0 + CZ + (trim[0] ? C_BIT0 : 0.0) + (trim[1] ? C_BIT1 : 0.0)
+               + (trim[2] ? C_BIT2 : 0.0) + (trim[3] ? C_BIT3 : 0.0) + (trim[4] ? C_BIT4 : 0.0);
     endfunction
 
     // Write u into a line and read it back delay steps ago, between samples
@@ -162,12 +174,17 @@ module copquad_model #(
         z2 = 0.0;    i_z2_old  = 0.0;  bp = 0.0;
         z3 = 0.0;    i_z3_old  = 0.0;  lp = 0.0;
         notch = 0.0;
-        supplied = 1'b0;
-        enabled  = 1'b0;
-        biased   = 1'b0;
-        held     = 1'b1;
-        t_enable = 0.0;
-        RDY_L    = 1'b0;
+        supplied      = 1'b0;
+        enabled       = 1'b0;
+        biased        = 1'b0;
+        held          = 1'b1;
+        t_enable      = 0.0;
+        code          = 5'd0;
+        trim_seen     = 5'bx;
+        supplied_seen = 1'b0;
+        tau_leak      = capacitance(code) * RZ;
+        tau_held      = capacitance(code) * R_HELD;
+        RDY_L         = 1'b0;
         LP = 0.0;  BP = 0.0;  HP = 0.0;  NOTCH = 0.0;
     end
 
@@ -196,6 +213,18 @@ module copquad_model #(
         // An unknown HOLD_L, or VDDL lost, holds like the level shifter's safe state.
         held = (HOLD_L !== 1'b0) || !supplied;
 
+        // An unknown trim bit reads as 0, the state that VDDL lost forces on
+        // every bit. A new code takes effect at once and keeps Z, so it must
+        // change only while held, as in the circuit.
+        if (TRIM_L !== trim_seen || supplied !== supplied_seen) begin
+            for (int bit_index = 0; bit_index < 5; bit_index++)
+                code[bit_index] = supplied && TRIM_L[bit_index] === 1'b1;
+            tau_leak = capacitance(code) * RZ;
+            tau_held = capacitance(code) * R_HELD;
+            trim_seen = TRIM_L;
+            supplied_seen = supplied;
+        end
+
         vin  = VIN - VMID;
         low  = VSS + SWING_LOW - VMID;
         high = VDD - SWING_HIGH - VMID;
@@ -214,8 +243,8 @@ module copquad_model #(
             z_low  = (low - W_OFFSET) / BETA_BP;
             z_high = (high - W_OFFSET) / BETA_BP;
             i_z2 = K * (ALPHA * hp + X_OFFSET) / (RI + RX);
-            z2 = held ? section(z2, i_z2, i_z2_old, R_HELD, TAU_HELD)
-                      : limit(section(z2, i_z2, i_z2_old, RZ, TAU_LEAK), z_low, z_high);
+            z2 = held ? section(z2, i_z2, i_z2_old, R_HELD, tau_held)
+                      : limit(section(z2, i_z2, i_z2_old, RZ, tau_leak), z_low, z_high);
             i_z2_old = i_z2;
             bp_in = BETA_BP * z2 + W_OFFSET + BP_FROM_X * x1;
             bp = limit(delayed(LINE_BP, bp_in, D_BP), low, high);
@@ -224,8 +253,8 @@ module copquad_model #(
             z_low  = (low - W_OFFSET) / BETA_LP;
             z_high = (high - W_OFFSET) / BETA_LP;
             i_z3 = K * (ALPHA * bp + X_OFFSET) / (RI + RX);
-            z3 = held ? section(z3, i_z3, i_z3_old, R_HELD, TAU_HELD)
-                      : limit(section(z3, i_z3, i_z3_old, RZ, TAU_LEAK), z_low, z_high);
+            z3 = held ? section(z3, i_z3, i_z3_old, R_HELD, tau_held)
+                      : limit(section(z3, i_z3, i_z3_old, RZ, tau_leak), z_low, z_high);
             i_z3_old = i_z3;
             lp_in = BETA_LP * z3 + W_OFFSET + LP_FROM_X * (x1 + x4) / 2.0;
             lp = limit(delayed(LINE_LP, lp_in, D_LP), low, high);

@@ -16,8 +16,9 @@ module copquad_model_tb;
     // ========================================================================
     // Model and sequencer
     // ========================================================================
-    real  vin, vmid, lp, bp, hp, notch, vdd, vddl, vss;
-    logic en_l, hold_l, rdy_l;
+    real        vin, vmid, lp, bp, hp, notch, vdd, vddl, vss;
+    logic       en_l, hold_l, rdy_l;
+    logic [4:0] trim;
 
     logic       clk, rst_n, en, ready, bias_en, hold, use_sequencer;
     logic [3:0] hold_cycles;
@@ -28,7 +29,7 @@ module copquad_model_tb;
     ) dut (
         .VIN (vin), .VMID (vmid),
         .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
-        .EN_L (en_l), .HOLD_L (hold_l), .RDY_L (rdy_l),
+        .EN_L (en_l), .HOLD_L (hold_l), .TRIM_L (trim), .RDY_L (rdy_l),
         .VDD (vdd), .VDDL (vddl), .VSS (vss)
     );
 
@@ -141,15 +142,16 @@ module copquad_model_tb;
     // ========================================================================
     // Runs
     // ========================================================================
+    // every run takes the trim code from +trim, 17 by default
     // ac:   tones from f_start to f_stop, per_decade a decade (ac.dat), then
-    //       LP offset and DC gain (dc.dat)
+    //       LP offset and DC gain (dc.dat) unless hold_ns is 0
     // wake: sequencer wake-up with VIN 0.3 V above VMID (wake.dat, edges.dat)
     // thd:  LP samples of a coherent tone after settling (thd.dat)
     initial begin : main
-        real f_start, f_stop, per_decade, amplitude, settle_ns, measure_ns;
+        real f_start, f_stop, per_decade, amplitude, settle_ns, measure_ns, rest_ns, hold_ns;
         real en_ns, stop_ns, f_hz, sample_ns, lp_offset, lp_high, lp_low;
         real t_en_l, t_rdy_l, t_release, t_ready;
-        integer points, n, cycles, periods, samples, every;
+        integer points, n, cycles, periods, samples, every, code;
         logic en_l_old, rdy_l_old, hold_l_old, ready_old;
 
         vdd  = VDD_V;
@@ -161,6 +163,11 @@ module copquad_model_tb;
         en = 1'b0;
         rst_n = 1'b0;
         hold_cycles = 4'd8;
+        code = 17;
+        void'($value$plusargs("trim=%d", code));
+        if (code < 0 || code > 31)
+            $fatal(1, "copquad_model_tb: trim code %0d outside 0 to 31", code);
+        trim = code[4:0];
 
         if (!$value$plusargs("mode=%s", mode))
             $fatal(1, "copquad_model_tb: no +mode=ac|wake|thd");
@@ -176,11 +183,13 @@ module copquad_model_tb;
             if (!$value$plusargs("amplitude=%f", amplitude))   amplitude = 0.01;
             if (!$value$plusargs("settle_ns=%f", settle_ns))   settle_ns = 3000.0;
             if (!$value$plusargs("measure_ns=%f", measure_ns)) measure_ns = 2000.0;
+            if (!$value$plusargs("rest_ns=%f", rest_ns))       rest_ns = 20000.0;
+            if (!$value$plusargs("hold_ns=%f", hold_ns))       hold_ns = 20000.0;
 
             file = $fopen(path("ac.dat"), "w");
             if (file == 0)
                 $fatal(1, "copquad_model_tb: cannot write %s", path("ac.dat"));
-            rest(20000.0);
+            rest(rest_ns);
             points = $rtoi(per_decade * $log10(f_stop / f_start) + 0.5);
             for (n = 0; n <= points; n++) begin
                 f_hz = f_start * 10.0 ** (n / per_decade);
@@ -188,13 +197,15 @@ module copquad_model_tb;
             end
             $fclose(file);
 
-            hold_dc(0.0, 20000.0, lp_offset);
-            hold_dc(0.05, 20000.0, lp_high);
-            hold_dc(-0.05, 20000.0, lp_low);
-            file = $fopen(path("dc.dat"), "w");
-            $fdisplay(file, "lp_offset_mv = %.6e", 1.0e3 * lp_offset);
-            $fdisplay(file, "lp_dc_gain = %.8e", (lp_high - lp_low) / 0.1);
-            $fclose(file);
+            if (hold_ns > 0.0) begin
+                hold_dc(0.0, hold_ns, lp_offset);
+                hold_dc(0.05, hold_ns, lp_high);
+                hold_dc(-0.05, hold_ns, lp_low);
+                file = $fopen(path("dc.dat"), "w");
+                $fdisplay(file, "lp_offset_mv = %.6e", 1.0e3 * lp_offset);
+                $fdisplay(file, "lp_dc_gain = %.8e", (lp_high - lp_low) / 0.1);
+                $fclose(file);
+            end
 
         end else if (mode == "wake") begin
             cycles = 8;

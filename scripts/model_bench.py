@@ -24,8 +24,14 @@ MODEL_SOURCES = ["model/copquad_model.sv", "model/copquad_model_tb.sv", "rtl/cop
 
 SETTLE_TOLERANCE = 3e-3
 WIRED_NODES = ["X1", "X2", "X3", "X4", "Z2", "Z3", "HP", "BP", "LP"]
-PASSIVE_FIGURES = ["model_r_kohm", "model_rq_kohm", "model_ri_kohm", "model_c_pf",
-                   "model_r_end_ff", "model_rq_end_ff", "model_ri_end_ff", "model_hold_kohm"]
+TRIM_BITS = 5
+DEFAULT_CODE = 17
+OTHER_CODES = (0, 31)
+ARRAY_FIGURES = ["code0"] + [f"bit{bit}" for bit in range(TRIM_BITS)]
+PASSIVE_FIGURES = (["model_r_kohm", "model_rq_kohm", "model_ri_kohm",
+                    "model_r_end_ff", "model_rq_end_ff", "model_ri_end_ff", "model_hold_kohm"]
+                   + [f"model_c{side}_{name}_pf" for side in "ab" for name in ARRAY_FIGURES])
+ARRAY_MATCH = 1e-3
 CFOA_FIGURES = ["model_alpha", "model_k", "model_beta", "model_rx_kohm", "model_rw_kohm",
                 "model_tx_ns", "model_tk_ns", "model_tk_summer_ns", "model_tw_ns", "model_tw_light_ns",
                 "model_lx_uh", "model_cy_pf", "model_cw_pf", "model_cw_light_pf",
@@ -61,18 +67,15 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
-def netlist_sizes(path):
-    """Integrating capacitor size and the wire load on each node, as copquad.spice draws them."""
+def netlist_wires(path):
+    """The wire load on each node, as copquad.spice draws them."""
     text = Path(path).read_text()
-    capacitor = re.search(r"^XC1\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.M)
-    if not capacitor:
-        raise BenchError(f"{path}: no XC1 cap_cmim line")
     wires = {match[1].upper(): spice_number(match[2])
              for match in re.finditer(r"^CW\w*\s+(\S+)\s+VSS\s+(\S+)", text, re.M | re.I)}
     missing = [node for node in WIRED_NODES if node not in wires]
     if missing:
         raise BenchError(f"{path}: no wire load on {', '.join(missing)}")
-    return capacitor[1], capacitor[2], wires
+    return wires
 
 
 def harness_load(path):
@@ -83,13 +86,21 @@ def harness_load(path):
     return spice_number(match[1])
 
 
-def compose(bench, header, netlist, params=None):
-    """Deck text: the bench's title, the corner's header and cells, the bench."""
+def compose(bench, header, netlist, params=None, code=None):
+    """Deck text: the bench's title, the corner's header and cells, the bench.
+
+    A trim code goes last, after the harness's default, which it replaces.
+    """
     lines = (ROOT / bench).read_text().splitlines()
     body = []
     for line in lines[1:]:
         include = re.match(r"^\.include\s+((?:spice|benches)/\S+)\s*$", line, re.I)
         body.append(f".include {ROOT / include[1]}" if include else line)
+    if code is not None:
+        ends = [index for index, line in enumerate(body) if re.fullmatch(r"\.end\s*", line, re.I)]
+        if len(ends) != 1:
+            raise BenchError(f"{bench}: expected one .end line, found {len(ends)}")
+        body.insert(ends[0], f".param trim = {code}")
     top = [lines[0], f".include {header}", f".include {netlist}"]
     top += [f".param {name} = {value}" for name, value in (params or {}).items()]
     return "\n".join(top + body) + "\n"
@@ -127,10 +138,10 @@ def run(command, folder, log_name, errors=ERROR_LINE):
     return text
 
 
-def simulate(bench, folder, corner, params=None):
+def simulate(bench, folder, corner, params=None, code=None):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(compose(bench, corner["header"], corner["netlist"], params))
+    deck.write_text(compose(bench, corner["header"], corner["netlist"], params, code))
     return run(["ngspice", "-b", str(deck)], folder, "run.log")
 
 
@@ -218,29 +229,60 @@ def read_values_text(text, names, where):
         raise MeasureError(str(error))
 
 
+def lp_fo_mhz(frequency, lp, dc_gain, start_limit_deg):
+    """LP fo, 90 degrees from the phase at DC, which the sign of dc_gain gives.
+
+    The first tone must lie within start_limit_deg of the DC phase, so that
+    the phase is unwrapped onto the right turn.
+    """
+    if dc_gain == 0:
+        raise MeasureError("the model's LP DC gain is zero")
+    logf = np.log10(frequency)
+    dc_phase = 0.0 if dc_gain > 0 else np.pi
+    phase = np.unwrap(np.angle(lp))
+    phase += 2 * np.pi * np.round((dc_phase - phase[0]) / (2 * np.pi))
+    if abs(phase[0] - dc_phase) > np.radians(start_limit_deg):
+        raise MeasureError("the tones start too close to fo to know the DC phase")
+    log_fo = crossing(logf, np.degrees(np.abs(phase - dc_phase)), 90.0, 0, len(logf) - 1)
+    if log_fo is None:
+        raise MeasureError("LP phase never moves 90 degrees from its DC phase")
+    return 10 ** log_fo / 1e6
+
+
 def model_ac(folder):
     """LP fo and BP Q of the model's tones, as biquad_ac.py defines them."""
     frequency, (lp, bp, hp, notch) = read(folder, "ac.dat", 4, complex_values=True, min_points=10)
     dc = read_values(Path(folder) / "dc.dat", ["lp_dc_gain", "lp_offset_mv"])
-    if dc["lp_dc_gain"] == 0:
-        raise MeasureError("the model's LP DC gain is zero")
-    logf = np.log10(frequency)
-    last = len(logf) - 1
-
-    # LP fo, 90 degrees from the phase at DC
-    dc_phase = 0.0 if dc["lp_dc_gain"] > 0 else np.pi
-    phase = np.unwrap(np.angle(lp))
-    phase += 2 * np.pi * np.round((dc_phase - phase[0]) / (2 * np.pi))
-    if abs(phase[0] - dc_phase) > np.radians(30):
-        raise MeasureError("the tones start too close to fo to know the DC phase")
-    log_fo = crossing(logf, np.degrees(np.abs(phase - dc_phase)), 90.0, 0, last)
-    if log_fo is None:
-        raise MeasureError("LP phase never moves 90 degrees from its DC phase")
-
-    return {"fo_mhz": 10 ** log_fo / 1e6,
-            "q": biquad_ac.bp_q(logf, bp, "tones"),
+    return {"fo_mhz": lp_fo_mhz(frequency, lp, dc["lp_dc_gain"], 30.0),
+            "q": biquad_ac.bp_q(np.log10(frequency), bp, "tones"),
             "lp_offset_mv": dc["lp_offset_mv"],
             "lp_dc_gain": dc["lp_dc_gain"]}
+
+
+def model_fo(folder, dc_gain):
+    """LP fo of tones around fo alone, with the DC sign from another run."""
+    frequency, (lp, _, _, _) = read(folder, "ac.dat", 4, complex_values=True, min_points=5)
+    return lp_fo_mhz(frequency, lp, dc_gain, 80.0)
+
+
+def array_capacitance(passives):
+    """C1 array at code 0 and each segment's step, in F, where C2 agrees with it."""
+    arrays = {}
+    for name in ARRAY_FIGURES:
+        first, second = passives[f"model_ca_{name}_pf"], passives[f"model_cb_{name}_pf"]
+        if abs(first - second) > ARRAY_MATCH * passives["model_ca_code0_pf"]:
+            raise BenchError(f"the C1 and C2 arrays differ at {name}: {first:.5g} and {second:.5g} pF")
+        if first <= 0:
+            raise BenchError(f"the trim array's {name} is {first:.5g} pF")
+        arrays[name] = first * 1e-12
+    return arrays
+
+
+def trim_capacitance(arrays, code):
+    """Array capacitance at a code, each segment a branch of its own."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise BenchError(f"trim code {code} outside 0 to {2 ** TRIM_BITS - 1}")
+    return arrays["code0"] + sum(arrays[f"bit{bit}"] for bit in range(TRIM_BITS) if code >> bit & 1)
 
 
 def error_pct(model, circuit):
@@ -351,6 +393,7 @@ def position_delays(cfoa, passives, wires, load):
 
 
 def model_parameters(cfoa, passives, wires, load, swing, bias):
+    arrays = array_capacitance(passives)
     return {
         "ALPHA":      cfoa["model_alpha"],
         "K":          cfoa["model_k"],
@@ -367,7 +410,8 @@ def model_parameters(cfoa, passives, wires, load, swing, bias):
         "R":          passives["model_r_kohm"] * 1e3,
         "RQ":         passives["model_rq_kohm"] * 1e3,
         "RI":         passives["model_ri_kohm"] * 1e3,
-        "C":          passives["model_c_pf"] * 1e-12,
+        "C_CODE0":    arrays["code0"],
+        **{f"C_BIT{bit}": arrays[f"bit{bit}"] for bit in range(TRIM_BITS)},
         "R_HOLD":     passives["model_hold_kohm"] * 1e3,
         "T_BIAS":     bias[0],
         "T_RDY":      bias[1],
@@ -380,7 +424,7 @@ def model_parameters(cfoa, passives, wires, load, swing, bias):
 
 def wake_run(image, folder):
     """The model's wake time and its sequence edges, in ns."""
-    run_model(image, folder, "wake")
+    run_model(image, folder, "wake", f"+trim={DEFAULT_CODE}")
     settle_us = settle.measure(folder, SETTLE_TOLERANCE, None)["settle_us"]
     edges = read_values(folder / "edges.dat", ["en_ns", "en_l_ns", "rdy_l_ns", "release_ns"])
     return settle_us, edges
@@ -401,11 +445,11 @@ def corner_from_environment():
 def bench(corner):
     folder = corner["folder"]
     vdd, vddl = corner["vdd"], corner["vddl"]
-    cap_w, cap_l, wires = netlist_sizes(ROOT / "spice/copquad.spice")
+    wires = netlist_wires(ROOT / "spice/copquad.spice")
     load = harness_load(ROOT / "benches/harness.spice")
 
     # block benches
-    text = simulate("benches/model_passives.sp", folder / "passives", corner, {"cap_w": cap_w, "cap_l": cap_l})
+    text = simulate("benches/model_passives.sp", folder / "passives", corner)
     passives = values(text, PASSIVE_FIGURES, "passives")
     text = simulate("benches/model_cfoa.sp", folder / "cfoa", corner)
     cfoa = values(text, CFOA_FIGURES, "cfoa")
@@ -413,17 +457,32 @@ def bench(corner):
     simulate("benches/model_bias.sp", folder / "bias", corner)
     bias = bias_times(folder / "bias", vddl)
     parameters = model_parameters(cfoa, passives, wires, load, swing, bias)
+    arrays = array_capacitance(passives)
 
-    # model
+    # model, fully at the default code and for fo alone at the others. The
+    # tones of the others span their expected fo, from 1/C, by 1.6 each way.
     image = build_model(folder / "model", parameters, vdd, vddl)
-    run_model(image, folder / "model_ac", "ac", "+f_start=2e5", "+f_stop=5e6", "+per_decade=40")
+    run_model(image, folder / "model_ac", "ac", "+f_start=2e5", "+f_stop=5e6", "+per_decade=40",
+              f"+trim={DEFAULT_CODE}")
     model = model_ac(folder / "model_ac")
     model_wake, edges = wake_run(image, folder / "model_wake")
+    c_default = trim_capacitance(arrays, DEFAULT_CODE) + parameters["CZ"]
+    model_codes = {}
+    for code in OTHER_CODES:
+        expected = model["fo_mhz"] * 1e6 * c_default / (trim_capacitance(arrays, code) + parameters["CZ"])
+        run_model(image, folder / f"model_ac_code{code}", "ac", f"+f_start={expected / 1.6:.6g}",
+                  f"+f_stop={expected * 1.6:.6g}", "+per_decade=40", "+rest_ns=5000", "+hold_ns=0",
+                  f"+trim={code}")
+        model_codes[code] = model_fo(folder / f"model_ac_code{code}", model["lp_dc_gain"])
 
     # transistors
-    simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner)
+    simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner, code=DEFAULT_CODE)
     circuit = biquad_ac.measure(folder / "biquad_ac")
     circuit_offset = values((folder / "biquad_ac/run.log").read_text(), ["lp_offset_mv"], "biquad_ac")
+    circuit_codes = {}
+    for code in OTHER_CODES:
+        simulate("benches/biquad_ac.sp", folder / f"biquad_ac_code{code}", corner, code=code)
+        circuit_codes[code] = biquad_ac.measure(folder / f"biquad_ac_code{code}")["lp_fo_mhz"]
 
     # The transistor wake takes the model's EN_L and HOLD_L edges, and each
     # one's settling counts from its own release.
@@ -436,11 +495,15 @@ def bench(corner):
     return {
         "fo_error_pct":         error_pct(model["fo_mhz"], circuit["lp_fo_mhz"]),
         "q_error_pct":          error_pct(model["q"], circuit["bp_q"]),
+        **{f"fo_error_code{code}_pct": error_pct(model_codes[code], circuit_codes[code])
+           for code in OTHER_CODES},
         "lp_dc_error_db":       dc_error_db(model["lp_dc_gain"], circuit["lp_dc_db"]),
         "wake_error_pct":       error_pct(model_settle, circuit_settle),
         "rdy_error_ns":         abs(model_rdy - circuit_rdy),
         "model_fo_mhz":         model["fo_mhz"],
         "circuit_fo_mhz":       circuit["lp_fo_mhz"],
+        **{f"{side}_fo_code{code}_mhz": fo[code] for code in OTHER_CODES
+           for side, fo in (("model", model_codes), ("circuit", circuit_codes))},
         "model_q":              model["q"],
         "circuit_q":            circuit["bp_q"],
         "model_lp_dc_db":       20 * math.log10(abs(model["lp_dc_gain"])),
@@ -465,7 +528,7 @@ def bench(corner):
         "notch_delay_ns":       parameters["T_NOTCH"] * 1e9,
         "r_kohm":               parameters["R"] / 1e3,
         "ri_kohm":              parameters["RI"] / 1e3,
-        "c_pf":                 parameters["C"] * 1e12,
+        **{f"c_code{code}_pf": trim_capacitance(arrays, code) * 1e12 for code in (DEFAULT_CODE, *OTHER_CODES)},
         "hold_kohm":            parameters["R_HOLD"] / 1e3,
         "swing_low_v":          parameters["SWING_LOW"],
         "swing_high_v":         parameters["SWING_HIGH"],

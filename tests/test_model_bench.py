@@ -180,6 +180,73 @@ def test_swing_dead(tmp_path):
 
 
 # ============================================================================
+# Trim codes
+# ============================================================================
+
+ARRAY = {"code0": 7.0, "bit0": 0.17, "bit1": 0.35, "bit2": 0.69, "bit3": 1.38, "bit4": 2.77}
+
+
+def array_figures(first=ARRAY, second=ARRAY):
+    return {f"model_c{side}_{name}_pf": values[name] for side, values in (("a", first), ("b", second))
+            for name in values}
+
+
+def test_array_capacitance():
+    arrays = model_bench.array_capacitance(array_figures())
+    assert arrays == pytest.approx({name: value * 1e-12 for name, value in ARRAY.items()})
+
+
+@pytest.mark.parametrize("code, total", [(0, 7.0), (1, 7.17), (16, 9.77), (17, 9.94), (31, 12.36)])
+def test_trim_capacitance(code, total):
+    arrays = model_bench.array_capacitance(array_figures())
+    assert model_bench.trim_capacitance(arrays, code) == pytest.approx(total * 1e-12)
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_capacitance_out_of_range(code):
+    with pytest.raises(model_bench.BenchError, match="outside"):
+        model_bench.trim_capacitance(model_bench.array_capacitance(array_figures()), code)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_arrays_differ(swap):
+    other = dict(ARRAY, bit3=1.40)
+    figures = array_figures(other, ARRAY) if swap else array_figures(ARRAY, other)
+    with pytest.raises(model_bench.BenchError, match="differ at bit3"):
+        model_bench.array_capacitance(figures)
+
+
+def test_array_dead_segment():
+    dead = dict(ARRAY, bit2=0.0)
+    with pytest.raises(model_bench.BenchError, match="bit2"):
+        model_bench.array_capacitance(array_figures(dead, dead))
+
+
+@pytest.mark.parametrize("fo", [0.78e6, 1.33e6])
+def test_model_fo_around_fo(tmp_path, fo):
+    write_ac(tmp_path, fo=fo, start=fo / 1.6, stop=fo * 1.6)
+    (tmp_path / "dc.dat").unlink()
+    assert model_bench.model_fo(tmp_path, -1.0) == pytest.approx(fo / 1e6, rel=1e-3)
+
+
+def test_model_fo_wrong_sign(tmp_path):
+    write_ac(tmp_path, start=FO / 1.6, stop=FO * 1.6)
+    with pytest.raises(MeasureError, match="DC phase"):
+        model_bench.model_fo(tmp_path, 1.0)
+
+
+def test_model_fo_tones_above_fo(tmp_path):
+    write_ac(tmp_path, start=FO * 1.1, stop=FO * 3)
+    with pytest.raises(MeasureError, match="DC phase"):
+        model_bench.model_fo(tmp_path, -1.0)
+
+
+def test_model_fo_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.model_fo(tmp_path, -1.0)
+
+
+# ============================================================================
 # Wake from the release
 # ============================================================================
 
@@ -337,26 +404,19 @@ def test_spice_number_garbled():
         model_bench.spice_number("forty")
 
 
-def test_netlist_sizes():
-    width, length, wires = model_bench.netlist_sizes(ROOT / "spice/copquad.spice")
-    assert (width, length) == ("81.6u", "81.6u")
+def test_netlist_wires():
+    wires = model_bench.netlist_wires(ROOT / "spice/copquad.spice")
     assert wires["Z2"] == pytest.approx(40e-15)
     assert wires["X1"] == pytest.approx(60e-15)
     assert wires["X3"] == pytest.approx(30e-15)
     assert wires["LP"] == pytest.approx(60e-15)
 
 
-def test_netlist_sizes_missing(tmp_path):
-    (tmp_path / "copquad.spice").write_text("* nothing\n")
-    with pytest.raises(model_bench.BenchError, match="XC1"):
-        model_bench.netlist_sizes(tmp_path / "copquad.spice")
-
-
-def test_netlist_sizes_wire_missing(tmp_path):
+def test_netlist_wires_missing(tmp_path):
     text = (ROOT / "spice/copquad.spice").read_text()
     (tmp_path / "copquad.spice").write_text(text.replace("CWX3 X3 VSS 30f\n", ""))
     with pytest.raises(model_bench.BenchError, match="no wire load on X3"):
-        model_bench.netlist_sizes(tmp_path / "copquad.spice")
+        model_bench.netlist_wires(tmp_path / "copquad.spice")
 
 
 def test_harness_load():
@@ -411,6 +471,22 @@ def test_compose(tmp_path):
     assert lines[0].startswith("model_passives:")
     assert lines[1:4] == [".include /h.spice", ".include /n.spice", ".param cap_w = 81.6u"]
     assert f".include {ROOT / 'spice/copquad.spice'}" in lines
+
+
+def test_compose_code_last():
+    deck = model_bench.compose("benches/biquad_ac.sp", "/h.spice", "/n.spice", code=31).splitlines()
+    harness = deck.index(f".include {ROOT / 'benches/harness.spice'}")
+    assert deck[-2:] == [".param trim = 31", ".end"]
+    assert harness < len(deck) - 2
+
+
+@pytest.mark.parametrize("ends", [0, 2])
+def test_compose_code_needs_one_end(tmp_path, monkeypatch, ends):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/deck.sp").write_text("title\nR1 a 0 1k\n" + ".end\n" * ends)
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError, match="one .end line"):
+        model_bench.compose("benches/deck.sp", "/h.spice", "/n.spice", code=0)
 
 
 def test_environment_missing(monkeypatch):

@@ -22,12 +22,20 @@ PARAMETERS = {
     "ALPHA": 0.985, "K": 1.60, "BETA": 0.93, "RX": 1800.0, "RW": 500.0,
     "CZ": 0.3e-12, "RZ": 4.0e6, "T_HP": 9.0e-9, "T_BP": 5.0e-9, "T_LP": 7.5e-9, "T_NOTCH": 8.0e-9,
     "X_OFFSET": 2.0e-3, "W_OFFSET": -3.0e-3, "SWING_LOW": 0.7, "SWING_HIGH": 0.8,
-    "R": 16000.0, "RQ": 13000.0, "RI": 20000.0, "C": 8.0e-12, "R_HOLD": 900.0,
+    "R": 16000.0, "RQ": 13000.0, "RI": 20000.0, "R_HOLD": 900.0,
+    "C_CODE0": 5.5e-12, "C_BIT0": 0.15e-12, "C_BIT1": 0.3e-12, "C_BIT2": 0.6e-12,
+    "C_BIT3": 1.2e-12, "C_BIT4": 2.4e-12,
     "T_BIAS": 300.0, "T_RDY": 700.0,
 }
 VDD = 3.3
 VDDL = 1.2
 STEP = 1.0
+DEFAULT_CODE = 17
+
+
+def capacitance(p, code):
+    """Integrating capacitance at a trim code, with the Z node."""
+    return p["C_CODE0"] + p["CZ"] + sum(p[f"C_BIT{bit}"] for bit in range(5) if code >> bit & 1)
 
 
 def loaded(p):
@@ -46,14 +54,14 @@ def loaded(p):
     }
 
 
-def continuous(frequency, p):
+def continuous(frequency, p, code=DEFAULT_CODE):
     """HP, BP and LP over VIN of the model's equations in continuous time."""
     g = loaded(p)
     s = 2j * np.pi * frequency
     summer = np.exp(-s * p["T_HP"])
     to_bp = np.exp(-s * p["T_BP"])
     to_lp = np.exp(-s * p["T_LP"])
-    integrator = p["K"] * p["ALPHA"] / (p["RI"] + p["RX"]) / (s * (p["C"] + p["CZ"]) + 1 / p["RZ"])
+    integrator = p["K"] * p["ALPHA"] / (p["RI"] + p["RX"]) / (s * capacitance(p, code) + 1 / p["RZ"])
 
     # unknowns HP, BP, LP, with X1 and X4 written out in them
     a1 = g["share_1"] * g["r_x1"]
@@ -74,9 +82,9 @@ def continuous(frequency, p):
     return hp, bp, lp
 
 
-def continuous_figures(p):
+def continuous_figures(p, code=DEFAULT_CODE):
     frequency = np.logspace(3, 7.5, 45001)
-    _, bp, lp = continuous(frequency, p)
+    _, bp, lp = continuous(frequency, p, code)
     phase = np.unwrap(np.angle(lp))
     turned = np.abs(phase - phase[0]) - np.pi / 2
     i = np.nonzero(turned > 0)[0][0]
@@ -164,6 +172,17 @@ def test_tones_follow_equations(simulator, tmp_path):
     assert figures["lp_dc_gain"] == pytest.approx(dc.real, rel=2e-4)
 
 
+@pytest.mark.parametrize("code", [0, 31])
+def test_trim_code_follows_equations(simulator, tmp_path, code):
+    # the default code sits between, so a code that did not reach the
+    # capacitance would miss by 20 % or more
+    fo, _, _ = continuous_figures(PARAMETERS, code)
+    simulate(simulator, tmp_path, "ac", f"+f_start={fo / 1.6:.6g}", f"+f_stop={fo * 1.6:.6g}",
+             "+per_decade=40", "+rest_ns=5000", "+hold_ns=0", f"+trim={code}")
+    assert not (tmp_path / "dc.dat").exists()
+    assert model_bench.model_fo(tmp_path, -1.0) * 1e6 == pytest.approx(fo, rel=2e-3)
+
+
 def test_dc_gain_counts_the_summing_nodes(simulator, tmp_path):
     # X4 follows LP through r5, and r4 carries HP's share of it through Rw,
     # which lifts the gain above r2/r1. With RZ at 4 Mohm the BP feedback
@@ -248,6 +267,13 @@ def test_step_too_long_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "longer than the summer delay" in done.stdout
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_code_out_of_range_fails(icarus, code):
+    done = subprocess.run(icarus("+mode=ac", f"+trim={code}"), capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "outside 0 to 31" in done.stdout + done.stderr
 
 
 @pytest.mark.parametrize("name, value", [("T_BP", -1e-9), ("T_LP", 70e-9)])
