@@ -564,7 +564,9 @@ to three periods, depending on where its edge falls in the period.
 
 model/copquad_model.sv is a real-number model of the cell for the chip's
 simulations. Its ports are those of the copquad cell, with VIN, VMID, LP, BP,
-HP, NOTCH, VDD, VDDL and VSS as real and EN_L, HOLD_L and RDY_L as logic. It
+HP, NOTCH, VDD, VDDL and VSS as real, EN_L, HOLD_L and RDY_L as logic, and
+TRIM_L4 to TRIM_L0 as the logic bus TRIM_L[4:0], which sets both integrating
+capacitances from the trim arrays' values at the corner. It
 runs in Icarus Verilog 13 (``iverilog -g2012``) and Verilator 5
 (``--binary --timing``) without change, on a fixed internal step of 1 ns.
 Each CFOA is a loaded gain followed by the delay of its position, the two
@@ -586,16 +588,17 @@ overrides. An instance in a chip simulation looks as follows.
         .RX (2143.9), .RW (611.23), .T_BIAS (374.0), .T_RDY (640.0)
     ) filter (
         .VIN (vin), .VMID (vmid), .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
-        .EN_L (bias_en), .HOLD_L (hold), .RDY_L (bias_rdy),
+        .EN_L (bias_en), .HOLD_L (hold), .TRIM_L (trim_code), .RDY_L (bias_rdy),
         .VDD (3.3), .VDDL (1.2), .VSS (0.0)
     );
 
 The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
 as bias_rdy. The command bench ``model`` compares the model with the
-transistors at every corner. Its fo agreed within 0.02 to 0.05 %, Q within
-0.03 to 0.17 %, the LP DC gain within 0.001 dB, the settling from the hold
-release within 0.66 to 1.03 % and RDY_L within 1 ns (doc/model.rst, runs of
-the model bench at commit 521cd37). The model has no weak
+transistors at every corner. At the default code 17 its fo agreed within
+0.03 %, Q within 0.16 %, the LP DC gain within 0.001 dB, the settling from
+the hold release within 0.60 to 0.98 % and RDY_L within 1 ns, and fo within
+0.15 % at codes 0 and 31 (doc/model.rst, runs of the model bench at commit
+58e58f6). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (doc/records.rst).
