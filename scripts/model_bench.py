@@ -53,7 +53,8 @@ class BenchError(Exception):
 
 
 def note(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
+    """Progress line on stderr, named after the script that runs."""
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr, flush=True)
 
 
 # ============================================================================

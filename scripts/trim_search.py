@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import biquad_ac
-from model_bench import BenchError, compose, run, values
+from model_bench import BenchError, compose, note, run, values
 from wrdata import MeasureError, print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,10 +23,6 @@ NOISE_TEMP = 85
 
 class SearchError(Exception):
     pass
-
-
-def note(message):
-    print(f"trim_search: {message}", file=sys.stderr, flush=True)
 
 
 # ============================================================================
@@ -95,14 +91,9 @@ def header_at(header, temperature, folder):
 
 
 def simulate(bench, folder, header, netlist, code):
-    """One deck at a code. The code goes last, after the harness's default."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = compose(bench, header, netlist)
-    text, count = re.subn(r"^\.end\s*$", f".param trim = {code}\n.end", text, flags=re.M | re.I)
-    if count != 1:
-        raise BenchError(f"{bench}: expected one .end line, found {count}")
     deck = folder / "run.sp"
-    deck.write_text(text)
+    deck.write_text(compose(bench, header, netlist, code=code))
     return run(["ngspice", "-b", str(deck)], folder, "run.log")
 
 

@@ -12,6 +12,7 @@ from support import assert_fails, run, write_wrdata
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import trim_search  # noqa: E402
+import trim_sweep  # noqa: E402
 from trim_search import SearchError, search  # noqa: E402
 
 
@@ -149,8 +150,6 @@ def test_step_garbled_sweep_fails(tmp_path):
 # ============================================================================
 # Code ladder record
 # ============================================================================
-
-import trim_sweep  # noqa: E402
 
 
 def write_values(path, corner, fo_by_code, extra=""):
