@@ -25,22 +25,22 @@ VM   vmid     0  {vdd/2}
 * trim arrays, ZA and ZB driven about VMID
 VA0  a0   vmid  dc 0 ac 1
 VB0  b0   vmid  dc 0 ac 1
-XT0  a0   b0   vmid  0   0   0   0   0   0  trim_array
+XT0  a0   b0   vmid  0   0   0   0   0    vdd vdd vdd vdd vdd  0  trim_array
 VA1  a1   vmid  dc 0 ac 1
 VB1  b1   vmid  dc 0 ac 1
-XT1  a1   b1   vmid  0   0   0   0   vdd 0  trim_array
+XT1  a1   b1   vmid  0   0   0   0   vdd  vdd vdd vdd vdd 0    0  trim_array
 VA2  a2   vmid  dc 0 ac 1
 VB2  b2   vmid  dc 0 ac 1
-XT2  a2   b2   vmid  0   0   0   vdd 0   0  trim_array
+XT2  a2   b2   vmid  0   0   0   vdd 0    vdd vdd vdd 0   vdd  0  trim_array
 VA4  a4   vmid  dc 0 ac 1
 VB4  b4   vmid  dc 0 ac 1
-XT4  a4   b4   vmid  0   0   vdd 0   0   0  trim_array
+XT4  a4   b4   vmid  0   0   vdd 0   0    vdd vdd 0   vdd vdd  0  trim_array
 VA8  a8   vmid  dc 0 ac 1
 VB8  b8   vmid  dc 0 ac 1
-XT8  a8   b8   vmid  0   vdd 0   0   0   0  trim_array
+XT8  a8   b8   vmid  0   vdd 0   0   0    vdd 0   vdd vdd vdd  0  trim_array
 VA16 a16  vmid  dc 0 ac 1
 VB16 b16  vmid  dc 0 ac 1
-XT16 a16  b16  vmid  vdd 0   0   0   0   0  trim_array
+XT16 a16  b16  vmid  vdd 0   0   0   0    0   vdd vdd vdd vdd  0  trim_array
 
 VS   s_node   vmid  dc 0 ac 1
 XSW  s_node   vmid  vdd 0 vdd 0 wake_switch

@@ -300,7 +300,7 @@ names, from the sign-off run named in its first line. The CFOA is the drawn
 one, extracted as section 2 describes, in all four positions, and the other
 cells are schematic netlists. Mismatch rows are fixed-seed samples at tt.
 The rows that check the design rather than state a figure of the part are
-listed in section 8.
+listed in section 9.
 
 .. include:: datasheet_table.rst
 
@@ -559,7 +559,38 @@ to three periods, depending on where its edge falls in the period.
      - 2 to 3
      - 80 to 120 ns
 
-7. Using the model
+7. fo trim
+==========
+
+Both integrating capacitors are binary-weighted arrays of cap_cmim units on
+one 5-bit code, so Q keeps its ratio while fo follows 1/C. Each array is a
+fixed part of 6.97 pF and five segments of 1, 2, 4, 8 and 16 units of
+0.175 pF. A segment's bottom plate is switched to VMID by an sg13_hv NMOS
+whose gate swings to VDD, and the switch is scaled with the segment, so that
+every segment has the same Ron C of about 0.65 ns at ss and 85 C. A small
+NMOS on the complementary bit shorts an off segment, so that its bottom plate
+holds the DC level of Z. The off plates and junctions still load Z. The
+capacitance at each integrator is therefore about
+
+::
+
+    C(code) = 6.97 pF + code x 0.175 pF + Cpar(code),   fo ~ 1/C(code)
+
+where Cpar is the wiring and the off segments' plates and junctions, under
+0.1 pF. Code 17
+gives 10 pF, the capacitance of the untrimmed design, and is the default of
+the benches. The code comes from TRIM_L4..TRIM_L0 through five level
+shifters, which the VDDL-loss detector forces to code 0.
+
+The code must be static while the filter runs. It may change only while
+HOLD_L holds the capacitors at VMID (or with EN_L low), so that a segment
+never joins the array with charge on it. TRIM_L must be driven from the VDDL
+domain, because an input held high from another supply while VDDL is absent
+keeps its shifter drawing about 45 uA.
+
+TRIM_TABLES_HERE
+
+8. Using the model
 ==================
 
 model/copquad_model.sv is a real-number model of the cell for the chip's
@@ -574,7 +605,7 @@ integrators hold their capacitor voltages as state, and the outputs are
 limited where the W follower saturates. The bias starts T_BIAS after EN_L
 rises and RDY_L rises T_RDY after it. HOLD_L high, or VDDL lost, holds both
 capacitors at VMID through the wake switch's resistance.
-doc/model.rst gives the equations and every parameter with its source.
+The model description gives the equations and every parameter with its source.
 
 The defaults are the tt values on the extracted CFOA. For another corner the
 model bench writes the parameters that it derived into
@@ -597,13 +628,13 @@ as bias_rdy. The command bench ``model`` compares the model with the
 transistors at every corner. At the default code 17 its fo agreed within
 0.03 %, Q within 0.16 %, the LP DC gain within 0.001 dB, the settling from
 the hold release within 0.60 to 0.98 % and RDY_L within 1 ns, and fo within
-0.15 % at codes 0 and 31 (doc/model.rst, runs of the model bench at commit
+0.15 % at codes 0 and 31 (model description, runs of the model bench at commit
 58e58f6). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
-spectrum and the wake-up over hold counts 0 to 15 (doc/records.rst).
+spectrum and the wake-up over hold counts 0 to 15 (model records).
 
-8. Verification summary
+9. Verification summary
 =======================
 
 CI runs ``make test`` on every landing. It builds everything from source,
@@ -792,8 +823,8 @@ The item below is not met and stands in signoff/pending.
        of phase margin. With both mirrors of every CFOA free of mismatch the
        budget would still hold 8.2 mV.
 
-9. Changes from the original design
-===================================
+10. Changes from the original design
+====================================
 
 The CFOA and the biquad come from "Design of a CMOS Compatible CFOA and its
 Application in Analog Filtering" (Peña-Pérez, Tlelo-Cuautle, Díaz-Méndez and

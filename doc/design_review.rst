@@ -483,12 +483,17 @@ biquad.
      - rows vddl_loss_current and vddl_loss_held at every corner; the note
        on the trim inputs without VDDL.
    * - 35
-     - An off segment's bottom plate floats, and the kit's OSDI MOS models
-       add no gmin across their junctions, so the operating point of
-       biquad_ac failed at ff_hot and ff_wcs at -40 C at several codes,
-       code 17 among them.
+     - At -40 C the operating point of biquad_ac failed at ff_hot and ff_wcs
+       at every code but 31, because the trim shifters with a low input hold
+       a node by leakage alone and the kit's OSDI MOS models add no gmin.
+       Once it converged, LP THD at ff_wcs read -72.1 dBc against -89.6 dBc
+       before the trim, because the floating bottom plates of the off
+       segments settled near ground and their switch junctions swung through
+       zero bias.
      - high
-     - The biquad's configuration sets rshunt to 1 Tohm, which draws a few
-       nA in all and leaves the floating plates as drawn.
-     - rows lp_fo and bp_q at -40 C at every corner, and the trim search at
-       three temperatures; the note on the floating trim plates.
+     - The biquad's configuration sets rshunt to 1 Tohm, and a small NMOS on
+       the complementary bit shorts each off segment, so its plate holds the
+       DC level of Z.
+     - rows lp_fo and bp_q at -40 C and lp_thd at every corner, the trim
+       search at three temperatures; the note on the trim array's operating
+       point and floating plates.

@@ -1,8 +1,13 @@
+.. ----------------------------------------------------------------------------
+.. model.rst    Real-number model of copquad and its bench
+.. ----------------------------------------------------------------------------
+
+=========================
 Copquad real-number model
 =========================
 
 1. Design
----------
+=========
 
 model/copquad_model.sv models copquad for the chip's simulations with real-valued ports, in Icarus Verilog 13 (``iverilog -g2012``) and Verilator 5 (``--binary --timing``) without change. It keeps the circuit's structure. Each of the four CFOAs is a loaded gain followed by the delay of its position, the two integrators hold their capacitor voltages as state, and every value of a parameter comes from a block testbench at the corner. All signals are taken about VMID.
 
@@ -22,7 +27,7 @@ The equations are those of the biquad with the CFOA loaded by its next stage. Ea
 Each primed value reaches its output after the delay of its position (T_HP, T_BP, T_LP, T_NOTCH), held in a delay line of STEP with linear interpolation. A pure delay is used because each position's gain stays flat near fo, and a first-order lag of the same phase narrows the BP band. Every output is limited to the levels at which the W follower saturates, and each integrator's state to the matching range.
 
 2. Ports
---------
+========
 
 The ports are those of the copquad cell and are listed in the table below.
 
@@ -47,14 +52,14 @@ VSS         real in         ground
 TRIM_L sets both integrating capacitances, so Q keeps its ratio while fo follows 1/C. A bit that is unknown reads as 0, and VDDL lost forces code 0, as the level shifters do. A new code takes effect at once and keeps each Z voltage, so, as in the circuit, the code must change only while HOLD_L holds the capacitors.
 
 3. Wake-up and power-down
--------------------------
+=========================
 
 The bias counts as started T_BIAS after EN_L rises and RDY_L rises T_RDY after it, both from the model bench's bias testbench. EN_L low, VDD - VSS below VDD_MIN or VDDL below VDDL_MIN clears both at once. While the bias is off, HP, BP and LP follow VIN, because the resistors carry no current, and NOTCH, which drives no resistor and floats in the circuit, is set to VMID.
 
 HOLD_L high or unknown, or VDDL lost, closes the wake switches, as the level shifter's safe state does. Each Z node then leaks through R_HOLD in parallel with Rz. The Z current crosses the switch, so with the bias on each integrator sits a few millivolts off VMID and starts from there on release, as the circuit does (13 mV on Z2 at tt with VIN 0.3 V above VMID). With the bias off both Z nodes are at VMID.
 
 4. Parameters
--------------
+=============
 
 The parameters and their sources are given in the table below. The defaults are the tt values on the extracted CFOA from the model bench at commit 58e58f6.
 
@@ -91,7 +96,7 @@ The CFOA testbench takes VMID from an ideal source. Its Y and Z are driven again
 The passives testbench holds six copies of trim_array with its wire loads, at codes 0, 1, 2, 4, 8 and 16, and takes the capacitance at ZA and ZB from the admittance at 1 MHz. An off segment's bottom plate and switch junction stay in series with it, so each step is measured and not computed from the drawn units. Every segment is a branch of its own from Z to VMID or to the substrate, so the capacitance at any code is the code-0 value plus the steps of the segments that are on. The model bench takes the C1 array's values and stops if C2's differ from them by more than 0.1 % of the code-0 value. At tt the array gave 7.066 pF at code 0, 10.006 pF at code 17 and 12.424 pF at code 31 (run build/runs/model_tt_58e58f6).
 
 5. Position delays
-------------------
+==================
 
 The model bench composes each position's delay at fo from block figures at the corner. benches/model_cfoa.sp gives the Y-X delay tx and the X-Z delay tk with Y driven, the X-Z delay tk_s with X fed a current, the inductive part Lx of the X output impedance, the Y input capacitance, and the Z-W delay at W loads of 1 pF and 0.1 pF. The W delay tw(C) of each output is interpolated linearly to the whole capacitance on it (wire, rppd ends, the next Y input and the 1 pF on LP). benches/model_passives.sp gives the capacitance of each rppd end, and copquad.spice the wire loads. The terms are listed in the table below.
 
@@ -105,7 +110,7 @@ A2, A3    tx + tk + tw(C_W) - R_I (C_end,RI + C_wire,X) + (Rx || R_I) C_wire,X
 The summer's Z node has a pole on r3 or r6, and its X node lags the resistor currents that drive it. The integrator's X current leads its voltage through the capacitance on X, which the mirror copies into Z.
 
 6. Verification
----------------
+===============
 
 The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q, the LP DC gain and the wake-up, and runs biquad_ac and a wake transient of the circuit at the same corner, all at the default trim code 17. It then compares fo alone at codes 0 and 31, where the model's tones span 1/1.6 to 1.6 times the fo that 1/C predicts and the circuit runs biquad_ac at that code. The circuit's wake run takes the model's EN_L and HOLD_L edges. Each one's LP settling within 3 mV is timed from its own HOLD_L edge, and each one's RDY_L from its own EN_L edge. The rows on the model are listed in the table below. Row model_fo is the locked one.
 

@@ -67,7 +67,7 @@ XRI2 X3 VMID VSS rppd w=2u l={copquad_ri_len} b=0
 XSW2 Z3 VMID HOLD RELEASE VDD VSS wake_switch
 
 * C1 and C2, one trimmed array for both
-XCT Z2 Z3 VMID T4 T3 T2 T1 T0 VSS trim_array
+XCT Z2 Z3 VMID T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B VSS trim_array
 
 * A4 notch summer
 XA4 VMID X4 Z4 NOTCH VBN VBP VBNC VBPC VDD VSS cfoa

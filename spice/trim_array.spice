@@ -5,11 +5,14 @@
 * (C2). One 5-bit code T4..T0 at 3.3 V sets both, so Q keeps its ratio while
 * fo follows 1/C. A unit is 10.75 um square, 0.175 pF. Each segment's bottom
 * plate goes to VMID through an NMOS scaled with the segment, so every segment
-* has the same Ron C, 0.65 ns at ss and 85 C. An off segment floats, and its
-* bottom plate and switch drain stay in series with it, so every code must be
+* has the same Ron C, 0.65 ns at ss and 85 C. A small NMOS on the
+* complementary bit shorts an off segment, so its bottom plate sits at the DC
+* level of Z. A floating plate drifted towards ground, where the switch drain
+* junction swung through zero bias and raised LP THD from -88 to -72 dBc.
+* The off plates and junctions still load Z, so every code must be
 * simulated. The code may change only while the capacitors are held.
 
-.subckt trim_array ZA ZB VMID T4 T3 T2 T1 T0 VSS
+.subckt trim_array ZA ZB VMID T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B VSS
 
 * C1 array
 XCFA      ZA  VMID  cap_cmim w=68.1u l=68.1u   $ fixed part, 6.97 pF: code 17 gives 10 pF with the off plates and wiring
@@ -90,5 +93,17 @@ XSB1  BB1  T1  VMID  VSS  sg13_hv_nmos  w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps
 XSB2  BB2  T2  VMID  VSS  sg13_hv_nmos  w=5u   l=0.45u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 XSB3  BB3  T3  VMID  VSS  sg13_hv_nmos  w=10u  l=0.45u ng=2 as=3.4p  ad=1.7p  ps=21.36u pd=10.68u
 XSB4  BB4  T4  VMID  VSS  sg13_hv_nmos  w=20u  l=0.45u ng=4 as=5.1p  ad=3.4p  ps=32.04u pd=21.36u
+
+* off-segment shorts, DC only: the segment itself couples the plate to Z
+XKA0  ZA  T0B  BA0   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ weakly on at ss and 3.0 V, enough to hold the plate's DC level
+XKA1  ZA  T1B  BA1   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKA2  ZA  T2B  BA2   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKA3  ZA  T3B  BA3   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKA4  ZA  T4B  BA4   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKB0  ZB  T0B  BB0   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKB1  ZB  T1B  BB1   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKB2  ZB  T2B  BB2   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKB3  ZB  T3B  BB3   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XKB4  ZB  T4B  BB4   VSS  sg13_hv_nmos  w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
 .ends trim_array

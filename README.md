@@ -73,14 +73,16 @@ The sources are listed in the table below.
 | Path | Contents |
 |---|---|
 | xschem/cfoa.sch, xschem/cfoa.sym | the CFOA schematic, drawn with wires, and its symbol |
-| spice/ | bias_gen, follower_trim, level_shifter, wake_switch and the biquad netlist copquad |
+| spice/ | bias_gen, follower_trim, level_shifter, trim_array, vddl_detector, wake_switch and the biquad netlist copquad |
 | spice/wireloads.txt | estimated wire and well loads added to each leaf cell |
 | rtl/copquad_seq.sv | the wake sequencer |
 | flow/ | the sequencer's stock ORFS flow (config.mk, constraint.sdc, run.sh), run as the flow bench |
 | model/ | the real-number model of the biquad and its wake-up, and its testbench (tones, wake-up, spectrum) |
 | tb/ | the sequencer's self-checking wake bench around the model and its reset test, run by scripts/logic.py (`make logic`) |
-| benches/ | ngspice testbenches, one for each bench of the sign-off |
+| benches/ | ngspice testbenches, one for each bench of the sign-off, and the harness with the trim code that they share |
 | scripts/ | measurement scripts run after the benches, with their tests in tests/ |
+| scripts/trim_search.py | the fo trim search at a corner, bisection at 27 C as at test, then the searched code over temperature (bench trim_search) |
+| scripts/model_bench.py | the model's parameters from block benches at a corner, and the model against the transistors (bench model) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/cfoa/ | the CFOA layout in Magic Tcl, its GDS and well-list driver, and its extraction configuration |
 | layout/isonmos/ | one isolated-well sg13_hv_nmos, drawn, extracted and matched |
@@ -103,4 +105,13 @@ The tests build everything from source, including the CFOA layout, run the measu
 
 Both targets first install the Debian packages that they use (python3-numpy, python3-matplotlib, python3-pytest and klayout for its Python module), each only where it is missing, and work with an empty HOME. .ci/run installs them too and calls `make test`.
 
-Three more targets run outside CI. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes doc/crossings.rst. `make offset_budget` lists the LP offset sigma by device (the note on the LP offset budget). `make plots` redraws the schematic and layout plots in doc/plots.
+The targets below run outside CI and write records that are committed.
+
+| Target | Writes | Time on 8 cores |
+|---|---|---|
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges (doc/crossings.rst) | about 20 minutes |
+| `make trim_sweep` | LP fo at all 32 trim codes at tt, ss_cold and ff_hot, with the steps and their monotonicity (doc/trim_sweep.rst and its plot) | about 2 minutes |
+| `make records` | the model's LP response, spectrum and wake-up over hold counts at each corner (doc/records.rst and its plots) | about 5 minutes |
+| `make offset_budget` | the LP offset sigma by device (the note on the LP offset budget) | about 10 minutes |
+| `make datasheet_plots`, `make datasheet_table` | the datasheet's curves and characteristics table from a sign-off run | under a minute |
+| `make plots` | the schematic and layout plots in doc/plots | under a minute |
