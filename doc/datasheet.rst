@@ -32,7 +32,7 @@ drives the enable and hold pins from a 25 MHz clock. A real-number model
 
 The block diagram is shown below. A1 is an inverting summer, A2 and A3 are
 integrators with every passive part grounded, and A4 sums HP and LP into the
-notch.
+notch. C1 and C2 are the two binary arrays of the fo trim (section 7).
 
 ::
 
@@ -50,6 +50,7 @@ notch.
 
    bias_gen (constant-gm, start-up, EN, RDY) --> follower_trim (replica servo) --> A1..A4
    vddl_detector --> level shifters (EN_L, HOLD_L) --> bias EN, wake switches
+                 --> level shifters (TRIM_L4..TRIM_L0) --> C1 and C2, one trim_array
 
 Each CFOA has a class-AB Y-X source follower, low-voltage cascode mirrors
 that copy the follower's drain currents into Z with a ratio of 5/3, and an
