@@ -16,7 +16,9 @@ about 0.96 MHz with a Q of 0.82, and BP, HP and notch outputs are brought out
 from the same circuit. Every signal is referred to the mid-rail input VMID.
 The filter runs from one 3.0 to 3.6 V supply over -40 to 85 C, draws
 2.7 mW at 3.3 V and 0.1 uA when powered down, and settles within 3 us of
-enable (CI run of commit 536f51d, section 4).
+enable (CI run of commit 9b7b70c, section 4). A 5-bit trim of both
+integrating capacitors sets fo to 1.000 MHz within 0.6 % at 27 C and within
+0.975 to 1.036 MHz from -40 to 85 C at every corner (section 7).
 
 The cell contains the four CFOAs, a constant-gm beta-multiplier bias with its
 start-up circuit and ready flag, a replica servo that nulls the follower
@@ -157,8 +159,9 @@ subcircuit.
      - high holds both integrating capacitors at VMID
    * - TRIM_L4..TRIM_L0
      - 1.2 V in
-     - fo trim code, static; may change only while HOLD_L holds the
-       capacitors; must be driven from the VDDL domain
+     - fo trim code, TRIM_L4 the MSB, code 17 by default (section 7). It is
+       static and may change only while HOLD_L holds the capacitors, and it
+       must be driven from the VDDL domain.
    * - RDY_L
      - 1.2 V out
      - high once every bias line is settled
@@ -233,6 +236,13 @@ testbenches of the biquad drive VMID and VIN and load LP as given here.
      -
      -
      - buffered outside the cell (section 4.4)
+   * - TRIM_L4..TRIM_L0
+     - 0
+     - 17
+     - 31
+     - code
+     - static, from the VDDL domain, changed only while the capacitors are
+       held (section 7)
    * - Sequencer clock
      -
      - 25
@@ -305,20 +315,21 @@ listed in section 9.
 
 .. include:: datasheet_table.rst
 
-In the same run LP fo stays 2.3 % inside its window at ss_cold and 85 C
-(0.768 MHz) and 2.4 % at ff_hot and -40 C (1.220 MHz). The run's own
-mismatch samples give a fo sigma of 1.0 % (0.0097 MHz over the 10 samples of
-biquad_ac at tt). With that sigma the slow, hot end sits 2.3 sigma inside
-its limit, so about one untrimmed part in a hundred fails lp_fo at ss_cold
-and 85 C. The fo trim removes this spread.
+In the same run LP fo at the default code 17 stays 2.4 % inside its window
+at ss_cold and 85 C (0.768 MHz) and 2.5 % at ff_hot and -40 C (1.218 MHz).
+The run's own mismatch samples give a fo sigma of 1.2 % (0.0114 MHz over the
+10 samples of biquad_ac at tt). The CI run of commit 536f51d, before the
+trim, gave 1.0 % from another draw of the same devices. With 1.0 to 1.2 %
+the slow, hot end sits 2.0 to 2.4 sigma inside its limit, so one to two
+untrimmed parts in a hundred fail lp_fo at ss_cold and 85 C. The fo trim of
+section 7 removes this spread, because the code is searched on each part.
 
-The power row holds the specification's condition, tt at 3.3 V and 27 C. At
-ff_hot, 3.6 V and 85 C the power bench gave 3.73 mW (``signoff sim`` at
-commit 1bc4341, the note on the drawn CFOA, section 6), and the row
-power_every_corner holds the power at every corner and its supply against the
-same 4 mW.
+The power row holds the specification's condition, tt at 3.3 V and 27 C. The
+row power_every_corner holds the power at every corner and its own supply
+against the same 4 mW. It reads 1.96 mW at ss_cold and 3.92 mW at ff_hot,
+3.6 V and 85 C, which leaves 2 % at that corner.
 
-The untrimmed LP offset has a sigma of 12.3 mV against the stretch limit of
+The untrimmed LP offset has a sigma of 13.1 mV against the stretch limit of
 5 mV. Its budget by device is in the note on the LP offset budget. The noise
 is from .noise, since ngspice has no periodic noise analysis, and the wake
 switches and the sequencer are idle while the filter runs.
@@ -366,7 +377,7 @@ named in this datasheet records them. The THD figure holds at 0.6 Vpp.
 5. Typical curves
 =================
 
-The curves below come from the CI run of commit 536f51d and are drawn by
+The curves below come from the CI run of commit 9b7b70c and are drawn by
 scripts/datasheet_plots.py (``make datasheet_plots``). The response, wake-up
 and supply-rejection plots show the typical corner beside the worst one for
 their figure. The THD plot shows the worst corner alone, and the noise plot
@@ -374,8 +385,9 @@ tt alone, at 27 C and 85 C, which is the corner of the noise row.
 
 The response of all four outputs is shown below at tt and at the two corners
 where LP fo is lowest (ss_cold, 3.0 V, 85 C, 0.768 MHz) and highest (ff_hot,
-3.6 V, -40 C, 1.220 MHz). The notch sits 2 dB above unity in its passband,
-because the 5/3 mirror that restores the summer gain of A1 also acts in A4.
+3.6 V, -40 C, 1.218 MHz), all at the default code 17. The notch sits 2 dB
+above unity in its passband, because the 5/3 mirror that restores the summer
+gain of A1 also acts in A4.
 
 .. image:: plots/datasheet_response.png
    :width: 100%
@@ -387,20 +399,20 @@ the default hold count (2.56 us).
 .. image:: plots/datasheet_wake.png
    :width: 80%
 
-The LP spectrum at 100 kHz and 0.6 Vpp is shown below at ff_wcs, the worst
-corner for THD (-89.6 dBc).
+The LP spectrum at 100 kHz and 0.6 Vpp is shown below at ss_cold, the worst
+corner for THD (-89.8 dBc).
 
 .. image:: plots/datasheet_thd.png
    :width: 80%
 
-The LP output noise density is shown below at tt, 27 C and 85 C (206 and
-228 uVrms from 1 kHz to 2 MHz).
+The LP output noise density is shown below at tt, 27 C and 85 C (205 and
+227 uVrms from 1 kHz to 2 MHz).
 
 .. image:: plots/datasheet_noise.png
    :width: 80%
 
 The rejection of VDD at LP is shown below at tt and at ss_bcs, the worst
-corner (48.3 and 38.3 dB at 1 kHz, 31.4 and 28.9 dB at 1 MHz). VMID comes
+corner (48.3 and 38.3 dB at 1 kHz, 31.2 and 28.8 dB at 1 MHz). VMID comes
 from the bench and does not follow VDD.
 
 .. image:: plots/datasheet_psrr.png
@@ -410,7 +422,7 @@ from the bench and does not follow VDD.
 ==========================
 
 The filter has the power modes listed below. Their figures, and those of
-the wake-up below, come from the CI run of commit 536f51d unless another run
+the wake-up below, come from the CI run of commit 9b7b70c unless another run
 is named.
 
 .. list-table::
@@ -424,7 +436,7 @@ is named.
    * - Off
      - low
      - high
-     - bias off, capacitors held at VMID, 0.094 uA at ff_hot, 3.6 V and 85 C
+     - bias off, capacitors held at VMID, 0.098 uA at ff_hot, 3.6 V and 85 C
    * - Biasing
      - high
      - high
@@ -438,7 +450,8 @@ is named.
      - any
      - any
      - forced off and held within 0.2 to 0.4 us (vddl_loss runs of the note on
-       VDDL loss), 0.074 uA at worst 10 us later
+       VDDL loss), 0.076 uA at worst 10 us later, and the trim forced to
+       code 0
 
 Without VDDL, or with VDDL rising after VDD, the level shifters start in
 their safe state (bias off, capacitors held). The sequencer runs the wake-up
@@ -589,7 +602,111 @@ never joins the array with charge on it. TRIM_L must be driven from the VDDL
 domain, because an input held high from another supply while VDDL is absent
 keeps its shifter drawing about 45 uA.
 
-TRIM_TABLES_HERE
+7.1 Trim at test
+----------------
+
+The code is searched once per part at 27 C, as the trim_search bench does on
+the transistors, and stored in the chip's 1.2 V logic.
+
+1. Set a code, with HOLD_L high or EN_L low, then wake the filter with the
+   sequencer.
+2. Apply a sine of 1.000 MHz about VMID at VIN and read the phase of LP
+   against VIN. LP lags its DC phase by exactly 90 degrees at fo, so a lag
+   of less than 90 degrees means fo lies above 1.000 MHz and the code must
+   rise.
+3. Start from code 0 and try each bit from TRIM_L4 down to TRIM_L0. Keep a
+   bit when the lag stays at 90 degrees or less. This ends on the last code
+   whose fo is at or above 1.000 MHz.
+4. Measure the next code as well and keep whichever of the two lies nearer
+   to 90 degrees, because the approximation alone can end a whole step away.
+
+Seven wake-ups and measurements suffice. fo falls by 1.3 to 2.3 % a code
+(section 7.3), so the nearer code lies within 1.2 % of 1.000 MHz at 27 C.
+
+7.2 Trimmed fo
+--------------
+
+The trim_search bench runs the search above on the transistors at every
+corner of section 4.2, then holds the searched code at -40 and 85 C and runs
+.noise at 85 C. Its results in the CI run of commit 9b7b70c are listed
+below, with the untrimmed fo at the default code 17 and 27 C from biquad_ac
+in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 8 14 22 16 14
+
+   * - Corner
+     - fo at code 17, 27 C (MHz)
+     - Code
+     - fo at 27 C (MHz)
+     - fo from -40 to 85 C (MHz)
+     - BP Q from -40 to 85 C
+     - Noise at 85 C (uVrms)
+   * - tt
+     - 0.955
+     - 14
+     - 1.006
+     - 0.983 to 1.036
+     - 0.810 to 0.830
+     - 231.8
+   * - ss_cold
+     - 0.786
+     - 4
+     - 1.004
+     - 0.981 to 1.033
+     - 0.822 to 0.842
+     - 244.4
+   * - ff_hot
+     - 1.183
+     - 28
+     - 1.001
+     - 0.979 to 1.031
+     - 0.800 to 0.819
+     - 218.5
+   * - ss_bcs
+     - 1.164
+     - 27
+     - 1.000
+     - 0.978 to 1.028
+     - 0.808 to 0.824
+     - 224.7
+   * - ff_wcs
+     - 0.799
+     - 5
+     - 1.000
+     - 0.975 to 1.031
+     - 0.811 to 0.834
+     - 238.0
+
+The limits are 0.985 to 1.015 MHz at 27 C, 0.95 to 1.05 MHz over
+temperature, a code from 2 to 29, Q from 0.70 to 0.95 and 250 uVrms. Over
+temperature the CFOAs and rppd move fo by about +3.0 % at -40 C and -2.3 %
+at 85 C from its value at 27 C. The noise rises as the code falls, because
+the slow passives need the smallest capacitance at the largest resistance,
+so ss_cold at 85 C comes within 2.3 % of its limit.
+
+The trim was also run over ten fixed-seed mismatch samples at ss_cold, the
+corner with the least noise margin, outside CI (``signoff sim`` of
+trim_search with 10 samples at commit 9b7b70c). Nine samples searched codes
+3 to 5 and gave 0.992 to 1.010 MHz at 27 C, 0.969 to 1.038 MHz over
+temperature and 242.1 to 248.1 uVrms at 85 C, which is within 0.8 % of the
+noise limit. In the tenth the operating point at -40 C did not converge, so
+that sample has no figure.
+
+7.3 Code ladder
+---------------
+
+fo at every code at 27 C is shown below at tt and at the two passive
+extremes (``make trim_sweep`` at commit e99a317, outside CI, with every step
+in the fo trim code ladder record). fo falls monotonically with the code at
+each corner, by 2.2 to 2.3 % a code at code 1 and 1.3 % at code 31. The
+range at 27 C spans 0.776 to 1.332 MHz at tt, 0.638 to 1.097 MHz at ss_cold
+and 0.961 to 1.647 MHz at ff_hot. The step across the major carry, from
+code 15 to 16, is 1.75 to 1.76 % at every corner (row trim_step).
+
+.. image:: plots/trim_sweep.png
+   :width: 80%
 
 8. Using the model
 ==================
@@ -626,11 +743,10 @@ overrides. An instance in a chip simulation looks as follows.
 
 The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
 as bias_rdy. The command bench ``model`` compares the model with the
-transistors at every corner. At the default code 17 its fo agreed within
-0.03 %, Q within 0.16 %, the LP DC gain within 0.001 dB, the settling from
-the hold release within 0.60 to 0.98 % and RDY_L within 1 ns, and fo within
-0.15 % at codes 0 and 31 (model description, runs of the model bench at commit
-58e58f6). The model has no weak
+transistors at every corner. In the CI run of commit 9b7b70c its fo agreed
+within 0.03 % at the default code 17 and within 0.14 % at codes 0 and 31, Q
+within 0.16 %, the LP DC gain within 0.001 dB, the settling from the hold
+release within 0.60 to 0.96 % and RDY_L within 0.9 ns. The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (model records).
@@ -642,7 +758,7 @@ CI runs ``make test`` on every landing. It builds everything from source,
 runs the tests of the measurement scripts, the isolated-NMOS match and
 ``make rules``, and then runs ``signoff run`` whole on signoff/cfoa.toml (kind
 analog) and signoff/copquad.toml (kind models), which are the sign-off. In
-the CI run of commit 536f51d both ended SIGNOFF PASS. The checks that the
+the CI run of commit 9b7b70c both ended SIGNOFF PASS. The checks that the
 sign-off made in that run are listed below.
 
 .. list-table::
@@ -654,7 +770,8 @@ sign-off made in that run are listed below.
      - Result
    * - Rows of signoff/copquad.toml
      - every row at its corners, temperatures and samples, with the CFOA
-       extracted wherever the circuit runs
+       extracted wherever the circuit runs, at the default trim code 17 unless
+       the row searches or names a code
      - every row met except the stretch row lp_offset, which stands in the
        pending list below
    * - DRC of the drawn CFOA
@@ -668,10 +785,12 @@ sign-off made in that run are listed below.
      - 0.012 at ss_cold, against at most 0.02
    * - Planted faults
      - each patch applied to a copy
-     - four, each caught: r4 taken from BP instead of HP (row notch_depth),
+     - six, each caught: r4 taken from BP instead of HP (row notch_depth),
        the LP integrator's resistor drawn at the summer resistor's length (row
-       model_fo), MN7's source and drain exchanged in the layout so that its
-       isolated p-well is strapped to VDD (LVS), and the sequencer's hold
+       model_fo), the two upper trim bits exchanged at the array (row
+       trim_step), the Z-node capacitance left out of the model (row
+       model_fo_tight), MN7's source and drain exchanged in the layout so that
+       its isolated p-well is strapped to VDD (LVS), and the sequencer's hold
        count loaded one short (row logic_bench)
    * - Mismatch
      - fixed seeds at tt
@@ -692,11 +811,11 @@ the same run.
    * - main_typical
      - LP fo at tt, the main function on transistors
      - 0.90 to 1.10 MHz
-     - 0.956 MHz
+     - 0.955 MHz
    * - loop_stability, loop_gain_margin
      - the biquad loop, broken at the summer output
      - 45 deg, 10 dB
-     - 50.2 deg, 20.6 dB
+     - 50.3 deg, 20.7 dB
    * - trim_phase_margin, trim_gain_margin
      - the two follower_trim loops, each broken at its replica gate
      - 45 deg, 10 dB
@@ -713,14 +832,12 @@ the same run.
      - RDY after every bias line that the CFOAs use
      - 0 ns
      - 98 ns
-   * - bias_rdy_order_ss_bcs_cold, bias_rdy_order_ff_wcs_hot
-     - the same at the other end of ss_bcs and ff_wcs
+   * - bias_rdy_order_ss_bcs_cold, bias_rdy_order_ff_wcs_hot,
+       bias_rdy_order_ff_hot_low_supply
+     - the same at the other end of ss_bcs and ff_wcs, and at ff_hot and
+       3.0 V
      - 0 ns
-     - 175 ns, 294 ns
-   * - bias_rdy_order_ff_hot_low_supply
-     - the same at ff_hot and 3.0 V
-     - 0 ns
-     - added after this run
+     - 175 ns, 294 ns, 63 ns
    * - cfoa_alpha, cfoa_beta, cfoa_k
      - the CFOA's gains with real loads
      - 0.98, 0.85, 1.58 to 1.75
@@ -746,28 +863,54 @@ the same run.
    * - rppd_thermal_noise
      - rppd bodies make thermal noise in .noise
      - 20 uVrms
-     - 52.9 uVrms
-   * - model_fo
-     - the model's fo against the transistors'
-     - 3 %
-     - 0.52 %
-   * - logic_bench, logic_reset
-     - the sequencer's self-checking bench and its reset test
-     - 0, 0
-     - 0, 0
+     - 52.8 uVrms
+   * - trim_code_range, trim_step
+     - the searched code inside the range, and the fo step from code 15 to 16
+     - 2 to 29, 0.5 to 3 %
+     - 4 to 28, 1.75 to 1.76 %
+   * - model_fo, model_fo_tight, model_fo_code0, model_fo_code31
+     - the model's fo against the transistors' at codes 17, 0 and 31
+     - 3 %, 1 %, 1 %, 1 %
+     - 0.029 %, 0.029 %, 0.14 %, 0.087 %
+   * - model_q, model_lp_dc, model_wake, model_rdy
+     - the model's Q, LP DC gain, settling from the hold release and RDY_L
+       time against the transistors'
+     - 1 %, 0.05 dB, 2 %, 40 ns
+     - 0.16 %, 0.001 dB, 0.96 %, 0.9 ns
+   * - logic_bench, logic_reset, logic_reset_state
+     - the sequencer's self-checking bench, and its reset test on the outputs
+       and on every flop with every input driven
+     - 0, 0, 0
+     - 0, 0, 0
    * - flow_setup, flow_hold
      - worst slack of the routed sequencer, slow and fast Liberty, 5 %
        derate
      - 0 ns
-     - 29.93 ns, 0.114 ns
-   * - flow_violations, flow_derate
-     - routing violations, derate applied
-     - 0, 5 %
-     - 0, 5 %
+     - 30.65 ns, 0.127 ns
+   * - flow_reg_setup, flow_reg_hold
+     - register-to-register slack, with its path
+     - 0 ns
+     - 38.14 ns, 0.127 ns
+   * - flow_recovery, flow_removal
+     - release of rst_n at the flops
+     - 0 ns
+     - 30.65 ns, 0.305 ns
+   * - flow_violations, flow_derate, flow_klayout_drc
+     - routing violations, derate applied, and markers of the kit's main
+       KLayout DRC rules on the routed GDS without the density deck and its
+       fill items, the extra rules and the antenna deck
+     - 0, 5 %, 0
+     - 0, 5 %, 0
 
-The hold slack of flow_hold is that of en into its first synchroniser flop,
-with a minimum input delay of 0 ns (Copquad design review record, section 5,
-finding 25).
+The flow constrains en and bias_rdy as asynchronous inputs into their
+synchronisers and hold_cycles as a static pin setting, so flow_setup and
+flow_hold now report clocked paths. The worst hold path is state[3] to
+state[2], and the worst setup figure is the recovery of rst_n at count[0].
+The routed sequencer has no LVS. The flow's ``make lvs`` runs without error
+but only reports that LVS is not supported on this platform, because the
+platform names no KLayout LVS deck, and the sign-off does not judge LVS for
+command benches. Its integration relies on two rules: hold_cycles stays fixed
+while en is high, and rst_n is released by a synchroniser on clk.
 
 The checks below stand outside the sign-off, each with the run that made it.
 
@@ -778,34 +921,32 @@ The checks below stand outside the sign-off, each with the run that made it.
    * - Check
      - Run
      - Result
-   * - LU.b tap distance, NBulay ring ties to VDD and wide-metal spacing on
-       the drawn CFOA (scripts/layout_rules.py)
-     - ``make rules`` at commit 749954a
+   * - LU.b tap distance per isolated well, NBulay ring ties to VDD and
+       wide-metal spacing on the drawn CFOA
+     - ``make rules`` in the CI run of commit 9b7b70c
      - no violation: 6 isolated p-wells and the substrate, 6 NBulay tied to
        VDD, Metal1 to Metal5 and TopMetal2
-   * - Isolated-NMOS match (layout/isonmos/match.sh)
-     - ``make isonmos`` in the CI run of commit 536f51d
+   * - Isolated-NMOS match
+     - ``make isonmos`` in the CI run of commit 9b7b70c
      - circuits match uniquely
    * - Block benches at the crossings
-     - ``make crossings`` at commit 37a49f9
-     - cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop and
-       wake each met every row at the eight crossings of the supply,
-       temperature and passive ranges
+     - ``make crossings`` at commit 132eb04
+     - cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop,
+       trim_step and wake each met every row at the eight crossings of the
+       supply, temperature and passive ranges. The trim array's off segments
+       were still floating in that run.
+   * - Trim code ladder
+     - ``make trim_sweep`` at commit e99a317
+     - fo monotonic in the code at tt, ss_cold and ff_hot, every step from
+       1.33 to 2.28 %
    * - Model records
-     - ``make records`` at commit af35c8f
+     - ``make records`` at commit a520ef9
      - LP response, spectrum and wake-up over hold counts of the model at
-       tt, ss_cold and ff_hot
+       tt, ss_cold and ff_hot. The trim array's off segments were still
+       floating in that run.
    * - LP offset budget
      - ``make offset_budget`` on the netlists of commit 7414236
      - 13.0 mV in all, by device (the note on the LP offset budget)
-   * - DRC of the routed sequencer
-     - ``make drc`` in the ORFS run folder of commit c0d9ffe
-     - 15 items, all density rules over the whole die (the note on the
-       sequencer flow)
-   * - LVS of the routed sequencer
-     - not run
-     - the flow's ``make lvs`` fails as installed (the note on the sequencer
-       flow)
 
 Every finding of the design reviews, with its repair and the test or run
 that covers it, is kept in the Copquad design review record.
@@ -819,7 +960,7 @@ The item below is not met and stands in signoff/pending.
    * - Item
      - State
    * - lp_offset (stretch)
-     - 12.3 mV sigma over 30 samples at tt against 5 mV. Three recorded
+     - 13.1 mV sigma over 30 samples at tt against 5 mV. Three recorded
        attempts reached 10.1 mV at best and cost the biquad loop 4.5 degrees
        of phase margin. With both mirrors of every CFOA free of mismatch the
        budget would still hold 8.2 mV.

@@ -341,8 +341,15 @@ one planned and the covering rows are named without figures.
      - Project rows on the model bench for fo, Q, the LP DC gain and the
        wake error from the release, the RDY disagreement given as a figure
        without a rerun, and a planted fault in the model itself.
-     - the model bench's rows for fo, Q, LP DC gain and wake error at every
-       corner, and the planted model fault.
+     - rows model_fo_tight, model_fo_code0, model_fo_code31, model_q,
+       model_lp_dc, model_wake and model_rdy at every corner, worst 0.14 %,
+       0.16 %, 0.001 dB, 0.96 % and 0.9 ns in the CI run of commit 9b7b70c;
+       the planted ``tests/faults/model_no_cz.patch`` (Z-node capacitance
+       left out, fo 1.89 % off at ss_cold at commit 58e58f6), caught by
+       model_fo_tight. The DC
+       gain came from a Z-node resistance misread through the CFOA bench's
+       50 ohm VMID and from X nodes taken as VMID (note on the model's DC
+       gain).
    * - 25
      - The flow's slack came from input and output constraints of its own
        making. The 0.114 ns hold slack was en into its first synchroniser
@@ -356,7 +363,9 @@ one planned and the covering rows are named without figures.
        rst_n are reported, and the kit's minimal KLayout deck runs on the
        routed GDS.
      - rows flow_reg_setup, flow_reg_hold, flow_recovery, flow_removal and
-       flow_klayout_drc.
+       flow_klayout_drc: 38.14 ns, 0.127 ns, 30.65 ns, 0.305 ns and 0 markers
+       in the CI run of commit 9b7b70c, with hold_cycles a static pin setting
+       and en and bias_rdy false paths into their synchronisers.
    * - 26
      - The datasheet said that every figure came from the sign-off run while
        it quoted figures from notes, the crossings and older runs. Its fo
@@ -434,14 +443,16 @@ notch summer and the all-pass mode, which are later work, and are open.
      - medium
      - The fixed part (6.97 pF) and the LSB (0.175 pF units) are sized for
        margin at both ends of the code range.
-     - row trim_code_range at every corner.
+     - row trim_code_range at every corner: codes 4 (ss_cold) to 28
+       (ff_hot) in the CI run of commit 9b7b70c.
    * - 31
      - Bisection against 1.000 MHz ends on one side of the target, up to a
        whole step (1.77 %) away. A slow-passive part at +0.8 sigma got code 0
        at 1.0177 MHz where code 1 gives 1.000 MHz.
      - medium
      - The search compares the neighbouring code and keeps the nearer.
-     - row trim_fo and the search tests of ``tests/test_trim.py``.
+     - row trim_fo at every corner (0.9997 to 1.0059 MHz in the CI run of
+       commit 9b7b70c) and the search tests of ``tests/test_trim.py``.
    * - 32
      - Changeover gates sized like the wake switches (1.2 kohm at ss and
        -40 C) in series with r8 lower the BP weight by 11 %, so the all-pass

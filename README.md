@@ -1,6 +1,6 @@
 # Copquad
 
-Copquad is a continuous-time universal biquad of four current-feedback op-amps (CFOAs) for IHP SG13G2. It is the anti-aliasing filter in front of the ADC of a duty-cycled sensor readout. It low-passes at about 1 MHz with a Q of 0.82, runs from one 3.0 to 3.6 V supply with every signal referred to the mid-rail VMID, and settles within 3 us of enable. LP, BP, HP and notch outputs are brought out.
+Copquad is a continuous-time universal biquad of four current-feedback op-amps (CFOAs) for IHP SG13G2. It is the anti-aliasing filter in front of the ADC of a duty-cycled sensor readout. It low-passes at about 1 MHz with a Q of 0.82, runs from one 3.0 to 3.6 V supply with every signal referred to the mid-rail VMID, and settles within 3 us of enable. LP, BP, HP and notch outputs are brought out. A 5-bit trim of both integrating capacitors sets fo to 1.000 MHz at 27 C.
 
 ## 1. Block diagram
 
@@ -19,6 +19,7 @@ Copquad is a continuous-time universal biquad of four current-feedback op-amps (
 
    bias_gen (constant-gm, start-up, EN, RDY) --> follower_trim (replica servo) --> A1..A4
    copquad_seq (1.2 V, outside the cell) --> EN_L, HOLD_L --> level shifters --> bias EN, wake switches
+   TRIM_L4..TRIM_L0 (1.2 V, static) --> level shifters --> C1 and C2, binary cap_cmim arrays on one code
 ```
 
 Each CFOA has a class-AB Y-X follower, low-voltage cascode mirrors with a 5/3 ratio into Z, and an identical Z-W follower. Every follower NMOS sits in a source-tied isolated p-well and every follower PMOS in its own n-well. The bias is a constant-gm beta multiplier on rppd, so the follower transconductances track the rppd filter resistors. The follower_trim cell nulls the N/P offset of the followers, which the biquad would otherwise raise six times at LP.
@@ -31,34 +32,36 @@ The Copquad datasheet gives the pins, the operating conditions and corners, the 
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 536f51d (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` and `signoff run signoff/copquad.toml`, each to SIGNOFF PASS. In the biquad the CFOA is the drawn one in all four positions, in Magic's extraction with capacitance only, its parallel fingers merged and the junctions of its wells added. The other cells are schematic netlists with estimated wire loads. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
+The figures below come from `.ci/run` on a clean clone of commit 9b7b70c (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` and `signoff run signoff/copquad.toml`, each to SIGNOFF PASS. In the biquad the CFOA is the drawn one in all four positions, in Magic's extraction with capacitance only, its parallel fingers merged and the junctions of its wells added. The other cells are schematic netlists with estimated wire loads. Every row runs at the default trim code 17 unless it searches or names a code. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| main_typical, LP fo | 0.90 to 1.10 MHz | 0.956 MHz | tt | extracted CFOA |
-| lp_fo, LP fo | 0.75 to 1.25 MHz | 0.768 to 1.220 MHz | ss_cold 85 C, ff_hot -40 C | extracted CFOA |
-| bp_q, Q at BP | 0.70 to 0.95 | 0.799 to 0.837 | ff_wcs -40 C, ss_bcs 85 C | extracted CFOA |
-| bp_q_mismatch | 0.70 to 0.95 | 0.803 to 0.828 | tt, 10 samples | extracted CFOA |
+| main_typical, LP fo | 0.90 to 1.10 MHz | 0.955 MHz | tt | extracted CFOA |
+| lp_fo, LP fo | 0.75 to 1.25 MHz | 0.768 to 1.218 MHz | ss_cold 85 C, ff_hot -40 C | extracted CFOA |
+| bp_q, Q at BP | 0.70 to 0.95 | 0.799 to 0.835 | ff_wcs -40 C, ss_bcs 85 C | extracted CFOA |
+| bp_q_mismatch | 0.70 to 0.95 | 0.805 to 0.832 | tt, 10 samples | extracted CFOA |
 | wake_settle, enable to LP within 1 % | 3 us | 2.56 us | ff_wcs | extracted CFOA |
-| lp_thd, 100 kHz, 0.6 Vpp | -46 dBc | -89.6 dBc | ff_wcs | extracted CFOA |
-| lp_thd_mismatch | -46 dBc | -95.6 dBc | tt, 10 samples | extracted CFOA |
-| lp_noise, 1 kHz to 2 MHz | 250 uVrms | 227.7 uVrms | tt, 85 C | extracted CFOA |
+| lp_thd, 100 kHz, 0.6 Vpp | -46 dBc | -89.8 dBc | ss_cold | extracted CFOA |
+| lp_thd_mismatch | -46 dBc | -95.9 dBc | tt, 10 samples | extracted CFOA |
+| lp_noise, 1 kHz to 2 MHz | 250 uVrms | 227.5 uVrms | tt, 85 C | extracted CFOA |
 | power | 4 mW | 2.69 mW | tt | extracted CFOA |
-| powerdown_current | 2 uA | 0.094 uA | ff_hot | extracted CFOA, well leakage added |
-| loop_stability, phase margin | 45 deg | 50.2 deg | ss_bcs | extracted CFOA |
+| powerdown_current | 2 uA | 0.098 uA | ff_hot | extracted CFOA, well leakage added |
+| loop_stability, phase margin | 45 deg | 50.3 deg | ff_hot | extracted CFOA |
 | bias_startup | 1 us | 0.70 us | ss_bcs | schematic bias_gen, extracted CFOA loads |
 | lp_dc_gain (stretch) | +-0.2 dB | 0.030 dB | ss_bcs | extracted CFOA |
-| lp_offset (stretch), sigma | 5 mV | 12.3 mV, not met | tt, 30 samples | extracted CFOA |
+| lp_offset (stretch), sigma | 5 mV | 13.1 mV, not met | tt, 30 samples | extracted CFOA |
 | x_gain_spread (signoff/cfoa.toml) | 0.02 | 0.012 | ss_cold | drawn CFOA alone, LVS clean, DRC clean with the kit's deck without density and antenna rules |
-| model_fo, model fo against the transistors | 3 % | 0.52 % | ff_hot | model against extracted CFOA |
+| model_fo, model fo against the transistors | 3 % | 0.029 % | ss_bcs | model against extracted CFOA |
 | logic_bench, sequencer bench failures | 0 | 0 | RTL, with the model | model and RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL, Icarus | RTL |
-| flow_setup, flow_hold, worst slack with 5 % derate | 0 ns | 29.93 ns, 0.114 ns | slow, fast Liberty | routed sequencer |
+| flow_setup, flow_hold, worst slack with 5 % derate | 0 ns | 30.65 ns, 0.127 ns | slow, fast Liberty | routed sequencer |
 | flow_violations, flow_derate | 0, 5 % | 0, 5 % | stock ORFS flow | routed sequencer |
 
-The project's own rows in signoff/copquad.toml were met in the same run. Among them are the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.949 to 0.975 fo and 21.4 to 25.1 dB deep, the HP gain at five times fo (2.12 to 2.31 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.6 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (98 ns or more), the bias start-up at the passive crossings (0.39 and 0.61 us), the supply 10 us after VDDL is lost while enabled (0.074 uA, held), the rejection of VDD at LP at 1 kHz (38.3 dB at ss_bcs), and wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us). The flow_hold figure is that of en into its first synchroniser flop, with a minimum input delay of 0 ns (Copquad design review record, section 5, finding 25).
+The trim rows of signoff/copquad.toml were met at every corner in the same run. The trim search put fo at 0.9997 to 1.0059 MHz at 27 C (limit 0.985 to 1.015 MHz) with codes 4 to 28 (limit 2 to 29), and the searched code held fo within 0.975 to 1.036 MHz from -40 to 85 C (limit 0.95 to 1.05 MHz), Q within 0.800 to 0.842 and the noise at 85 C at 244.4 uVrms at worst (ss_cold, limit 250 uVrms). The step from code 15 to 16 was 1.75 to 1.76 %.
 
-Some figures come from other runs, each named. At ff_hot, 3.6 V and 85 C the power bench gave 3.73 mW (`signoff sim` at commit 1bc4341), and the row power_every_corner now holds power at every corner. The shortest bench of each block (cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop and wake) met every row at the eight crossings of the supply, temperature and passive ranges in `make crossings` at commit 37a49f9 (Block benches at the crossings). `make rules` at commit 749954a found no LU.b, ring-tie or wide-metal spacing violation on the drawn CFOA.
+The project's other rows were met in the same run. Among them are power at every corner (3.92 mW at ff_hot, 3.6 V and 85 C), the model against the transistors (fo within 0.14 % at codes 0, 17 and 31, Q within 0.16 %, LP DC gain within 0.001 dB, settling from the hold release within 0.96 % and RDY_L within 0.9 ns), the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.948 to 0.974 fo and 21.6 to 25.3 dB deep, the HP gain at five times fo (2.11 to 2.30 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.7 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (63 ns or more, at ff_hot and 3.0 V), the supply 10 us after VDDL is lost while enabled (0.076 uA, held), the rejection of VDD at LP at 1 kHz (38.3 dB at ss_bcs), wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us), and the sequencer's register-to-register slack (38.14 ns setup, 0.127 ns hold), rst_n recovery and removal (30.65 and 0.305 ns), KLayout DRC markers on the routed block (0) and unknown flops after reset (0).
+
+Some figures come from other runs, each named. The shortest bench of each block (cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop, trim_step and wake) met every row at the eight crossings of the supply, temperature and passive ranges in `make crossings` at commit 132eb04 (Block benches at the crossings), before the off trim segments were shorted. `make trim_sweep` at commit e99a317 found fo monotonic in the code at tt, ss_cold and ff_hot, with steps of 1.33 to 2.28 % (fo trim code ladder).
 
 The response of the four outputs from the same run is shown below at tt and at the two corners where LP fo is lowest and highest.
 
