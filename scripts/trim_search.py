@@ -4,16 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import biquad_ac
-from model_bench import BenchError, compose, note, run, values
+from model_bench import BenchError, compose, corner_from_environment, note, run, values
 from wrdata import MeasureError, print_figures
 
-ROOT = Path(__file__).resolve().parent.parent
 TARGET_MHZ = 1.0
 BITS = 5
 SEARCH_TEMP = 27
@@ -111,16 +109,6 @@ def noise(corner, code, temperature):
     header = header_at(corner["header"], temperature, corner["folder"])
     text = simulate("benches/noise.sp", folder, header, corner["netlist"], code)
     return values(text, ["lp_noise_uvrms"], "noise")["lp_noise_uvrms"]
-
-
-def corner_from_environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    return {"folder": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"]}
 
 
 def bench(corner):

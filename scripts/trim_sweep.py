@@ -42,7 +42,7 @@ def run_corner(corner, out):
                "--at", f"temp={TEMPERATURE}", "--at", f"trim={codes}", "--out", str(out)]
     print(" ".join(command), flush=True)
     process = subprocess.run(command, capture_output=True, text=True)
-    (Path(out)).mkdir(parents=True, exist_ok=True)
+    Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "sim.log").write_text(process.stdout + process.stderr)
     return Path(out) / "spec" / "values.csv"
 
