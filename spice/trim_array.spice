@@ -5,9 +5,9 @@
 * (C2). One 5-bit code T4..T0 at 3.3 V sets both, so Q keeps its ratio while
 * fo follows 1/C. A unit is 10.75 um square, 0.175 pF. Each segment's bottom
 * plate goes to VMID through an NMOS scaled with the segment, so every segment
-* has the same Ron C, 0.65 ns at ss and 85 C. A small NMOS on the
-* complementary bit shorts an off segment, so its bottom plate sits at the DC
-* level of Z. A floating plate drifted towards ground, where the switch drain
+* has the same Ron C, under 1 ns at every corner (row trim_switch_tau). A
+* small NMOS on the complementary bit shorts an off segment, so its bottom
+* plate sits at the DC level of Z. A floating plate drifted towards ground, where the switch drain
 * junction swung through zero bias and raised LP THD from -88 to -72 dBc.
 * The off plates and junctions still load Z, so every code must be
 * simulated. The code may change only while the capacitors are held.
@@ -83,11 +83,11 @@ XCB4_15   ZB  BB4   cap_cmim w=10.75u l=10.75u
 XCB4_16   ZB  BB4   cap_cmim w=10.75u l=10.75u
 
 * segment switches, W scaled with the segment
-XSA0  BA0  T0  VMID  VSS  sg13_hv_nmos  w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u  $ 3.6 kohm at ss and 85 C, 0.65 ns with one unit
+XSA0  BA0  T0  VMID  VSS  sg13_hv_nmos  w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u  $ 16 times the MSB switch's Ron, same Ron C
 XSA1  BA1  T1  VMID  VSS  sg13_hv_nmos  w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u
 XSA2  BA2  T2  VMID  VSS  sg13_hv_nmos  w=5u   l=0.45u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 XSA3  BA3  T3  VMID  VSS  sg13_hv_nmos  w=10u  l=0.45u ng=2 as=3.4p  ad=1.7p  ps=21.36u pd=10.68u
-XSA4  BA4  T4  VMID  VSS  sg13_hv_nmos  w=20u  l=0.45u ng=4 as=5.1p  ad=3.4p  ps=32.04u pd=21.36u  $ 0.23 kohm with the 2.8 pF MSB
+XSA4  BA4  T4  VMID  VSS  sg13_hv_nmos  w=20u  l=0.45u ng=4 as=5.1p  ad=3.4p  ps=32.04u pd=21.36u  $ about 0.3 kohm at ss and 85 C with the 2.8 pF MSB
 XSB0  BB0  T0  VMID  VSS  sg13_hv_nmos  w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XSB1  BB1  T1  VMID  VSS  sg13_hv_nmos  w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u
 XSB2  BB2  T2  VMID  VSS  sg13_hv_nmos  w=5u   l=0.45u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
