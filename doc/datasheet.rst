@@ -581,7 +581,9 @@ one 5-bit code, so Q keeps its ratio while fo follows 1/C. Each array is a
 fixed part of 6.97 pF and five segments of 1, 2, 4, 8 and 16 units of
 0.175 pF. A segment's bottom plate is switched to VMID by an sg13_hv NMOS
 whose gate swings to VDD, and the switch is scaled with the segment, so that
-every segment has the same Ron C of about 0.65 ns at ss and 85 C. A small
+every segment has the same Ron C. For the MSB it is 0.32 to 0.82 ns over the
+corners, worst at ss_bcs, 3.0 V and 85 C (row trim_switch_tau, ``signoff
+sim`` of trim_step at every corner at commit 0b5b4e7). A small
 NMOS on the complementary bit shorts an off segment, so that its bottom plate
 holds the DC level of Z. The off plates and junctions still load Z. The
 capacitance at each integrator is therefore about
@@ -868,6 +870,11 @@ the same run.
      - the searched code inside the range, and the fo step from code 15 to 16
      - 2 to 29, 0.5 to 3 %
      - 4 to 28, 1.75 to 1.76 %
+   * - trim_switch_tau
+     - Ron C of the MSB switch, added after this run (``signoff sim`` of
+       trim_step at every corner at commit 0b5b4e7)
+     - 1 ns
+     - 0.82 ns at ss_bcs
    * - model_fo, model_fo_tight, model_fo_code0, model_fo_code31
      - the model's fo against the transistors' at codes 17, 0 and 31
      - 3 %, 1 %, 1 %, 1 %
