@@ -57,7 +57,7 @@ The figures below come from `.ci/run` on a clean clone of commit 9b7b70c (2026-1
 | flow_setup, flow_hold, worst slack with 5 % derate | 0 ns | 30.65 ns, 0.127 ns | slow, fast Liberty | routed sequencer |
 | flow_violations, flow_derate | 0, 5 % | 0, 5 % | stock ORFS flow | routed sequencer |
 
-The trim rows of signoff/copquad.toml were met at every corner in the same run. The trim search put fo at 0.9997 to 1.0059 MHz at 27 C (limit 0.985 to 1.015 MHz) with codes 4 to 28 (limit 2 to 29), and the searched code held fo within 0.975 to 1.036 MHz from -40 to 85 C (limit 0.95 to 1.05 MHz), Q within 0.800 to 0.842 and the noise at 85 C at 244.4 uVrms at worst (ss_cold, limit 250 uVrms). The step from code 15 to 16 was 1.75 to 1.76 %.
+The trim rows of signoff/copquad.toml were met at every corner in the same run. The trim search put fo at 0.9997 to 1.0059 MHz at 27 C (limit 0.985 to 1.015 MHz) with codes 4 to 28 (limit 2 to 29), and the searched code held fo within 0.975 to 1.036 MHz from -40 to 85 C (limit 0.95 to 1.05 MHz), Q within 0.800 to 0.842 and the noise at 85 C at 244.4 uVrms at worst (ss_cold, limit 250 uVrms). The step from code 15 to 16 was 1.75 to 1.76 %. The row trim_switch_tau, added after that run, holds the MSB switch's Ron C under 1 ns, and `signoff sim` of trim_step at every corner at commit 0b5b4e7 gave 0.82 ns at worst (ss_bcs).
 
 The project's other rows were met in the same run. Among them are power at every corner (3.92 mW at ff_hot, 3.6 V and 85 C), the model against the transistors (fo within 0.14 % at codes 0, 17 and 31, Q within 0.16 %, LP DC gain within 0.001 dB, settling from the hold release within 0.96 % and RDY_L within 0.9 ns), the LP offset (9.8 to 13.9 mV at every corner), the notch at 0.948 to 0.974 fo and 21.6 to 25.3 dB deep, the HP gain at five times fo (2.11 to 2.30 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.916 or more), the biquad loop's gain margin (20.7 dB), both follower_trim loops (83.1 degrees and 23.8 dB at worst), RDY after every bias line (63 ns or more, at ff_hot and 3.0 V), the supply 10 us after VDDL is lost while enabled (0.076 uA, held), the rejection of VDD at LP at 1 kHz (38.3 dB at ss_bcs), wake settling at hold counts 1 and 15 (2.77 us) and with VDD ramping 2 us after en (2.60 us), and the sequencer's register-to-register slack (38.14 ns setup, 0.127 ns hold), rst_n recovery and removal (30.65 and 0.305 ns), KLayout DRC markers on the routed block (0) and unknown flops after reset (0).
 
