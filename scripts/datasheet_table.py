@@ -59,7 +59,7 @@ VERIFICATION = {
     "main_typical", "loop_stability", "loop_gain_margin", "trim_phase_margin",
     "trim_gain_margin", "powerdown_held", "powerdown_held_novddl", "vddl_loss_held",
     "wake_sequence", "wake_vdd_after_en_sequence", "rppd_thermal_noise",
-    "trim_code_range", "trim_step",
+    "trim_code_range", "trim_step", "trim_switch_tau",
 }
 VERIFICATION_GROUPS = ("bias_", "cfoa_", "model_", "logic_", "flow_")
 
