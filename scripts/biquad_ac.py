@@ -54,6 +54,15 @@ def bp_q(logf, bp, span):
     return 10 ** peak[0] / (10 ** upper - 10 ** lower)
 
 
+def lp_log_fo(logf, lp):
+    """log10 of LP fo, where its phase has moved 90 degrees from the DC phase."""
+    phase = np.degrees(np.unwrap(np.angle(lp)))
+    log_fo = crossing(logf, np.abs(phase - phase[0]), 90.0, 0, len(logf) - 1)
+    if log_fo is None:
+        raise MeasureError("LP phase never moves 90 degrees from its DC phase")
+    return log_fo
+
+
 def measure(folder):
     frequency, (lp, bp, hp, notch, vin) = read(
         folder, "ac.dat", 5, complex_values=True, min_points=POINTS_PER_DECADE)
@@ -61,15 +70,10 @@ def measure(folder):
         raise MeasureError("v(vin,vmid) is zero at some frequency")
     lp, bp, hp, notch = lp / vin, bp / vin, hp / vin, notch / vin
     logf = np.log10(frequency)
-    last = len(logf) - 1
     if np.diff(logf).max() > 1.001 / POINTS_PER_DECADE:
         raise MeasureError(f"sweep is coarser than {POINTS_PER_DECADE} points a decade")
 
-    # LP fo, 90 degrees from the DC phase
-    phase = np.degrees(np.unwrap(np.angle(lp)))
-    log_fo = crossing(logf, np.abs(phase - phase[0]), 90.0, 0, last)
-    if log_fo is None:
-        raise MeasureError("LP phase never moves 90 degrees from its DC phase")
+    log_fo = lp_log_fo(logf, lp)
     fo = 10 ** log_fo
 
     # BP Q from the half-power points

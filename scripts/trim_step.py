@@ -8,25 +8,24 @@ import sys
 
 import numpy as np
 
-from biquad_ac import crossing
+from biquad_ac import lp_log_fo
 from wrdata import MeasureError, print_figures, read, run_folder
 
 POINTS_PER_DECADE = 20
 
 
 def lp_fo(folder, name):
-    """LP fo, 90 degrees from the phase at the sweep's start."""
+    """LP fo of one sweep, as biquad_ac takes it."""
     frequency, (lp, vin) = read(folder, name, 2, complex_values=True, min_points=POINTS_PER_DECADE)
     if np.any(vin == 0):
         raise MeasureError(f"{name}: v(vin,vmid) is zero at some frequency")
     logf = np.log10(frequency)
     if np.diff(logf).max() > 1.001 / POINTS_PER_DECADE:
         raise MeasureError(f"{name}: sweep is coarser than {POINTS_PER_DECADE} points a decade")
-    phase = np.degrees(np.unwrap(np.angle(lp / vin)))
-    log_fo = crossing(logf, np.abs(phase - phase[0]), 90.0, 0, len(logf) - 1)
-    if log_fo is None:
-        raise MeasureError(f"{name}: LP phase never moves 90 degrees from its start")
-    return 10 ** log_fo
+    try:
+        return 10 ** lp_log_fo(logf, lp / vin)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}")
 
 
 def measure(folder, lower, upper):
