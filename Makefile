@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # The Debian packages serve /usr/bin/python3, not the python3 first on PATH
 PYTHON   ?= /usr/bin/python3
 export PYTHON
-LEAVES   := bias_gen follower_trim level_shifter trim_array vddl_detector wake_switch
+LEAVES   := bias_gen follower_trim level_shifter mode_gates trim_array vddl_detector wake_switch
 NETLISTS := build/spice/cfoa.spice $(LEAVES:%=build/spice/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

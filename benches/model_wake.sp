@@ -10,7 +10,7 @@ model_wake: wake-up of the whole circuit on the model's sequence
 * vector of wake.dat rises as HOLD_L falls.
 .include spice/copquad.spice
 .include benches/harness.spice
-XDUT vin vmid lp bp hp notch en_l hold_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
+XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
 .option num_threads=1 method=gear reltol=1e-4
 .param vdd_ramp = 1
 .csparam tstop = {en_time + 4.5u}

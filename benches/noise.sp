@@ -6,7 +6,7 @@ noise: LP output noise of the whole biquad
 * density of every noise generator is written for scripts/noise_share.py.
 .include spice/copquad.spice
 .include benches/harness.spice
-XDUT vin vmid lp bp hp notch en_l hold_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
+XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
 .option num_threads=1 reltol=1e-4
 
 VIN  vin_src  0  dc {vdd/2} ac 1

@@ -9,7 +9,7 @@ powerdown: supply current powered down
 * after VDD, so the shifters start from their own safe state.
 .include spice/copquad.spice
 .include benches/harness.spice
-XDUT vin vmid lp bp hp notch en_l hold_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
+XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
 
 * Leakage of the CFOAs' isolated wells, which the extracted view carries only
 * as capacitance (make layout writes the subcircuit).

@@ -36,7 +36,7 @@ VHLD   hold_src  0      {vddl}
 VEN1   en_src1   0      pwl(0 0 {ten} 0 {ten+1n} {vddl})
 REN1   en_src1   en_l1  1k
 RHLD1  hold_src  hold_l1 1k
-XDUT1  vin vmid lp1 bp1 hp1 notch1 en_l1 hold_l1 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l1 vdd vddl 0 copquad
+XDUT1  vin vmid lp1 bp1 hp1 notch1 en_l1 hold_l1 ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l1 vdd vddl 0 copquad
 CLOAD1 lp1       0      1p
 CRDY1  rdy_l1    0      5f
 
@@ -50,7 +50,7 @@ XSP1   dp1 xdut1.vbp vdd vdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u p
 * ============================================================================
 REN2   vddl      en_l2  1k
 RHLD2  hold_src  hold_l2 1k
-XDUT2  vin vmid lp2 bp2 hp2 notch2 en_l2 hold_l2 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l2 vdd vddl 0 copquad
+XDUT2  vin vmid lp2 bp2 hp2 notch2 en_l2 hold_l2 ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l2 vdd vddl 0 copquad
 CLOAD2 lp2       0      1p
 CRDY2  rdy_l2    0      5f
 

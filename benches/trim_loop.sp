@@ -8,7 +8,7 @@ trim_loop: stability of the two follower_trim loops
 * and T are formed as in loop.sp.
 .include spice/copquad.spice
 .include benches/harness.spice
-XDUT vin vmid lp bp hp notch en_l hold_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 hp vbn vbp vbns vbps copquad_core
+XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 hp vbn vbp vbns vbps copquad_core
 .option num_threads=1 reltol=1e-4
 
 VIN  vin_src  0  {vdd/2}

@@ -12,7 +12,7 @@ wake: settling of the whole circuit after enable, with the sequencer
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/copquad.spice
 .include benches/harness.spice
-XDUT vin vmid lp bp hp notch en_l hold_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
+XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
 .option num_threads=1 method=gear reltol=1e-4
 
 .param hold_cycles = 8

@@ -13,6 +13,7 @@ from wrdata import MeasureError, print_figures, read, run_folder
 HALF_POWER_DB = 20 * np.log10(np.sqrt(0.5))
 POINTS_PER_DECADE = 20
 NOTCH_WINDOW = 3.0
+PASSBAND_RATIO = 5.0
 
 
 def db(value):
@@ -63,15 +64,46 @@ def lp_log_fo(logf, lp):
     return log_fo
 
 
-def measure(folder):
-    frequency, (lp, bp, hp, notch, vin) = read(
-        folder, "ac.dat", 5, complex_values=True, min_points=POINTS_PER_DECADE)
+def sweep(folder, name, columns):
+    frequency, vectors = read(
+        folder, name, columns, complex_values=True, min_points=POINTS_PER_DECADE)
+    vin = vectors[-1]
     if np.any(vin == 0):
-        raise MeasureError("v(vin,vmid) is zero at some frequency")
-    lp, bp, hp, notch = lp / vin, bp / vin, hp / vin, notch / vin
+        raise MeasureError(f"{name}: v(vin,vmid) is zero at some frequency")
     logf = np.log10(frequency)
     if np.diff(logf).max() > 1.001 / POINTS_PER_DECADE:
-        raise MeasureError(f"sweep is coarser than {POINTS_PER_DECADE} points a decade")
+        raise MeasureError(f"{name}: sweep is coarser than {POINTS_PER_DECADE} points a decade")
+    return logf, [vector / vin for vector in vectors[:-1]]
+
+
+def all_pass(folder, notch_fo, notch_q):
+    """All-pass figures from the AP-mode sweep, LP fo and Q against the notch mode's."""
+    logf, (lp, bp, ap) = sweep(folder, "ac_ap.dat", 4)
+    log_fo = lp_log_fo(logf, lp)
+    fo = 10 ** log_fo
+    q = bp_q(logf, bp, "all-pass sweep")
+
+    # ripple against the 1 kHz value from 1 kHz to 5 fo
+    log_top = np.log10(PASSBAND_RATIO * fo)
+    if log_top > logf[-1]:
+        raise MeasureError("the all-pass sweep ends below 5 fo")
+    ap_db = db(ap) - db(ap[0])
+    band = logf <= log_top
+    ripple = np.append(ap_db[band], np.interp(log_top, logf, ap_db))
+
+    phase = np.degrees(np.unwrap(np.angle(ap)))
+    return {
+        "ap_dc_db":         db(ap[0]),
+        "ap_ripple_db":     np.abs(ripple).max(),
+        "ap_fo_db":         np.interp(log_fo, logf, ap_db),
+        "ap_phase_deg":     abs(np.interp(log_fo, logf, phase) - phase[0]),
+        "ap_fo_shift_pct":  100 * (fo / notch_fo - 1),
+        "ap_q_shift_pct":   100 * (q / notch_q - 1),
+    }
+
+
+def measure(folder):
+    logf, (lp, bp, hp, notch) = sweep(folder, "ac.dat", 5)
 
     log_fo = lp_log_fo(logf, lp)
     fo = 10 ** log_fo
@@ -97,19 +129,24 @@ def measure(folder):
     if notch_min == 0:
         raise MeasureError("|NOTCH| is exactly zero at its minimum")
 
-    # HP well above fo
-    log_hf = np.log10(5 * fo)
+    # HP and the upper notch passband at 5 fo, where both are flat within
+    # 0.1 dB of their ideal response at Q = 0.82
+    log_hf = np.log10(PASSBAND_RATIO * fo)
     if log_hf > logf[-1]:
         raise MeasureError("the sweep ends below 5 fo")
 
-    return {
+    figures = {
         "lp_fo_mhz":      fo / 1e6,
         "bp_q":           q,
         "lp_dc_db":       db(lp[0]),
         "notch_ratio":    10 ** log_notch / fo,
         "notch_depth_db": db(notch_min) - db(notch[0]),
         "hp_hf_db":       np.interp(log_hf, logf, db(hp)),
+        "notch_lf_db":    db(notch[0]),
+        "notch_hf_db":    np.interp(log_hf, logf, db(notch)),
     }
+    figures.update(all_pass(folder, fo, q))
+    return figures
 
 
 def main():

@@ -33,9 +33,15 @@ CHARACTERISTICS = {
     "lp_dc_gain":         "LP gain at DC against unity",
     "lp_offset_mean":     "LP offset from VMID",
     "lp_offset":          "LP offset sigma, untrimmed",
-    "notch_ratio":        "Notch frequency over LP fo",
-    "notch_depth":        "Notch depth against the notch passband",
-    "hp_gain":            "HP gain at five times fo",
+    "notch_position":     "Notch frequency over LP fo",
+    "notch_depth_balanced": "Notch depth below the notch passband",
+    "notch_passband_low": "NOTCH gain at 1 kHz",
+    "notch_passband_high": "NOTCH gain at five times fo",
+    "hp_passband":        "HP gain at five times fo",
+    "ap_flatness":        "AP magnitude ripple, 1 kHz to five times fo",
+    "ap_phase":           "AP phase change from DC to fo",
+    "ap_toggle_settle":   "NOTCH settling after AP_L changes",
+    "ap_toggle_lp":       "LP disturbance while AP_L changes",
     "lp_thd":             "LP THD at 100 kHz, 0.6 Vpp",
     "lp_thd_mismatch":    "LP THD over mismatch samples",
     "lp_noise":           "LP output noise, 1 kHz to 2 MHz",
@@ -59,7 +65,8 @@ VERIFICATION = {
     "main_typical", "loop_stability", "loop_gain_margin", "trim_phase_margin",
     "trim_gain_margin", "powerdown_held", "powerdown_held_novddl", "vddl_loss_held",
     "wake_sequence", "wake_vdd_after_en_sequence", "rppd_thermal_noise",
-    "trim_code_range", "trim_step", "trim_switch_tau",
+    "trim_code_range", "trim_step", "trim_switch_tau", "notch_ratio", "notch_depth",
+    "hp_gain", "ap_lp_fo", "ap_bp_q",
 }
 VERIFICATION_GROUPS = ("bias_", "cfoa_", "model_", "logic_", "flow_")
 

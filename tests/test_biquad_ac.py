@@ -25,11 +25,24 @@ def sweep(fo_mhz, q, lp_gain=-1.0, notch_zero=1.0, notch_q=None, per_decade=20):
     return frequency, outputs
 
 
-def write_ac(folder, frequency, outputs):
+def all_pass(outputs, bp_weight=2.0):
+    """LP and BP as given and VIN - bp_weight BP, the exact all-pass at bp_weight = 2."""
+    return {"lp": outputs["lp"], "bp": outputs["bp"], "ap": 1 - bp_weight * outputs["bp"]}
+
+
+def write_ac(folder, frequency, outputs, all_pass_outputs=None):
     # VIN sags and turns with frequency, so a figure taken without dividing by it is off
     vin = 0.5 * np.exp(-1j * frequency / 1e7)
     vectors = [outputs[name] * vin for name in ("lp", "bp", "hp", "notch")]
     write_wrdata(folder / "ac.dat", frequency, *vectors, vin)
+    if all_pass_outputs is None:
+        all_pass_outputs = all_pass(outputs)
+    vectors = [all_pass_outputs[name] * vin for name in ("lp", "bp", "ap")]
+    write_wrdata(folder / "ac_ap.dat", frequency, *vectors, vin)
+
+
+def notch_at(q, ratio):
+    return 20 * np.log10(abs(ratio ** 2 - 1) / np.hypot(ratio ** 2 - 1, ratio / q))
 
 
 def hp_at(fo_mhz, q, ratio):
@@ -54,6 +67,51 @@ def test_exact_biquad(tmp_path, fo_mhz, q):
     assert figures["notch_ratio"] == pytest.approx(1.0, rel=0.005)
     assert figures["notch_depth_db"] < -40
     assert figures["hp_hf_db"] == pytest.approx(hp_at(fo_mhz, q, 5), abs=0.02)
+    assert figures["notch_lf_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["notch_hf_db"] == pytest.approx(notch_at(q, 5), abs=0.02)
+    assert figures["ap_dc_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ap_ripple_db"] < 0.01
+    assert figures["ap_fo_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ap_phase_deg"] == pytest.approx(180.0, abs=1.0)
+    assert figures["ap_fo_shift_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["ap_q_shift_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("bp_weight", [1.6, 2.4])
+def test_all_pass_weight_off(tmp_path, bp_weight):
+    # at fo |VIN - w BP| = |1 - w|: -4.4 dB for w = 1.6 and +3.1 dB for w = 2.4,
+    # read on the 20-a-decade grid, which blunts the dip
+    frequency, outputs = sweep(0.96, 0.82)
+    write_ac(tmp_path, frequency, outputs, all_pass(outputs, bp_weight))
+    result = run("biquad_ac", tmp_path)
+
+    expected = 20 * np.log10(abs(1 - bp_weight))
+    assert result.code == 0, result.stderr
+    assert result.figures["ap_fo_db"] == pytest.approx(expected, abs=0.1)
+    assert result.figures["ap_ripple_db"] == pytest.approx(abs(expected), abs=0.1)
+
+
+@pytest.mark.parametrize("shift", [0.97, 1.03])
+def test_all_pass_mode_moves_fo_and_q(tmp_path, shift):
+    frequency, outputs = sweep(0.96, 0.82)
+    _, moved = sweep(0.96 * shift, 0.82 / shift)
+    write_ac(tmp_path, frequency, outputs, all_pass(moved))
+    result = run("biquad_ac", tmp_path)
+
+    assert result.code == 0, result.stderr
+    assert result.figures["ap_fo_shift_pct"] == pytest.approx(100 * (shift - 1), abs=0.1)
+    assert result.figures["ap_q_shift_pct"] == pytest.approx(100 * (1 / shift - 1), abs=0.3)
+
+
+def test_all_pass_phase_of_a_low_pass(tmp_path):
+    # a second-order low pass turns 90 degrees by fo, not 180
+    frequency, outputs = sweep(0.96, 0.82)
+    wrong = {"lp": outputs["lp"], "bp": outputs["bp"], "ap": outputs["lp"]}
+    write_ac(tmp_path, frequency, outputs, wrong)
+    result = run("biquad_ac", tmp_path)
+
+    assert result.code == 0, result.stderr
+    assert result.figures["ap_phase_deg"] == pytest.approx(90.0, abs=1.0)
 
 
 def test_notch_above_fo(tmp_path):
@@ -103,6 +161,8 @@ def test_ngspice_rlc_sweep():
     assert result.figures["lp_dc_db"] == pytest.approx(0.0, abs=0.01)
     assert result.figures["notch_ratio"] == pytest.approx(1.0, rel=0.005)
     assert result.figures["hp_hf_db"] == pytest.approx(hp_at(fo / 1e6, q, 5), abs=0.02)
+    assert result.figures["ap_ripple_db"] < 0.05
+    assert result.figures["ap_phase_deg"] == pytest.approx(180.0, abs=1.0)
 
 
 # ============================================================================
@@ -111,6 +171,22 @@ def test_ngspice_rlc_sweep():
 
 def test_missing_file(tmp_path):
     assert_fails(run("biquad_ac", tmp_path), "cannot read")
+
+
+def test_missing_all_pass_sweep(tmp_path):
+    frequency, outputs = sweep(0.96, 0.82)
+    write_ac(tmp_path, frequency, outputs)
+    (tmp_path / "ac_ap.dat").unlink()
+    assert_fails(run("biquad_ac", tmp_path), "ac_ap.dat")
+
+
+def test_garbled_all_pass_sweep(tmp_path):
+    frequency, outputs = sweep(0.96, 0.82)
+    write_ac(tmp_path, frequency, outputs)
+    lines = (tmp_path / "ac_ap.dat").read_text().splitlines()
+    lines[40] = lines[40][:30]
+    (tmp_path / "ac_ap.dat").write_text("\n".join(lines) + "\n")
+    assert_fails(run("biquad_ac", tmp_path), "ac_ap.dat")
 
 
 def test_no_folder():

@@ -30,6 +30,8 @@ def write_biquad(folder, fo, q=0.82):
     d = s ** 2 + s * w / q + w ** 2
     write_wrdata(folder / "ac.dat", frequency, -w ** 2 / d, -s * w / q / d, -s ** 2 / d,
                  (s ** 2 + w ** 2) / d, np.ones_like(s))
+    write_wrdata(folder / "ac_ap.dat", frequency, -w ** 2 / d, -s * w / q / d,
+                 -(s ** 2 - s * w / q + w ** 2) / d, np.ones_like(s))
 
 
 def write_wake(folder, tau):

@@ -1,6 +1,6 @@
 RLC biquad outputs for the biquad_ac.py test
 * ----------------------------------------------------------------------------
-* rlc_biquad.sp    Series RLC sweep, the generator of ac.dat
+* rlc_biquad.sp    Series RLC sweep, the generator of ac.dat and ac_ap.dat
 * ----------------------------------------------------------------------------
 * Run with "ngspice -b rlc_biquad.sp" in this folder. Each output is a series
 * RLC with its own element next to VMID: fo = 0.9597 MHz, Q = 0.8209. The LP
@@ -32,9 +32,13 @@ rn   vin notch 20.2k
 ln   notch n4  2.75m
 cn   n4  vmid  10p
 
+* all-pass as VIN minus twice the BP, with LP and BP as above
+bap  ap   vmid v = v(vin, vmid) - 2*v(bp, vmid)
+
 .control
 ac dec 20 1k 100meg
 wrdata ac.dat v(lp,vmid) v(bp,vmid) v(hp,vmid) v(notch,vmid) v(vin,vmid)
+wrdata ac_ap.dat v(lp,vmid) v(bp,vmid) v(ap,vmid) v(vin,vmid)
 .endc
 
 .end

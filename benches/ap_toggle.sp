@@ -1,0 +1,50 @@
+ap_toggle: notch and all-pass changeover while the filter runs
+* ----------------------------------------------------------------------------
+* ap_toggle.sp    AP_L toggled under a 100 kHz, 0.6 Vpp input
+* ----------------------------------------------------------------------------
+* Three copies of copquad share the supplies, VMID and the input. Copy N stays
+* in the notch mode and copy A in the all-pass mode. Copy T enters the
+* all-pass mode at t_ap and returns to the notch mode at t_notch, so its
+* NOTCH must meet copy A's between the edges and copy N's after them, and its
+* LP must follow copy N's throughout. Every copy starts enabled and released.
+
+.include spice/copquad.spice
+.param t_ap    = 10u
+.param t_notch = 14u
+
+VDD    vdd       0      {vdd}
+VDDL   vddl      0      {vddl}
+VREF   vmid_src  0      {vdd/2}
+RREF   vmid_src  vmid   50
+CREF   vmid      0      100p
+VIN    vin_src   0      sin({vdd/2} 0.3 100k 0 0 0)
+RIN    vin_src   vin    50
+VEN    en_src    0      {vddl}
+REN    en_src    en_l   1k
+RHLD   0         hold_l 1k
+.include benches/trim_code.spice
+
+* copy N, notch mode
+RAPN   0         ap_n   1k
+XDUTN  vin vmid lp_n bp_n hp_n notch_n en_l hold_l ap_n trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_n vdd vddl 0 copquad
+CLPN   lp_n      0      1p
+
+* copy A, all-pass mode
+RAPA   vddl      ap_a   1k
+XDUTA  vin vmid lp_a bp_a hp_a notch_a en_l hold_l ap_a trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_a vdd vddl 0 copquad
+CLPA   lp_a      0      1p
+
+* copy T, toggled with 1 ns edges of the 1.2 V logic
+VAPT   ap_src    0      pwl(0 0 {t_ap} 0 {t_ap + 1n} {vddl} {t_notch} {vddl} {t_notch + 1n} 0)
+RAPT   ap_src    ap_t   1k
+XDUTT  vin vmid lp_t bp_t hp_t notch_t en_l hold_l ap_t trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_t vdd vddl 0 copquad
+CLPT   lp_t      0      1p
+
+.option num_threads=1 method=gear reltol=1e-4
+.save v(notch_n) v(notch_a) v(notch_t) v(lp_n) v(lp_t) v(ap_src)
+
+.control
+tran 5n 18u 0 5n
+wrdata ap_toggle.dat v(notch_t) v(notch_n) v(notch_a) v(lp_t) v(lp_n) v(ap_src)
+.endc
+.end
