@@ -19,11 +19,27 @@ alter @vdd[acmag] = 1
 save lp vmid vdd
 ac dec 40 1k 100Meg
 let lp_db = db(v(lp,vmid)/v(vdd))
+
+* LP gain at 1 kHz, 1 MHz and the 25 MHz clock
+* A meas that misses its point keeps the value that it had, so each one
+* starts from a gain that no run can give and is checked after.
+let lp_1k_db  = 1000
+let lp_1m_db  = 1000
+let lp_25m_db = 1000
 meas ac lp_1k_db  find lp_db at=1k
-meas ac lp_fo_db  find lp_db at=1Meg
-let psrr_1k_db = -lp_1k_db
-let psrr_fo_db = -lp_fo_db
-print psrr_1k_db psrr_fo_db
+meas ac lp_1m_db  find lp_db at=1Meg
+meas ac lp_25m_db find lp_db at=25Meg
+if lp_1k_db > 999 or lp_1m_db > 999 or lp_25m_db > 999
+  echo "error: a rejection point is outside the sweep"
+  quit 1
+end
+
+let psrr_1k_db  = -lp_1k_db
+let psrr_1m_db  = -lp_1m_db
+let psrr_25m_db = -lp_25m_db
+print psrr_1k_db
+print psrr_1m_db
+print psrr_25m_db
 wrdata psrr.dat v(lp,vmid) v(vdd)
 .endc
 .end

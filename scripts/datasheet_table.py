@@ -40,6 +40,8 @@ CHARACTERISTICS = {
     "lp_thd_mismatch":    "LP THD over mismatch samples",
     "lp_noise":           "LP output noise, 1 kHz to 2 MHz",
     "psrr_lp_1k":         "Rejection of VDD at LP, 1 kHz",
+    "psrr_lp_1k_45":      "Rejection of VDD at LP, 1 kHz, project target",
+    "psrr_lp_1m":         "Rejection of VDD at LP, 1 MHz",
     "power":              "Active power at 3.3 V and 27 C",
     "power_every_corner": "Active power",
     "powerdown_current":  "Supply current, powered down",
