@@ -12,7 +12,7 @@ The psrr bench drives VDD with an AC of 1 at its corner value, with the filter e
 | ss_bcs | 38.3 | 28.8 | 20.2 |
 | ff_wcs | 53.8 | 33.9 | 20.4 |
 
-The 30 dB limit at 1 kHz is met at every corner. The project's rows psrr_lp_1k_45 (45 dB at 1 kHz) and psrr_lp_1m (35 dB at 1 MHz) are not met and stand on the pending list, and the 25 MHz figure, which sits at the chip's clock, is printed without a row.
+The row psrr_lp_1k (30 dB at 1 kHz) is met at every corner. The project's rows psrr_lp_1k_45 (45 dB at 1 kHz) and psrr_lp_1m (35 dB at 1 MHz) are not met and stand on the pending list, and the 25 MHz figure, which sits at the chip's clock, is printed without a row.
 
 ## 2. Method
 
@@ -57,7 +57,7 @@ At 25 MHz the largest path is the junction of the isolated p-wells of A3 with th
 
 ## 4. Attempts
 
-Each change below was simulated in a scratch copy of the same decks. The first seven lie outside the CFOA, and the last one is the CFOA's NBulay rings on their own supply, which the schematic and layout of the CFOA would have to carry.
+Each change below was simulated in a scratch copy of the same decks. The first seven lie outside the CFOA. The last two change the CFOA, whose schematic and layout would have to carry them: its NBulay rings on a supply of their own, and a longer N output device in the Y-X follower, whose drain sits on the P mirror's diode.
 
 | # | Change | tt 1 kHz, 1 MHz, 25 MHz (dB) | ss_bcs 1 kHz, 1 MHz, 25 MHz (dB) |
 |---|---|---|---|
@@ -69,8 +69,11 @@ Each change below was simulated in a scratch copy of the same decks. The first s
 | 6 | copquad: 2 pF from VBNC to VSS | 48.3, 31.2, 20.2 | 38.3, 28.8, 20.2 |
 | 7 | follower_trim: the replica p-well loads (XPR, BR, TP) to VDD in place of VSS | 48.3, 32.6, 20.2 | not run |
 | 8 | CFOA: NBulay rings fed from VDD through 20 kohm with 5 pF to VSS, each CFOA | 48.3, 28.3, 28.9 | 38.3, 26.6, 29.0 |
+| 9 | CFOA: MN3 at 60 um by 2 um, and the replica XMNO likewise | 53.5, 30.0, 19.6 | 39.7, 28.0, 19.6 |
 
 None of the changes outside the CFOA raised 1 MHz by more than 1.5 dB, or moved 1 kHz at ss_bcs or 25 MHz by more than 0.1 dB. The filter on VBP of attempts 3 and 4 takes the servo's correction off the CFOAs and lowers 1 MHz. Change 8 gave 47.8, 29.6 and 27.3 dB at ss_cold, 47.7, 27.7 and 29.5 dB at ff_hot and 53.8, 30.1 and 28.2 dB at ff_wcs, and with 2 pF in place of 5 pF it gave 28.1 dB at 25 MHz at tt and ss_bcs. It lowers 1 MHz by 2.2 to 3.8 dB, because the well junctions partly cancel the P mirror path there.
+
+Change 9 raised 1 kHz by 5.2 dB at tt but by only 1.4 dB at ss_bcs, and lowered 1 MHz and 25 MHz.
 
 Change 7 also shows a gap in the wire loads. The isolated p-well junctions of the follower_trim replicas and OTA pair are loaded to VSS, while their NBulay rings sit on VDD as in the CFOA, so the bench leaves their supply coupling out. It moved the figures by 1.5 dB at most.
 
