@@ -6,13 +6,15 @@ ap_toggle: notch and all-pass changeover while the filter runs
 * in the notch mode and copy A in the all-pass mode. Copy T enters the
 * all-pass mode at t_ap and returns to the notch mode at t_notch, so its
 * NOTCH must meet copy A's between the edges and copy N's after them, and its
-* LP must follow copy N's throughout. Every copy starts enabled and released.
+* LP must follow copy N's throughout. Every copy is enabled and released
+* from the start. VDD ramps up over the first microsecond, because ngspice
+* finds no operating point of three running copies at every corner.
 
 .include spice/copquad.spice
 .param t_ap    = 10u
 .param t_notch = 14u
 
-VDD    vdd       0      {vdd}
+VDD    vdd       0      pwl(0 0 1u {vdd})
 VDDL   vddl      0      {vddl}
 VREF   vmid_src  0      {vdd/2}
 RREF   vmid_src  vmid   50

@@ -35,7 +35,7 @@ def settle_ns(time, value, target, start, stop):
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if time[last + 1] > stop or time[last] >= stop:
+    if last + 1 >= len(time) or time[last + 1] > stop:
         raise MeasureError(f"NOTCH does not settle within {TOLERANCE * 1e3:.0f} mV "
                            f"before {stop * 1e6:.3g} us")
     return (time[last + 1] - start) * 1e9

@@ -16,9 +16,9 @@
 * rppd body lengths, shared with the CFOA testbench's loads
 .param copquad_r_len   = 123.5u    $ r1, r2, r4, r5
 .param copquad_rq_len  = 100.2u
-.param copquad_ri_len  = 168.6u    $ R1 = R2
+.param copquad_ri_len  = 167.7u    $ R1 = R2
 .param copquad_r3_len  = 110.4u
-.param copquad_r6_len  = 93.5u
+.param copquad_r6_len  = 94.0u
 .param copquad_r7_len  = 100u
 .param copquad_r8_len  = 40.5u
 .param copquad_rz1_len = 14u
