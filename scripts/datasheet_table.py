@@ -68,7 +68,7 @@ VERIFICATION = {
     "trim_gain_margin", "powerdown_held", "powerdown_held_novddl", "vddl_loss_held",
     "wake_sequence", "wake_vdd_after_en_sequence", "rppd_thermal_noise",
     "trim_code_range", "trim_step", "trim_switch_tau", "notch_ratio", "notch_depth",
-    "hp_gain", "ap_lp_fo", "ap_bp_q",
+    "hp_gain", "ap_lp_fo", "ap_bp_q", "mode_gate_ron",
 }
 VERIFICATION_GROUPS = ("bias_", "cfoa_", "model_", "logic_", "flow_")
 
