@@ -1,0 +1,9 @@
+# Operating point with the mode shifter
+
+## Cause
+
+Once the AP_L shifter and mode_gates were added, the operating point of biquad_ac failed with "timestep too small" at ss_cold and -40 C for some resistor lengths of r8 (40.8 um failed where 41.1 um converged), and that of the three-copy ap_toggle bench at ff_wcs. The shifter with its input low holds its backstop node by leakage alone, like the trim shifters of the note on the trim array's operating point, and one more such node made the solution fragile.
+
+## Fix
+
+The biquad's configuration sets rshunt to 100 Gohm instead of 1 Tohm. With it every run of the r8 and XC8 sweep at every corner converged. ap_toggle ramps VDD from zero over its first microsecond, as the wake and start-up benches do, instead of starting from an operating point of three running copies.
