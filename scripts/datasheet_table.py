@@ -32,6 +32,8 @@ CHARACTERISTICS = {
     "bp_q_mismatch":      "Q at BP over mismatch samples",
     "lp_dc_gain":         "LP gain at DC against unity",
     "lp_offset_mean":     "LP offset from VMID",
+    "lp_offset_systematic": "LP offset from VMID without mismatch",
+    "lp_offset_max":      "LP offset from VMID over mismatch samples",
     "lp_offset":          "LP offset sigma, untrimmed",
     "notch_ratio":        "Notch frequency over LP fo",
     "notch_depth":        "Notch depth against the notch passband",
