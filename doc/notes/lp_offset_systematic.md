@@ -60,7 +60,7 @@ biquad_ac at each corner (`signoff sim ... biquad_ac --corner C --samples 0`) ga
 
 The row lp_offset_systematic holds the offset within 3 mV at each corner's own temperature. The margin is small at ff_wcs and at -40 C in general. A copy with r3 10 % shorter gave 3.24 mV at ff_wcs (2.97 mV before the change), because A1's Z-W offset drives a larger current through it.
 
-The rows that the change could cost were run with `signoff sim` at commit e4d5424 at tt and at their worst corner, and every one was met. The trim loops kept 78.2 degrees and 25.2 dB at worst of tt, ss_cold and ff_hot, lp_noise was 224.2 uVrms at tt and 85 C, power 3.75 mW at ff_hot, the biquad loop 49.9 degrees at ff_hot, lp_thd -90.5 dBc at ss_cold, RDY followed every bias line by 65 ns at ff_hot and 3.0 V, and wake_settle was 2.58 us at ss_cold (2.86 us with a hold count of 15). The rejection of VDD at LP at 1 kHz rose to 64.4 dB at ss_bcs (38.3 dB in the CI run of commit 9b7b70c), because the cascoded replica sources no longer follow VDD.
+The rows that the change could cost were run with `signoff sim` at commit e4d5424 at tt and at their worst corner, and every one was met. The trim loops kept 78.2 degrees and 25.2 dB at worst of tt, ss_cold and ff_hot, lp_noise was 224.2 uVrms at tt and 85 C, power 3.75 mW at ff_hot, the biquad loop 49.9 degrees at ff_hot, lp_thd -90.5 dBc at ss_cold, RDY followed every bias line by 65 ns at ff_hot and 3.0 V, and wake_settle was 2.60 us at ff_wcs (2.88 us there with a hold count of 15). The trim search at ss_cold chose code 4 and gave fo 0.992 MHz at 27 C and 241.0 uVrms at 85 C. The rejection of VDD at LP at 1 kHz rose to 64.4 dB at ss_bcs (38.3 dB in the CI run of commit 9b7b70c), because the cascoded replica sources no longer follow VDD.
 
 The fix lowered the X stage current by a few percent, so LP fo fell by about 1.1 % (0.955 to 0.945 MHz at tt, 0.768 to 0.759 MHz at ss_cold and 85 C against 0.75 MHz).
 
