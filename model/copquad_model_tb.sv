@@ -17,7 +17,7 @@ module copquad_model_tb;
     // Model and sequencer
     // ========================================================================
     real        vin, vmid, lp, bp, hp, notch, vdd, vddl, vss;
-    logic       en_l, hold_l, rdy_l;
+    logic       en_l, hold_l, ap_l, rdy_l;
     logic [4:0] trim;
 
     logic       clk, rst_n, en, ready, bias_en, hold, use_sequencer;
@@ -29,7 +29,7 @@ module copquad_model_tb;
     ) dut (
         .VIN (vin), .VMID (vmid),
         .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
-        .EN_L (en_l), .HOLD_L (hold_l), .TRIM_L (trim), .RDY_L (rdy_l),
+        .EN_L (en_l), .HOLD_L (hold_l), .AP_L (ap_l), .TRIM_L (trim), .RDY_L (rdy_l),
         .VDD (vdd), .VDDL (vddl), .VSS (vss)
     );
 
@@ -142,7 +142,8 @@ module copquad_model_tb;
     // ========================================================================
     // Runs
     // ========================================================================
-    // every run takes the trim code from +trim, 17 by default
+    // every run takes the trim code from +trim, 17 by default, and the mode
+    // from +ap, 0 (notch) by default
     // ac:   tones from f_start to f_stop, per_decade a decade (ac.dat), then
     //       LP offset and DC gain (dc.dat) unless hold_ns is 0
     // wake: sequencer wake-up with VIN 0.3 V above VMID (wake.dat, edges.dat)
@@ -151,7 +152,7 @@ module copquad_model_tb;
         real f_start, f_stop, per_decade, amplitude, settle_ns, measure_ns, rest_ns, hold_ns;
         real en_ns, stop_ns, f_hz, sample_ns, lp_offset, lp_high, lp_low;
         real t_en_l, t_rdy_l, t_release, t_ready;
-        integer points, n, cycles, periods, samples, every, code;
+        integer points, n, cycles, periods, samples, every, code, mode_ap;
         logic en_l_old, rdy_l_old, hold_l_old, ready_old;
 
         vdd  = VDD_V;
@@ -168,6 +169,11 @@ module copquad_model_tb;
         if (code < 0 || code > 31)
             $fatal(1, "copquad_model_tb: trim code %0d outside 0 to 31", code);
         trim = code[4:0];
+        mode_ap = 0;
+        void'($value$plusargs("ap=%d", mode_ap));
+        if (mode_ap != 0 && mode_ap != 1)
+            $fatal(1, "copquad_model_tb: +ap=%0d is neither 0 nor 1", mode_ap);
+        ap_l = mode_ap[0];
 
         if (!$value$plusargs("mode=%s", mode))
             $fatal(1, "copquad_model_tb: no +mode=ac|wake|thd");

@@ -23,15 +23,21 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/copquad_model.sv", "model/copquad_model_tb.sv", "rtl/copquad_seq.sv"]
 
 SETTLE_TOLERANCE = 3e-3
-WIRED_NODES = ["X1", "X2", "X3", "X4", "Z2", "Z3", "HP", "BP", "LP"]
+WIRED_NODES = ["X1", "X2", "X3", "X4", "Z2", "Z3", "ZC1", "ZC2", "R7E", "R8E", "HP", "BP", "LP"]
 TRIM_BITS = 5
 DEFAULT_CODE = 17
 OTHER_CODES = (0, 31)
 ARRAY_FIGURES = ["code0"] + [f"bit{bit}" for bit in range(TRIM_BITS)]
-PASSIVE_FIGURES = (["model_r_kohm", "model_rq_kohm", "model_ri_kohm",
-                    "model_r_end_ff", "model_rq_end_ff", "model_ri_end_ff", "model_hold_kohm"]
+RESISTORS = ["r", "rq", "ri", "r3", "r6", "r7", "r8", "rz1", "rz2"]
+RESISTOR_ENDS = ["r", "rq", "ri", "r3", "r6", "r7", "r8"]
+GATES = ["ron_r", "ron_7", "ron_8", "dummy_4", "dummy_7"]
+PASSIVE_FIGURES = ([f"model_{name}_kohm" for name in RESISTORS + GATES]
+                   + [f"model_{name}_end_ff" for name in RESISTOR_ENDS]
+                   + ["model_hold_kohm", "model_c4_pf", "model_c8_pf"]
                    + [f"model_c{side}_{name}_pf" for side in "ab" for name in ARRAY_FIGURES])
 ARRAY_MATCH = 1e-3
+DUMMY_MATCH = 0.02
+AP_REFERENCE_HZ = 1e3
 CFOA_FIGURES = ["model_alpha", "model_k", "model_beta", "model_rx_kohm", "model_rw_kohm",
                 "model_tx_ns", "model_tk_ns", "model_tk_summer_ns", "model_tw_ns", "model_tw_light_ns",
                 "model_lx_uh", "model_cy_pf", "model_cw_pf", "model_cw_light_pf",
@@ -266,6 +272,23 @@ def model_fo(folder, dc_gain):
     return lp_fo_mhz(frequency, lp, dc_gain, 80.0)
 
 
+def model_ap_fo_db(folder, reference, dc_gain):
+    """All-pass magnitude at the model's LP fo over its value at the reference tone, in dB.
+
+    The tones around fo and the one reference tone come from two runs in
+    the all-pass mode, and the DC sign from another run.
+    """
+    frequency, (lp, _, _, ap) = read(folder, "ac.dat", 4, complex_values=True, min_points=10)
+    low, (_, _, _, ap_low) = read(reference, "ac.dat", 4, complex_values=True, min_points=1)
+    if len(low) != 1 or not math.isclose(low[0], AP_REFERENCE_HZ, rel_tol=1e-6):
+        raise MeasureError(f"the all-pass reference is not one tone at {AP_REFERENCE_HZ:g} Hz")
+    if abs(ap_low[0]) == 0 or np.any(ap == 0):
+        raise MeasureError("the all-pass output is zero")
+    fo = lp_fo_mhz(frequency, lp, dc_gain, 80.0) * 1e6
+    ap_db = 20 * np.log10(np.abs(ap))
+    return float(np.interp(math.log10(fo), np.log10(frequency), ap_db) - 20 * math.log10(abs(ap_low[0])))
+
+
 def array_capacitance(passives):
     """C1 array at code 0 and each segment's step, in F, where C2 agrees with it."""
     arrays = {}
@@ -290,6 +313,10 @@ def error_pct(model, circuit):
     if circuit == 0:
         raise MeasureError("the transistor figure is zero")
     return 100 * abs(model - circuit) / abs(circuit)
+
+
+def ap_error_db(model_db, circuit_db):
+    return abs(model_db - circuit_db)
 
 
 def dc_error_db(model_gain, circuit_db):
@@ -354,17 +381,21 @@ def position_delays(cfoa, passives, wires, load):
     current. An integrator takes the Y-X and X-Z delays with Y driven, less
     the lead of the current into the capacitance on X. The W delay of every
     position is placed on its own load, linearly between the bench's two.
+    C4 and C8 load HP and BP as capacitors, because X4 and the dummies that
+    their far ends see are low-impedance nodes.
     """
-    r, rq, ri = (passives[f"model_{name}_kohm"] * 1e3 for name in ("r", "rq", "ri"))
-    end_r, end_rq, end_ri = (passives[f"model_{name}_end_ff"] * 1e-15 for name in ("r", "rq", "ri"))
+    ohm = {name: passives[f"model_{name}_kohm"] * 1e3 for name in RESISTORS + GATES}
+    end = {name: passives[f"model_{name}_end_ff"] * 1e-15 for name in RESISTOR_ENDS}
     rx = cfoa["model_rx_kohm"] * 1e3
     lx = cfoa["model_lx_uh"] * 1e-6
     cy = cfoa["model_cy_pf"] * 1e-12
     cz = cfoa["model_cz_pf"] * 1e-12
+    c4 = passives["model_c4_pf"] * 1e-12
+    c8 = passives["model_c8_pf"] * 1e-12
 
     # W delay against the whole capacitance on W
-    heavy = cfoa["model_cw_pf"] * 1e-12 + 2 * end_r
-    light = cfoa["model_cw_light_pf"] * 1e-12 + 2 * end_r
+    heavy = cfoa["model_cw_pf"] * 1e-12 + 2 * end["r"]
+    light = cfoa["model_cw_light_pf"] * 1e-12 + 2 * end["r"]
     if heavy <= light:
         raise BenchError("the W delay's two loads are not in order")
     slope = (cfoa["model_tw_ns"] - cfoa["model_tw_light_ns"]) * 1e-9 / (heavy - light)
@@ -375,26 +406,44 @@ def position_delays(cfoa, passives, wires, load):
     def x_lag(resistance, capacitance):
         return (lx + capacitance * resistance * rx) / (resistance + rx)
 
-    def summer(r_x, c_x, z_node, w_load):
+    def summer(r_x, c_x, z_resistor, z_node, w_load):
         return (cfoa["model_tk_summer_ns"] * 1e-9 + x_lag(r_x, c_x)
-                + r * (cz + end_r + wires.get(z_node, 0.0)) + w_delay(w_load))
+                + ohm[z_resistor] * (cz + end[z_resistor] + wires.get(z_node, 0.0)) + w_delay(w_load))
 
     def integrator(x_node, w_load):
         wire = wires[x_node]
         return ((cfoa["model_tx_ns"] + cfoa["model_tk_ns"]) * 1e-9 + w_delay(w_load)
-                - ri * (end_ri + wire) + rx * ri / (rx + ri) * wire)
+                - ohm["ri"] * (end["ri"] + wire) + rx * ohm["ri"] / (rx + ohm["ri"]) * wire)
 
+    def parallel(*resistances):
+        return 1 / sum(1 / resistance for resistance in resistances)
+
+    r_x1 = parallel(ohm["r"], ohm["r"], ohm["rq"])
+    r_x4 = parallel(ohm["r"] + ohm["ron_r"], ohm["r"] + ohm["ron_r"])
+    r_x4_ap = parallel(ohm["r7"] + ohm["ron_7"], ohm["r8"] + ohm["ron_8"])
+    c_x4_ap = wires["X4"] + end["r7"] + end["r8"] + wires["R7E"] + wires["R8E"]
     return {
-        "T_HP":    summer(1 / (2 / r + 1 / rq), wires["X1"] + 2 * end_r + end_rq, "Z1",
-                          end_r + wires["HP"] + cy),
-        "T_BP":    integrator("X2", end_rq + wires["BP"] + cy),
-        "T_LP":    integrator("X3", 2 * end_r + wires["LP"] + load),
-        "T_NOTCH": summer(r / 2, wires["X4"] + 2 * end_r, "Z4", wires.get("NOTCH", 0.0)),
+        "T_HP":    summer(r_x1, wires["X1"] + 2 * end["r"] + end["rq"], "r3", "Z1",
+                          end["r"] + c4 + wires["HP"] + cy),
+        "T_BP":    integrator("X2", end["rq"] + end["r8"] + c8 + wires["BP"] + cy),
+        "T_LP":    integrator("X3", 2 * end["r"] + wires["LP"] + load),
+        "T_NOTCH": summer(r_x4, wires["X4"] + 2 * end["r"], "r6", "Z4", wires.get("NOTCH", 0.0)),
+        "T_AP":    summer(r_x4_ap, c_x4_ap, "r6", "Z4", wires.get("NOTCH", 0.0)),
     }
+
+
+def dummy_resistance(passives):
+    """The dummy of the X4 input, in ohm, where the two dummies agree."""
+    first, second = passives["model_dummy_4_kohm"], passives["model_dummy_7_kohm"]
+    if min(first, second) <= 0 or abs(first - second) > DUMMY_MATCH * first:
+        raise BenchError(f"the mode gates' dummies read {first:.5g} and {second:.5g} kohm")
+    return (first + second) / 2 * 1e3
 
 
 def model_parameters(cfoa, passives, wires, load, swing, bias):
     arrays = array_capacitance(passives)
+    if wires["ZC1"] != wires["ZC2"]:
+        raise BenchError("the wires of ZC1 and ZC2 differ, and the model has one array capacitance")
     return {
         "ALPHA":      cfoa["model_alpha"],
         "K":          cfoa["model_k"],
@@ -408,10 +457,14 @@ def model_parameters(cfoa, passives, wires, load, swing, bias):
         "W_OFFSET":   cfoa["model_w_offset_mv"] * 1e-3,
         "SWING_LOW":  swing[0],
         "SWING_HIGH": swing[1],
-        "R":          passives["model_r_kohm"] * 1e3,
-        "RQ":         passives["model_rq_kohm"] * 1e3,
-        "RI":         passives["model_ri_kohm"] * 1e3,
-        "C_CODE0":    arrays["code0"],
+        **{name.upper(): passives[f"model_{name}_kohm"] * 1e3 for name in RESISTORS},
+        "C4":         passives["model_c4_pf"] * 1e-12,
+        "C8":         passives["model_c8_pf"] * 1e-12,
+        "RON_R":      passives["model_ron_r_kohm"] * 1e3,
+        "RON_7":      passives["model_ron_7_kohm"] * 1e3,
+        "RON_8":      passives["model_ron_8_kohm"] * 1e3,
+        "R_DUMMY":    dummy_resistance(passives),
+        "C_CODE0":    arrays["code0"] + wires["ZC1"],
         **{f"C_BIT{bit}": arrays[f"bit{bit}"] for bit in range(TRIM_BITS)},
         "R_HOLD":     passives["model_hold_kohm"] * 1e3,
         "T_BIAS":     bias[0],
@@ -476,6 +529,16 @@ def bench(corner):
                   f"+trim={code}")
         model_codes[code] = model_fo(folder / f"model_ac_code{code}", model["lp_dc_gain"])
 
+    # all-pass mode, the tones around fo and the reference tone apart
+    fo = model["fo_mhz"] * 1e6
+    run_model(image, folder / "model_ap", "ac", "+ap=1", f"+f_start={fo / 1.6:.6g}",
+              f"+f_stop={fo * 1.6:.6g}", "+per_decade=40", "+rest_ns=5000", "+hold_ns=0",
+              f"+trim={DEFAULT_CODE}")
+    run_model(image, folder / "model_ap_reference", "ac", "+ap=1", f"+f_start={AP_REFERENCE_HZ:g}",
+              f"+f_stop={AP_REFERENCE_HZ:g}", "+per_decade=1", "+rest_ns=5000", "+hold_ns=0",
+              f"+trim={DEFAULT_CODE}")
+    model_ap = model_ap_fo_db(folder / "model_ap", folder / "model_ap_reference", model["lp_dc_gain"])
+
     # transistors
     simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner, code=DEFAULT_CODE)
     circuit = biquad_ac.measure(folder / "biquad_ac")
@@ -501,6 +564,7 @@ def bench(corner):
         "lp_dc_error_db":       dc_error_db(model["lp_dc_gain"], circuit["lp_dc_db"]),
         "wake_error_pct":       error_pct(model_settle, circuit_settle),
         "rdy_error_ns":         abs(model_rdy - circuit_rdy),
+        "ap_fo_error_db":       ap_error_db(model_ap, circuit["ap_fo_db"]),
         "model_fo_mhz":         model["fo_mhz"],
         "circuit_fo_mhz":       circuit["lp_fo_mhz"],
         **{f"{side}_fo_code{code}_mhz": fo[code] for code in OTHER_CODES
@@ -513,6 +577,8 @@ def bench(corner):
         "circuit_release_us":   circuit_settle,
         "model_rdy_ns":         model_rdy,
         "circuit_rdy_ns":       circuit_rdy,
+        "model_ap_fo_db":       model_ap,
+        "circuit_ap_fo_db":     circuit["ap_fo_db"],
         "model_wake_us":        model_wake,
         "model_lp_offset_mv":   model["lp_offset_mv"],
         "circuit_lp_offset_mv": circuit_offset["lp_offset_mv"],
@@ -527,6 +593,7 @@ def bench(corner):
         "bp_delay_ns":          parameters["T_BP"] * 1e9,
         "lp_delay_ns":          parameters["T_LP"] * 1e9,
         "notch_delay_ns":       parameters["T_NOTCH"] * 1e9,
+        "ap_delay_ns":          parameters["T_AP"] * 1e9,
         "r_kohm":               parameters["R"] / 1e3,
         "ri_kohm":              parameters["RI"] / 1e3,
         **{f"c_code{code}_pf": trim_capacitance(arrays, code) * 1e12 for code in (DEFAULT_CODE, *OTHER_CODES)},

@@ -91,6 +91,73 @@ def test_model_ac_garbled_dc(tmp_path):
 
 
 # ============================================================================
+# All-pass mode
+# ============================================================================
+
+def write_all_pass(folder, reference, weight, scale=0.8, start=2e5, stop=5e6, reference_hz=1e3):
+    """NOTCH = -scale (1 + weight BPn), with BPn = -(wo/Q) s / D, -1 at fo.
+
+    A weight of 2 is the exact all-pass. The LP column carries the biquad
+    whose phase gives fo.
+    """
+    for where, frequency in ((folder, start * 10 ** (np.arange(int(40 * np.log10(stop / start)) + 1) / 40)),
+                             (reference, np.array([reference_hz]))):
+        where.mkdir(parents=True, exist_ok=True)
+        lp, bp, hp, _ = biquad(frequency)
+        write_wrdata(where / "ac.dat", frequency, lp, bp, hp, -scale * (1 + weight * bp))
+
+
+@pytest.mark.parametrize("weight, level", [(2.0, 1.0), (2.1, 1.1), (1.9, 0.9)])
+def test_model_ap_fo_known(tmp_path, weight, level):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", weight)
+    found = model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
+    assert found == pytest.approx(20 * np.log10(level), abs=0.01)
+
+
+def test_model_ap_fo_around_fo(tmp_path):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1, start=FO / 1.6, stop=FO * 1.6)
+    found = model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
+    assert found == pytest.approx(20 * np.log10(1.1), abs=0.01)
+
+
+def test_model_ap_fo_wrong_sign(tmp_path):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1, start=FO / 1.6, stop=FO * 1.6)
+    with pytest.raises(MeasureError, match="DC phase"):
+        model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", 1.0)
+
+
+def test_model_ap_fo_needs_the_reference_tone(tmp_path):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1, reference_hz=1e4)
+    with pytest.raises(MeasureError, match="reference"):
+        model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
+
+
+def test_model_ap_fo_missing_reference(tmp_path):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1)
+    (tmp_path / "reference" / "ac.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
+
+
+def test_model_ap_fo_missing_sweep(tmp_path):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1)
+    (tmp_path / "sweep" / "ac.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
+
+
+def test_model_ap_fo_dead_output(tmp_path):
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1, scale=0.0)
+    with pytest.raises(MeasureError, match="zero"):
+        model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
+
+
+@pytest.mark.parametrize("model_db, circuit_db", [(0.05, -0.1), (-0.1, 0.05)])
+def test_ap_error_either_order(model_db, circuit_db):
+    assert model_bench.ap_error_db(model_db, circuit_db) == pytest.approx(0.15)
+
+
+# ============================================================================
 # Bias start and ready
 # ============================================================================
 
@@ -336,8 +403,11 @@ def test_circuit_release_never_released(tmp_path):
 CFOA = {"model_rx_kohm": 2.0, "model_lx_uh": 0.0, "model_cy_pf": 0.0, "model_cz_pf": 0.0,
         "model_tx_ns": 1.0, "model_tk_ns": 4.0, "model_tk_summer_ns": 6.0,
         "model_tw_ns": 2.0, "model_tw_light_ns": 1.4, "model_cw_pf": 1.0, "model_cw_light_pf": 0.1}
-PASSIVES = {"model_r_kohm": 16.0, "model_rq_kohm": 13.0, "model_ri_kohm": 24.0,
-            "model_r_end_ff": 0.0, "model_rq_end_ff": 0.0, "model_ri_end_ff": 0.0}
+PASSIVES = {"model_r_kohm": 16.0, "model_rq_kohm": 13.0, "model_ri_kohm": 24.0, "model_r3_kohm": 14.0,
+            "model_r6_kohm": 12.0, "model_r7_kohm": 13.0, "model_r8_kohm": 5.0, "model_rz1_kohm": 1.8,
+            "model_rz2_kohm": 0.5, "model_ron_r_kohm": 0.0, "model_ron_7_kohm": 0.0, "model_ron_8_kohm": 0.0,
+            "model_dummy_4_kohm": 2.0, "model_dummy_7_kohm": 2.0, "model_c4_pf": 0.0, "model_c8_pf": 0.0,
+            **{f"model_{name}_end_ff": 0.0 for name in model_bench.RESISTOR_ENDS}}
 NO_WIRES = dict.fromkeys(model_bench.WIRED_NODES, 0.0)
 
 
@@ -347,6 +417,7 @@ def test_delays_bare():
     unloaded = 1.4 - 0.1 * 0.6 / 0.9
     assert delays["T_HP"] == pytest.approx((6.0 + unloaded) * 1e-9)
     assert delays["T_NOTCH"] == pytest.approx((6.0 + unloaded) * 1e-9)
+    assert delays["T_AP"] == pytest.approx((6.0 + unloaded) * 1e-9)
     assert delays["T_BP"] == pytest.approx((5.0 + unloaded) * 1e-9)
     assert delays["T_LP"] == pytest.approx((5.0 + unloaded) * 1e-9)
 
@@ -359,8 +430,9 @@ def test_delays_loads():
     cfoa = dict(CFOA, model_cz_pf=0.2)
     shift = {name: value - delays[name] for name, value in
              model_bench.position_delays(cfoa, PASSIVES, NO_WIRES, 1.0e-12).items()}
-    assert shift["T_HP"] == pytest.approx(16e3 * 0.2e-12)
-    assert shift["T_NOTCH"] == pytest.approx(16e3 * 0.2e-12)
+    assert shift["T_HP"] == pytest.approx(14e3 * 0.2e-12)
+    assert shift["T_NOTCH"] == pytest.approx(12e3 * 0.2e-12)
+    assert shift["T_AP"] == pytest.approx(12e3 * 0.2e-12)
     assert shift["T_BP"] == pytest.approx(0.0) and shift["T_LP"] == pytest.approx(0.0)
 
 
@@ -382,6 +454,63 @@ def test_delays_x_lag():
     loaded = model_bench.position_delays(cfoa, PASSIVES, wires, 0.0)
     assert loaded["T_HP"] - delays["T_HP"] == pytest.approx((1e-6 + 100e-15 * r_x1 * 2e3) / (r_x1 + 2e3))
     assert loaded["T_NOTCH"] - delays["T_NOTCH"] == pytest.approx(1e-6 / (8e3 + 2e3))
+    r_x4_ap = 1 / (1 / 13e3 + 1 / 5e3)
+    assert loaded["T_AP"] - delays["T_AP"] == pytest.approx(1e-6 / (r_x4_ap + 2e3))
+
+
+def test_delays_leads():
+    # C4 and C8 load HP and BP alone, at 2/3 ns a pF of W load
+    passives = dict(PASSIVES, model_c4_pf=0.6, model_c8_pf=0.45)
+    delays = model_bench.position_delays(CFOA, PASSIVES, NO_WIRES, 0.0)
+    loaded = model_bench.position_delays(CFOA, passives, NO_WIRES, 0.0)
+    shift = {name: loaded[name] - delays[name] for name in delays}
+    assert shift["T_HP"] == pytest.approx(0.4e-9)
+    assert shift["T_BP"] == pytest.approx(0.3e-9)
+    assert shift["T_LP"] == pytest.approx(0.0) and shift["T_NOTCH"] == pytest.approx(0.0)
+
+
+def test_delays_gates():
+    # each gate's Ron adds to its resistor at X4
+    passives = dict(PASSIVES, model_ron_r_kohm=1.0, model_ron_7_kohm=0.5, model_ron_8_kohm=0.25)
+    cfoa = dict(CFOA, model_lx_uh=1.0)
+    delays = model_bench.position_delays(cfoa, passives, NO_WIRES, 0.0)
+    bare = model_bench.position_delays(CFOA, passives, NO_WIRES, 0.0)
+    assert delays["T_NOTCH"] - bare["T_NOTCH"] == pytest.approx(1e-6 / (8.5e3 + 2e3))
+    r_x4_ap = 1 / (1 / 13.5e3 + 1 / 5.25e3)
+    assert delays["T_AP"] - bare["T_AP"] == pytest.approx(1e-6 / (r_x4_ap + 2e3))
+
+
+FULL_CFOA = dict(CFOA, model_alpha=0.99, model_k=1.6, model_beta=0.92, model_rw_kohm=0.6,
+                 model_rz_mohm=60.0, model_x_offset_mv=1.0, model_w_offset_mv=4.0)
+FULL_PASSIVES = dict(PASSIVES, model_hold_kohm=0.66, **array_figures())
+
+
+def test_parameters_from_the_benches():
+    wires = dict(NO_WIRES, ZC1=10e-15, ZC2=10e-15)
+    passives = dict(FULL_PASSIVES, model_ron_7_kohm=0.11, model_c8_pf=0.49)
+    parameters = model_bench.model_parameters(FULL_CFOA, passives, wires, 0.0, (0.7, 0.75), (370.0, 640.0))
+    assert parameters["R3"] == pytest.approx(14e3) and parameters["R6"] == pytest.approx(12e3)
+    assert parameters["R7"] == pytest.approx(13e3) and parameters["R8"] == pytest.approx(5e3)
+    assert parameters["RZ1"] == pytest.approx(1.8e3) and parameters["RZ2"] == pytest.approx(0.5e3)
+    assert parameters["RON_7"] == pytest.approx(110.0) and parameters["C8"] == pytest.approx(0.49e-12)
+    assert parameters["C_CODE0"] == pytest.approx(7.01e-12)
+
+
+def test_parameters_array_wires_differ():
+    wires = dict(NO_WIRES, ZC1=10e-15, ZC2=20e-15)
+    with pytest.raises(model_bench.BenchError, match="ZC1 and ZC2"):
+        model_bench.model_parameters(FULL_CFOA, FULL_PASSIVES, wires, 0.0, (0.7, 0.75), (370.0, 640.0))
+
+
+def test_dummy_resistance():
+    assert model_bench.dummy_resistance(PASSIVES) == pytest.approx(2000.0)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 2.1), (2.1, 2.0), (0.0, 0.0)])
+def test_dummies_differ(first, second):
+    passives = dict(PASSIVES, model_dummy_4_kohm=first, model_dummy_7_kohm=second)
+    with pytest.raises(model_bench.BenchError, match="dummies"):
+        model_bench.dummy_resistance(passives)
 
 
 def test_delays_loads_out_of_order():

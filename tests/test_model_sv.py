@@ -21,8 +21,10 @@ SOURCES = [str(ROOT / source) for source in model_bench.MODEL_SOURCES]
 PARAMETERS = {
     "ALPHA": 0.985, "K": 1.60, "BETA": 0.93, "RX": 1800.0, "RW": 500.0,
     "CZ": 0.3e-12, "RZ": 4.0e6, "T_HP": 9.0e-9, "T_BP": 5.0e-9, "T_LP": 7.5e-9, "T_NOTCH": 8.0e-9,
-    "X_OFFSET": 2.0e-3, "W_OFFSET": -3.0e-3, "SWING_LOW": 0.7, "SWING_HIGH": 0.8,
-    "R": 16000.0, "RQ": 13000.0, "RI": 20000.0, "R_HOLD": 900.0,
+    "T_AP": 8.5e-9, "X_OFFSET": 2.0e-3, "W_OFFSET": -3.0e-3, "SWING_LOW": 0.7, "SWING_HIGH": 0.8,
+    "R": 16000.0, "RQ": 13000.0, "R3": 14500.0, "R6": 12500.0, "R7": 13500.0, "R8": 5500.0,
+    "RI": 20000.0, "RZ1": 2000.0, "RZ2": 700.0, "C4": 0.7e-12, "C8": 0.4e-12,
+    "RON_R": 150.0, "RON_7": 120.0, "RON_8": 60.0, "R_DUMMY": 2200.0, "R_HOLD": 900.0,
     "C_CODE0": 5.5e-12, "C_BIT0": 0.15e-12, "C_BIT1": 0.3e-12, "C_BIT2": 0.6e-12,
     "C_BIT3": 1.2e-12, "C_BIT4": 2.4e-12,
     "T_BIAS": 300.0, "T_RDY": 700.0,
@@ -34,57 +36,88 @@ DEFAULT_CODE = 17
 
 
 def capacitance(p, code):
-    """Integrating capacitance at a trim code, with the Z node."""
-    return p["C_CODE0"] + p["CZ"] + sum(p[f"C_BIT{bit}"] for bit in range(5) if code >> bit & 1)
+    """Array capacitance at a trim code, without the Z node."""
+    return p["C_CODE0"] + sum(p[f"C_BIT{bit}"] for bit in range(5) if code >> bit & 1)
 
 
 def loaded(p):
-    """The model's loaded gains and X-node shares."""
-    beta_open = p["BETA"] * (p["R"] / 2 + p["RW"]) / (p["R"] / 2)
+    """The model's loaded gains, X-node and dummy shares and leads."""
+    r4, r7, r8 = p["R"] + p["RON_R"], p["R7"] + p["RON_7"], p["R8"] + p["RON_8"]
+    beta_open = p["BETA"] * (1 + 2 * p["RW"] / p["R"])
+    load_hp, load_bp, load_lp = 1 / r4, 1 / p["RQ"] + 1 / r8, 1 / p["R"] + 1 / r4
     r_x1 = 1 / (2 / p["R"] + 1 / p["RQ"])
+    r_x4, r_x4_ap = r4 / 2, 1 / (1 / r7 + 1 / r8)
+    beta_hp = beta_open / (1 + p["RW"] * load_hp)
     return {
-        "beta_bp": beta_open * p["RQ"] / (p["RQ"] + p["RW"]),
-        "g_hp": p["K"] * beta_open * p["R"] / (p["R"] + p["RW"]) * r_x1 / (r_x1 + p["RX"]),
-        "r_x1": r_x1,
+        "r4": r4, "r7": r7, "r8": r8, "r_x1": r_x1, "r_x4": r_x4, "r_x4_ap": r_x4_ap,
+        "beta_bp": beta_open / (1 + p["RW"] * load_bp),
+        "beta_lp": beta_open / (1 + p["RW"] * load_lp),
+        "g_hp": p["K"] * beta_hp * p["R3"] / p["R"] * r_x1 / (r_x1 + p["RX"]),
+        "g_no": p["K"] * beta_open * r_x4 / (r_x4 + p["RX"]),
+        "g_ap": p["K"] * beta_open * r_x4_ap / (r_x4_ap + p["RX"]),
         "share_1": p["RX"] / (r_x1 + p["RX"]),
-        "share_4": p["RX"] / (p["R"] / 2 + p["RX"]),
-        "w_hp": p["RW"] / (p["R"] + p["RW"]),
-        "w_bp": p["RW"] / (p["RQ"] + p["RW"]),
-        "w_lp": p["RW"] / (p["R"] / 2 + p["RW"]),
+        "share_4": p["RX"] / (r_x4 + p["RX"]),
+        "share_ap": p["RX"] / (r_x4_ap + p["RX"]),
+        "dummy_4": p["R_DUMMY"] / (r_x4 + p["R_DUMMY"]),
+        "dummy_ap": p["R_DUMMY"] / (r_x4_ap + p["R_DUMMY"]),
+        "hp_from_4": p["RW"] / r4 / (1 + p["RW"] * load_hp),
+        "bp_from_1": p["RW"] / p["RQ"] / (1 + p["RW"] * load_bp),
+        "bp_from_8": p["RW"] / r8 / (1 + p["RW"] * load_bp),
+        "lp_from_1": p["RW"] / p["R"] / (1 + p["RW"] * load_lp),
+        "lp_from_5": p["RW"] / r4 / (1 + p["RW"] * load_lp),
+        "tau_4": p["C4"] * p["R"] ** 2 / r4,
+        "tau_8": p["C8"] * p["R8"] ** 2 / r8,
     }
 
 
-def continuous(frequency, p, code=DEFAULT_CODE):
-    """HP, BP and LP over VIN of the model's equations in continuous time."""
+def z_impedance(s, p, code, r_series):
+    """Z node: CZ beside the array, whose lead resistor carries the array's share."""
+    total = capacitance(p, code) + p["CZ"]
+    share = r_series * capacitance(p, code) / total
+    return 1 / (s * total / (1 + s * share * total) + 1 / p["RZ"])
+
+
+def continuous(frequency, p, code=DEFAULT_CODE, all_pass=False):
+    """HP, BP, LP and NOTCH over VIN of the model's equations in continuous time."""
     g = loaded(p)
     s = 2j * np.pi * frequency
-    summer = np.exp(-s * p["T_HP"])
-    to_bp = np.exp(-s * p["T_BP"])
-    to_lp = np.exp(-s * p["T_LP"])
-    integrator = p["K"] * p["ALPHA"] / (p["RI"] + p["RX"]) / (s * capacitance(p, code) + 1 / p["RZ"])
+    one = np.ones_like(s)
 
-    # unknowns HP, BP, LP, with X1 and X4 written out in them
-    a1 = g["share_1"] * g["r_x1"]
-    a4 = g["share_4"] / 2
-    matrix = np.zeros((len(frequency), 3, 3), complex)
-    source = np.zeros((len(frequency), 3), complex)
-    matrix[:, 0] = np.stack([1 - summer * g["w_hp"] * a4, summer * g["g_hp"] * p["R"] / p["RQ"],
-                             summer * (g["g_hp"] - g["w_hp"] * a4)], axis=1)
-    source[:, 0] = -summer * g["g_hp"]
-    matrix[:, 1] = np.stack([-to_bp * g["beta_bp"] * integrator, 1 - to_bp * g["w_bp"] * a1 / p["RQ"],
-                             -to_bp * g["w_bp"] * a1 / p["R"]], axis=1)
-    source[:, 1] = to_bp * g["w_bp"] * a1 / p["R"]
-    matrix[:, 2] = np.stack([-to_lp * g["w_lp"] * a4 / 2,
-                             -to_lp * (p["BETA"] * integrator + g["w_lp"] * a1 / p["RQ"] / 2),
-                             1 - to_lp * g["w_lp"] * (a1 / p["R"] + a4) / 2], axis=1)
-    source[:, 2] = to_lp * g["w_lp"] * a1 / p["R"] / 2
-    hp, bp, lp = np.linalg.solve(matrix, source[..., None])[..., 0].T
-    return hp, bp, lp
+    # each signal as its coefficients on HP, BP, LP and VIN
+    def signal(hp=0.0, bp=0.0, lp=0.0, vin=0.0):
+        return np.stack([hp * one, bp * one, lp * one, vin * one], axis=1)
+
+    hp_led = signal(hp=1 + s * g["tau_4"])
+    bp_led = signal(bp=1 + s * g["tau_8"])
+    x1 = g["share_1"] * g["r_x1"] * signal(vin=1 / p["R"], lp=1 / p["R"], bp=1 / p["RQ"])
+    notch_pair = g["r_x4"] * (hp_led / g["r4"] + signal(lp=1 / g["r4"]))
+    ap_pair = g["r_x4_ap"] * (signal(vin=1 / g["r7"]) + bp_led / g["r8"])
+    if all_pass:
+        hp_lp_end, vin_bp_end = g["dummy_4"] * notch_pair, g["share_ap"] * ap_pair
+    else:
+        hp_lp_end, vin_bp_end = g["share_4"] * notch_pair, g["dummy_ap"] * ap_pair
+
+    gain = p["K"] * p["ALPHA"] / (p["RI"] + p["RX"])
+    to_bp = gain * z_impedance(s, p, code, p["RZ1"])[:, None]
+    to_lp = gain * z_impedance(s, p, code, p["RZ2"])[:, None]
+    rows = np.stack([
+        np.exp(-s * p["T_HP"])[:, None] * (-g["g_hp"] * signal(vin=1, lp=1, bp=p["R"] / p["RQ"])
+                                           + g["hp_from_4"] * hp_lp_end),
+        np.exp(-s * p["T_BP"])[:, None] * (g["beta_bp"] * to_bp * signal(hp=1) + g["bp_from_1"] * x1
+                                           + g["bp_from_8"] * vin_bp_end),
+        np.exp(-s * p["T_LP"])[:, None] * (g["beta_lp"] * to_lp * signal(bp=1) + g["lp_from_1"] * x1
+                                           + g["lp_from_5"] * hp_lp_end)], axis=1)
+    hp, bp, lp = np.linalg.solve(np.eye(3) - rows[..., :3], rows[..., 3:])[..., 0].T
+    if all_pass:
+        notch = -np.exp(-s * p["T_AP"]) * g["g_ap"] * p["R6"] * (1 / g["r7"] + bp * (1 + s * g["tau_8"]) / g["r8"])
+    else:
+        notch = -np.exp(-s * p["T_NOTCH"]) * g["g_no"] * p["R6"] * (hp * (1 + s * g["tau_4"]) + lp) / g["r4"]
+    return hp, bp, lp, notch
 
 
 def continuous_figures(p, code=DEFAULT_CODE):
     frequency = np.logspace(3, 7.5, 45001)
-    _, bp, lp = continuous(frequency, p, code)
+    _, bp, lp, _ = continuous(frequency, p, code)
     phase = np.unwrap(np.angle(lp))
     turned = np.abs(phase - phase[0]) - np.pi / 2
     i = np.nonzero(turned > 0)[0][0]
@@ -96,19 +129,20 @@ def continuous_figures(p, code=DEFAULT_CODE):
 
 
 def steady(p, vin, z_leak):
-    """HP, BP and LP at rest with VIN held, each Z node leaking through z_leak."""
+    """HP, BP and LP at rest in the notch mode with VIN held, each Z node leaking through z_leak."""
     g = loaded(p)
 
     def update(hp, bp, lp):
         x1 = g["share_1"] * (g["r_x1"] * ((vin + lp) / p["R"] + bp / p["RQ"]) - p["X_OFFSET"]) + p["X_OFFSET"]
-        x4 = g["share_4"] * ((hp + lp) / 2 - p["X_OFFSET"]) + p["X_OFFSET"]
+        x4 = g["share_4"] * (g["r_x4"] * (hp + lp) / g["r4"] - p["X_OFFSET"]) + p["X_OFFSET"]
+        dummy = g["dummy_ap"] * g["r_x4_ap"] * (vin / g["r7"] + bp / g["r8"])
         z2 = z_leak * p["K"] * (p["ALPHA"] * hp + p["X_OFFSET"]) / (p["RI"] + p["RX"])
         z3 = z_leak * p["K"] * (p["ALPHA"] * bp + p["X_OFFSET"]) / (p["RI"] + p["RX"])
         return np.array([
             -g["g_hp"] * (vin + lp + p["R"] / p["RQ"] * bp) + g["g_hp"] * p["R"] * p["X_OFFSET"] / g["r_x1"]
-            + p["W_OFFSET"] + g["w_hp"] * x4,
-            g["beta_bp"] * z2 + p["W_OFFSET"] + g["w_bp"] * x1,
-            p["BETA"] * z3 + p["W_OFFSET"] + g["w_lp"] * (x1 + x4) / 2])
+            + p["W_OFFSET"] + g["hp_from_4"] * x4,
+            g["beta_bp"] * z2 + p["W_OFFSET"] + g["bp_from_1"] * x1 + g["bp_from_8"] * dummy,
+            g["beta_lp"] * z3 + p["W_OFFSET"] + g["lp_from_1"] * x1 + g["lp_from_5"] * x4])
 
     # the update is affine, so its fixed point is one linear solve
     offset = update(0.0, 0.0, 0.0)
@@ -122,6 +156,14 @@ def steady(p, vin, z_leak):
 
 def write_parameters(folder, parameters):
     model_bench.write_parameters(folder, parameters)
+
+
+def icarus_with(folder, parameters):
+    folder.mkdir(parents=True)
+    write_parameters(folder, parameters)
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"),
+                    f"-Pcopquad_model_tb.STEP={STEP}", *SOURCES], check=True)
+    return lambda *arguments: ["vvp", "-n", str(folder / "model.vvp"), *arguments]
 
 
 @pytest.fixture(scope="module")
@@ -199,6 +241,43 @@ def test_offset_follows_equations(simulator, tmp_path):
     simulate(simulator, tmp_path, "ac", "+f_start=1e6", "+f_stop=1.1e6", "+per_decade=10")
     offset = model_bench.read_values(tmp_path / "dc.dat", ["lp_offset_mv"])["lp_offset_mv"]
     assert offset == pytest.approx(1e3 * steady(PARAMETERS, 0.0, PARAMETERS["RZ"])[2], rel=1e-3)
+
+
+def test_all_pass_follows_equations(simulator, tmp_path):
+    simulate(simulator, tmp_path, "ac", "+ap=1", "+f_start=3e5", "+f_stop=3e6", "+per_decade=10",
+             "+hold_ns=0")
+    frequency, (_, _, _, notch) = model_bench.read(tmp_path, "ac.dat", 4, complex_values=True)
+    expected = continuous(frequency, PARAMETERS, all_pass=True)[3]
+    assert np.allclose(notch, expected, rtol=3e-3, atol=0)
+
+
+def test_all_pass_ideal(tmp_path):
+    # Unity gains, no loads, leads or offsets, and r7 = r6, r8 = r6 rq / (2 r1)
+    # make NOTCH an exact all-pass about fo = 1 / (2 pi RI C) = 0.99 MHz
+    # with Q = rq / sqrt(r1 r3), apart from the one step of loop delay.
+    ideal = dict(PARAMETERS, ALPHA=1.0, K=1.0, BETA=1.0, RX=0.0, RW=0.0, CZ=0.0, RZ=1e15,
+                 T_HP=STEP * 1e-9, T_BP=0.0, T_LP=0.0, T_NOTCH=0.0, T_AP=0.0, X_OFFSET=0.0, W_OFFSET=0.0,
+                 R=16e3, RQ=13e3, R3=16e3, R6=16e3, R7=16e3, R8=6.5e3, RZ1=0.0, RZ2=0.0, C4=0.0, C8=0.0,
+                 RON_R=0.0, RON_7=0.0, RON_8=0.0)
+    simulate(icarus_with(tmp_path / "build", ideal), tmp_path, "ac", "+ap=1", "+f_start=2e5", "+f_stop=5e6",
+             "+per_decade=20", "+hold_ns=0")
+    frequency, (lp, _, _, notch) = model_bench.read(tmp_path, "ac.dat", 4, complex_values=True)
+    fo = model_bench.lp_fo_mhz(frequency, lp, -1.0, 30.0) * 1e6
+    assert fo == pytest.approx(1 / (2 * np.pi * 20e3 * capacitance(ideal, DEFAULT_CODE)), rel=5e-3)
+    assert np.all(np.abs(20 * np.log10(np.abs(notch))) < 0.2)
+    phase = np.degrees(np.unwrap(np.angle(-notch)))
+    assert np.interp(np.log10(fo), np.log10(frequency), phase) == pytest.approx(-180.0, abs=1.0)
+
+
+def test_modes_load_alike(tmp_path):
+    # With the dummy equal to Rx, HP, BP and LP must not tell the modes apart.
+    command = icarus_with(tmp_path / "build", dict(PARAMETERS, R_DUMMY=PARAMETERS["RX"]))
+    outputs = []
+    for mode in (0, 1):
+        simulate(command, tmp_path / str(mode), "ac", f"+ap={mode}", "+f_start=5e5", "+f_stop=2e6",
+                 "+per_decade=10", "+hold_ns=0")
+        outputs.append(np.loadtxt(tmp_path / str(mode) / "ac.dat")[:, :9])
+    assert np.allclose(outputs[0], outputs[1], rtol=1e-9, atol=1e-12)
 
 
 @pytest.mark.parametrize("cycles", [1, 15])
