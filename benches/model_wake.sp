@@ -8,6 +8,11 @@ model_wake: wake-up of the whole circuit on the model's sequence
 * The bench compares the settling from each one's own HOLD_L edge, and RDY_L
 * from each one's own EN_L edge. VIN sits 0.3 V above VMID. The second
 * vector of wake.dat rises as HOLD_L falls.
+*
+* VMID is held by an ideal source here, as the model takes it. The model
+* draws no current from VMID, while the cell's return currents move VMID by
+* about 3 mV behind the harness's 50 ohm as LP settles, which raises the LP
+* ringing by 5 % and at ff_hot lifts its second peak across the 3 mV band.
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
@@ -17,6 +22,7 @@ XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 tr
 .csparam vhalf = {vddl/2}
 
 VIN   vin_src  0     {vdd/2 + 0.3}
+VMID  vmid     0     {vdd/2}
 VEN   en_src   0     pwl(0 0 {en_l_time} 0 {en_l_time + 1n} {vddl})
 VHLD  hold_src 0     pwl(0 {vddl} {release_time} {vddl} {release_time + 1n} 0)
 
