@@ -43,6 +43,7 @@ module copquad_seq_tb;
         .NOTCH  (notch),
         .EN_L   (bias_en),
         .HOLD_L (hold),
+        .AP_L   (1'b0),
         .TRIM_L (5'd17),
         .RDY_L  (rdy_l),
         .VDD    (vdd),
