@@ -715,9 +715,11 @@ code 15 to 16, is 1.75 to 1.76 % at every corner (row trim_step).
 
 model/copquad_model.sv is a real-number model of the cell for the chip's
 simulations. Its ports are those of the copquad cell, with VIN, VMID, LP, BP,
-HP, NOTCH, VDD, VDDL and VSS as real, EN_L, HOLD_L and RDY_L as logic, and
-TRIM_L4 to TRIM_L0 as the logic bus TRIM_L[4:0], which sets both integrating
-capacitances from the trim arrays' values at the corner. It
+HP, NOTCH, VDD, VDDL and VSS as real, EN_L, HOLD_L, AP_L and RDY_L as logic,
+and TRIM_L4 to TRIM_L0 as the logic bus TRIM_L[4:0], which sets both
+integrating capacitances from the trim arrays' values at the corner. AP_L high
+makes NOTCH the all-pass output, and an unknown AP_L or VDDL lost selects the
+notch mode, as in the cell. It
 runs in Icarus Verilog 13 (``iverilog -g2012``) and Verilator 5
 (``--binary --timing``) without change, on a fixed internal step of 1 ns.
 Each CFOA is a loaded gain followed by the delay of its position, the two
@@ -739,7 +741,8 @@ overrides. An instance in a chip simulation looks as follows.
         .RX (2143.9), .RW (611.23), .T_BIAS (374.0), .T_RDY (640.0)
     ) filter (
         .VIN (vin), .VMID (vmid), .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
-        .EN_L (bias_en), .HOLD_L (hold), .TRIM_L (trim_code), .RDY_L (bias_rdy),
+        .EN_L (bias_en), .HOLD_L (hold), .AP_L (all_pass), .TRIM_L (trim_code),
+        .RDY_L (bias_rdy),
         .VDD (3.3), .VDDL (1.2), .VSS (0.0)
     );
 
@@ -748,7 +751,10 @@ as bias_rdy. The command bench ``model`` compares the model with the
 transistors at every corner. In the CI run of commit 9b7b70c its fo agreed
 within 0.03 % at the default code 17 and within 0.14 % at codes 0 and 31, Q
 within 0.16 %, the LP DC gain within 0.001 dB, the settling from the hold
-release within 0.60 to 0.96 % and RDY_L within 0.9 ns. The model has no weak
+release within 0.60 to 0.96 % and RDY_L within 0.9 ns. ``signoff sim`` of the
+bench at every corner at commit 09303da, with the all-pass mode, met every
+model row, with fo within 0.062 % and the all-pass magnitude at fo within
+0.028 dB of the transistors' (model description). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (model records).
