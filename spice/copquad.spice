@@ -15,18 +15,18 @@
 
 * rppd body lengths, shared with the CFOA testbench's loads
 .param copquad_r_len   = 123.5u    $ r1, r2, r4, r5
-.param copquad_rq_len  = 100.2u
-.param copquad_ri_len  = 167.7u    $ R1 = R2
-.param copquad_r3_len  = 110.4u
-.param copquad_r6_len  = 94.0u
+.param copquad_rq_len  = 100.7u
+.param copquad_ri_len  = 167.1u    $ R1 = R2
+.param copquad_r3_len  = 112.5u
+.param copquad_r6_len  = 94.6u
 .param copquad_r7_len  = 100u
-.param copquad_r8_len  = 40.5u
-.param copquad_rz1_len = 14u
+.param copquad_r8_len  = 40.3u
+.param copquad_rz1_len = 16.5u
 .param copquad_rz2_len = 4u
 
 * cap_cmim sides
-.param copquad_c4_side = 20u       $ 0.63 pF
-.param copquad_c8_side = 18u       $ 0.51 pF
+.param copquad_c4_side = 21.8u     $ 0.74 pF
+.param copquad_c8_side = 11u       $ 0.2 pF
 
 .subckt copquad VIN VMID LP BP HP NOTCH EN_L HOLD_L AP_L TRIM_L4 TRIM_L3 TRIM_L2 TRIM_L1 TRIM_L0 RDY_L VDD VDDL VSS
 XCORE VIN VMID LP BP HP NOTCH EN_L HOLD_L AP_L TRIM_L4 TRIM_L3 TRIM_L2 TRIM_L1 TRIM_L0 RDY_L VDD VDDL VSS HP VBN VBP VBN VBP
