@@ -45,13 +45,15 @@ notch. C1 and C2 are the two binary arrays of the fo trim (section 7).
           VMID --- Y1 [A1 summer] Z1--r3--VMID                    |    |
                            W1 = HP ---> Y2 [A2 integrator] W2 = BP +--> Y3 [A3 integrator] W3 = LP
                                         X2--R1--VMID               X3--R2--VMID
-                                        Z2--C1--VMID               Z3--C2--VMID
+                                        Z2--RZ1--C1--VMID          Z3--RZ2--C2--VMID
                                         +--wake switch-- VMID      +--wake switch-- VMID
-          HP --r4--+
-          LP --r5--+--> X4 [A4 notch summer] Y4 = VMID, Z4--r6--VMID, W4 = NOTCH
+          HP --r4||C4--+   mode_gates: AP_L low, r4 and r5 to X4
+          LP --r5------+   AP_L high, r7 and r8 to X4, the others to a dummy
+          VIN --r7-----+
+          BP --r8||C8--+--> X4 [A4 summer] Y4 = VMID, Z4--r6--VMID, W4 = NOTCH or all-pass
 
    bias_gen (constant-gm, start-up, EN, RDY) --> follower_trim (replica servo) --> A1..A4
-   vddl_detector --> level shifters (EN_L, HOLD_L) --> bias EN, wake switches
+   vddl_detector --> level shifters (EN_L, HOLD_L, AP_L) --> bias EN, wake switches, mode_gates
                  --> level shifters (TRIM_L4..TRIM_L0) --> C1 and C2, one trim_array
 
 Each CFOA has a class-AB Y-X source follower, low-voltage cascode mirrors
@@ -150,13 +152,18 @@ subcircuit.
      - high-pass output, the summer A1, to be buffered (section 4.4)
    * - NOTCH
      - analog out
-     - notch output, A4, to be buffered (section 4.4)
+     - notch output, A4, or the all-pass output with AP_L high, to be
+       buffered (section 4.4)
    * - EN_L
      - 1.2 V in
      - bias enable, high turns the filter on
    * - HOLD_L
      - 1.2 V in
      - high holds both integrating capacitors at VMID
+   * - AP_L
+     - 1.2 V in
+     - high selects the all-pass mode at NOTCH (section 6.2), from the VDDL
+       domain. A loss of VDDL forces the notch mode.
    * - TRIM_L4..TRIM_L0
      - 1.2 V in
      - fo trim code, TRIM_L4 the MSB, code 17 by default (section 7). It is
@@ -329,8 +336,16 @@ row power_every_corner holds the power at every corner and its own supply
 against the same 4 mW. It reads 1.96 mW at ss_cold and 3.92 mW at ff_hot,
 3.6 V and 85 C, which leaves 2 % at that corner.
 
-The untrimmed LP offset has a sigma of 13.1 mV against the stretch limit of
-5 mV. Its budget by device is in the note on the LP offset budget. The noise
+The LP offset has a systematic part of @OFFLO@ to @OFFHI@ mV over the corners,
+largest at ff_wcs and -40 C, against the project's aim of 3 mV. It was 9.8 to
+13.9 mV before the replica servo of follower_trim copied the CFOA's operating
+point (cascoded replica current sources that copy the N half's current, and
+OTA loads at the unit devices' density). What is left comes mostly from A1's
+Z-W offset, which reaches LP through r3 and would need a change of the drawn
+CFOA. The random part has a sigma of @SIGMA@ mV over the 30 samples at tt
+against the stretch limit of 5 mV, and the largest of those samples is
+@OFFMAX@ mV. The notes on the systematic LP offset and on the LP offset budget
+give the causes by device. The noise
 is from .noise, since ngspice has no periodic noise analysis, and the wake
 switches and the sequencer are idle while the filter runs.
 
@@ -572,6 +587,48 @@ to three periods, depending on where its edge falls in the period.
      - bias_en low, hold high, ready low
      - 2 to 3
      - 80 to 120 ns
+
+6.2 Notch and all-pass modes
+----------------------------
+
+AP_L selects what A4 sums at NOTCH. The resistors of the other mode stay on
+their sources and are steered into a dummy of the X4 input resistance, so LP,
+BP, HP and VIN see the same loads in both modes. The modes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - AP_L
+     - Mode
+     - NOTCH
+   * - low
+     - notch
+     - -(r6/r4) HP - (r6/r5) LP, a notch at fo with unity passbands
+   * - high
+     - all-pass
+     - -(r6/r7) VIN - (r6/r8) BP = -(s^2 - s wo/Q + wo^2)/D VIN, unity
+       magnitude and a phase that turns by 360 degrees, 180 at fo
+
+AP_L may change while the filter runs. The changeover gates ramp over about
+50 ns and join each resistor to its new node before they leave the old one.
+In the CI run named in section 4.3, NOTCH settled within 3 mV of the new
+mode's output @SETTLE@ ns after AP_L changed either way, with a 100 kHz,
+0.6 Vpp input, and LP stayed within @KICK@ mV of a copy that did not change
+mode. LP fo and BP Q moved by @APFO@ % and @APQ@ % at most between the modes,
+so a trim code searched in one mode holds in the other.
+
+The notch sits at @RATIO@ times fo and is @DEPTH@ dB deep at worst over the
+corners and -40 to 85 C. The notch passbands are within @NLF@ dB at 1 kHz and
+@NHF@ dB at 5 fo, and HP within @HP@ dB at 5 fo, where both are flat. In the
+all-pass mode the magnitude stays within @APR@ dB of its 1 kHz value up to
+5 fo, which misses the 0.5 dB aim at the corners where the CFOAs' delay is
+largest or smallest against 1/fo (the note on the all-pass magnitude). The
+all-pass magnitude and phase are shown below at tt and at the corners of the
+lowest and highest ripple, at the default code 17.
+
+.. image:: plots/datasheet_allpass.png
+   :width: 80%
 
 7. fo trim
 ==========
@@ -1029,9 +1086,18 @@ reason for it.
        -40 C at tt
    * - Passives
      - R1 1.5 Mohm, R2 2.64 Mohm, r1 to r7 100 kohm, C1 = C2 = 80 pF
-     - rppd near 16 kohm (r1 to r6), R1 = R2 near 24 kohm, rq near 13 kohm,
-       cap_cmim 10 pF
-     - 1 MHz with kit parts of sensible area
+     - rppd near 16 kohm (r1, r2, r4, r5), r3 14.6 kohm, r6 12.3 kohm, r7
+       13 kohm, r8 5.2 kohm, R1 = R2 near 22 kohm, rq near 13 kohm, cap_cmim
+       10 pF at the default trim code
+     - 1 MHz with kit parts of sensible area. r3 below r2 takes A1's gain of
+       1.07, which puts the notch zero at fo and HP at unity, and r6 sets A4's
+       gain to unity
+   * - Phase leads
+     - none
+     - rppd of 2.1 and 0.5 kohm in series with C1 and C2, cap_cmim across r4
+       and r8
+     - the CFOAs' delay of 6 to 11 ns detuned the notch to 25 dB and peaked HP
+       by 2.5 dB
    * - Q setting
      - ratio of R1 and R2
      - rq at the summer input against r3, with equal integrators
@@ -1042,9 +1108,10 @@ reason for it.
      - anti-aliasing band, centred in the 0.75 to 1.25 MHz window over the
        corners
    * - All-pass
-     - switch and r7
-     - not fitted
-     - LP, BP, HP and notch serve the ADC
+     - switch and r7 from BP to A4's Y input
+     - r7 from VIN and r8 from BP into X4 through changeover gates with
+       dummies, selected by AP_L
+     - every output sees the same load in both modes, so fo and Q hold
    * - Wake-up
      - none
      - capacitors held at VMID, level shifters, VDDL-loss detector, sequencer

@@ -416,7 +416,7 @@ The plan for the fo trim, the balanced notch summer and the all-pass mode was
 reviewed before any design work in one reading of the specification and the
 plan, by hand calculation from the kit's files. The all-pass weights were
 checked and hold in sign and value. Findings 29, 32 and 33 belong to the
-notch summer and the all-pass mode, which are later work, and are open.
+notch summer and the all-pass mode, which came after the trim.
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +433,12 @@ notch summer and the all-pass mode, which are later work, and are open.
        fo falls by up to 0.8 %. A code searched in one mode then misses by
        about 1.5 % in the other.
      - high
-     - Open, later work.
-     - nothing yet.
+     - r4, r5, r7 and r8 stay on their sources in both modes. The cell
+       mode_gates steers each far end to X4 or into a dummy of the X4 input
+       resistance.
+     - rows ap_lp_fo and ap_bp_q at every corner and -40, 27 and 85 C:
+       LP fo within @APFO@ % and BP Q within @APQ@ % of the notch mode
+       (@RUN@).
    * - 30
      - With a 7.7 pF fixed part the slow end kept only 0.35 LSB once the off
        segments' bottom plates and switch junctions (about 66 fF at code 0)
@@ -458,15 +462,20 @@ notch summer and the all-pass mode, which are later work, and are open.
        -40 C) in series with r8 lower the BP weight by 11 %, so the all-pass
        response dips 2.2 dB at fo by an amount that moves with the corner.
      - medium
-     - Open, later work.
-     - nothing yet.
+     - Each gate's conductance is scaled with its resistor and r8 is set from
+       the measured BP peak. Ron is 1.8 % of r8 at worst.
+     - rows mode_gate_ron (@RON@ % at worst) and ap_flatness, which stays
+       pending (finding 37).
    * - 33
      - The plan moved the notch zero with A4's gain and with r4/r5 as well as
        r3, which would overshoot it to 1.03 to 1.05 fo. About 0.9 dB of HP's
        gain at five times fo is the loop's excess phase, not the summer gain.
      - low
-     - Open, later work.
-     - nothing yet.
+     - r3 alone places the zero, with r4 = r5, and sets HP's gain. HP is
+       judged at 5 fo, where the phase leads make it flat (finding 36).
+     - rows notch_position (@RATIO@), hp_passband (@HP@ dB),
+       notch_passband_low and notch_passband_high at every corner and
+       -40, 27 and 85 C.
 
 7. Findings in the trim
 =======================
@@ -508,3 +517,82 @@ biquad.
      - rows lp_fo and bp_q at -40 C and lp_thd at every corner, the trim
        search at three temperatures; the note on the trim array's operating
        point and floating plates.
+
+
+8. Findings in the notch summer and the all-pass mode
+=====================================================
+
+The failing cases below were found while the balanced notch summer, the
+all-pass mode, the supply rejection and the LP offset were worked on. Each
+has a note under doc/notes with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The integrators and A1 lag by a few degrees at fo, a delay of about
+       6 to 11 ns each. The lag put LP 4 degrees behind HP at the notch,
+       which held the depth near 25 dB, and peaked HP by 2.5 dB at 2 fo.
+     - medium
+     - rppd in series with C1 and C2 (XRZ1, XRZ2) and cap_cmim across r4
+       (XC4) lead the paths back. The leads are passive ratios, so the
+       delay's share still moves with fo over the corners.
+     - row notch_depth_balanced, @DEPTH@ dB at worst (@RUN@); the note on
+       the notch summer's balance.
+   * - 37
+     - In the all-pass mode the BP term's phase error grows with fo, which
+       the passive corners move by a factor of 1.6, so the ripple spans
+       about 1.1 dB between ff_wcs at -40 C and ff_hot at 85 C however r8
+       and its lead are set.
+     - medium
+     - Open. Three recorded attempts on r8 and XC8 reached 0.54 dB at best
+       against 0.5 dB.
+     - row ap_flatness, pending at @APR@ dB (@RUN@); the note on the
+       all-pass magnitude.
+   * - 38
+     - Changeover gates switched by fast, simultaneous edges kicked LP by
+       3.8 mV, and by 10.3 mV when both gates of a pair ramped together,
+       against 3 mV.
+     - medium
+     - The gate driver ramps AP over about 50 ns and APB after it, so each
+       changeover makes its new path before it breaks the old one.
+     - rows ap_toggle_lp (@KICK@ mV) and ap_toggle_settle (@SETTLE@ ns);
+       the note on the mode-change kick.
+   * - 39
+     - With the mode shifter and its gates the operating point failed at
+       some corners at -40 C, and a mode set by alter after the first
+       operating point kept its old latch state at ss_cold.
+     - high
+     - rshunt of 100 Gohm and abstol and vntol of 100 pA and 10 uV in the
+       biquad's configuration; biquad_ac runs the all-pass mode in a second
+       copy, and ap_toggle ramps VDD from zero.
+     - every biquad_ac and ap_toggle run of @RUN@; the note on the
+       operating point with the mode shifter.
+   * - 40
+     - The LP offset had a systematic part of 9.8 to 13.9 mV at every
+       corner, from the followers' X-Y offsets, which the replica servo left
+       because its current sources and OTA loads did not copy the CFOA's
+       operating point, and from A1's Z-W offset through r3.
+     - medium
+     - The replica current sources of follower_trim are cascoded and copy
+       the N half's current, and its OTA loads sit at the unit devices'
+       density. A1's Z-W offset remains and needs a change of the drawn
+       CFOA.
+     - rows lp_offset_mean and lp_offset_max, and lp_offset_systematic,
+       pending at @OFF@ mV (@RUN@); the note on the systematic LP offset.
+   * - 41
+     - The rejection of VDD at LP at 1 MHz is 29 to 34 dB against 35 dB, and
+       about 20 dB at 25 MHz. The largest paths are the P mirror of the LP
+       integrator and the isolated p-wells of its CFOA on their NBulay ring
+       at VDD, both inside the drawn CFOA.
+     - medium
+     - Open. Nine recorded attempts outside the CFOA were not enough; the
+       follower_trim change raised the 1 kHz figure to 58 dB or more.
+     - rows psrr_lp_1k and psrr_lp_1k_45, and psrr_lp_1m, pending at
+       @PSRR@ dB (@RUN@); the note on supply rejection.

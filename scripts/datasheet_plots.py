@@ -32,6 +32,8 @@ WAKE_SHOWN = (-0.5, 4.5)
 
 PSRR_LOW = 1e3
 PSRR_FO = 1e6
+PSRR_CLOCK = 25e6
+AP_TOP = 5.0
 
 
 # ============================================================================
@@ -279,25 +281,72 @@ def plot_psrr(run, extra, corners, target, source):
     curves = {name: rejection(path) for name, path in runs.items()}
     low = {name: at(*curves[name], PSRR_LOW) for name in curves}
     worst = min(low, key=low.get)
-    chosen = [typical(runs, corners), worst]
+    first = [typical(runs, corners), worst]
+    chosen = first + [name for name in runs if name not in first]
 
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
     results = {}
     for name in chosen:
         frequency, value = curves[name]
-        at_fo = at(frequency, value, PSRR_FO)
-        results[corners.label(name)] = (low[name], at_fo)
-        axis.semilogx(frequency, value, label=f"{corners.label(name)}: {low[name]:.1f} dB "
-                                              f"at 1 kHz, {at_fo:.1f} dB at 1 MHz")
+        points = (low[name], at(frequency, value, PSRR_FO), at(frequency, value, PSRR_CLOCK))
+        results[corners.label(name)] = points
+        axis.semilogx(frequency, value, linewidth=1.6 if name in first else 0.9,
+                      label=f"{corners.label(name)}: {points[0]:.1f}, {points[1]:.1f}, "
+                            f"{points[2]:.1f} dB")
     axis.set_xlim(1e3, 1e8)
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("rejection of VDD at LP (dB)", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.tick_params(labelsize=8)
-    axis.legend(loc="lower left", fontsize=7)
-    axis.set_title(f"Supply rejection, LP - VMID over VDD, {corners.label(chosen[0])} "
-                   f"and {corners.label(worst)} (worst at 1 kHz)", fontsize=9)
+    axis.legend(loc="lower left", fontsize=6, title="at 1 kHz, 1 MHz and 25 MHz",
+                title_fontsize=6)
+    axis.set_title(f"Supply rejection, LP - VMID over VDD, every corner, "
+                   f"worst at 1 kHz {corners.label(worst)}", fontsize=9)
     save(figure, target, source, [runs[name] for name in chosen])
+    return results
+
+
+def all_pass_curve(path):
+    """Frequency over fo, AP magnitude against 1 kHz and AP phase change of one run."""
+    frequency, (lp, bp, ap, vin) = read(path, "ac_ap.dat", 4, complex_values=True)
+    logf = np.log10(frequency)
+    fo = 10 ** biquad_ac.lp_log_fo(logf, lp / vin)
+    magnitude = biquad_ac.db(ap / vin)
+    phase = np.degrees(np.unwrap(np.angle(ap / vin)))
+    return frequency / fo, magnitude - magnitude[0], phase - phase[0]
+
+
+def plot_allpass(run, corners, target, source):
+    runs = plain_runs(os.path.join(run, "biquad_ac"), corners, "ac_ap.dat")
+    curves = {name: all_pass_curve(path) for name, path in runs.items()}
+    band = {name: curve[1][curve[0] <= AP_TOP] for name, curve in curves.items()}
+    lowest = min(band, key=lambda name: band[name].min())
+    highest = max(band, key=lambda name: band[name].max())
+    chosen = [(typical(runs, corners), "typical"), (lowest, "lowest"), (highest, "highest")]
+
+    figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    results = {}
+    for (name, why), style in zip(chosen, ("-", "--", ":")):
+        ratio, magnitude, phase = curves[name]
+        extremes = (float(band[name].min()), float(band[name].max()))
+        results[corners.label(name)] = extremes
+        magnitude_axis.semilogx(ratio, magnitude, style,
+                                label=f"{corners.label(name)}: {extremes[0]:+.2f} to "
+                                      f"{extremes[1]:+.2f} dB ({why})")
+        phase_axis.semilogx(ratio, phase, style)
+    for axis in (magnitude_axis, phase_axis):
+        axis.axvline(AP_TOP, color="0.6", linewidth=0.6)
+        axis.set_xlim(1e-2, 50)
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    magnitude_axis.set_ylim(-1.5, 1.5)
+    magnitude_axis.set_ylabel("|AP| against 1 kHz (dB)", fontsize=8)
+    magnitude_axis.legend(loc="lower left", fontsize=6)
+    phase_axis.set_ylabel("phase change (deg)", fontsize=8)
+    phase_axis.set_xlabel("frequency over LP fo", fontsize=8)
+    figure.suptitle("All-pass mode at tt and at the lowest and highest ripple up to 5 fo",
+                    fontsize=9)
+    save(figure, target, source, [runs[name] for name, _ in chosen])
     return results
 
 
@@ -329,6 +378,8 @@ def main():
         results = {
             "response, LP fo (MHz)": plot_response(arguments.run, corners, target("response"),
                                                    run_label),
+            "all-pass, ripple to 5 fo (dB)": plot_allpass(arguments.run, corners,
+                                                          target("allpass"), run_label),
             "wake-up, settling (us)": plot_wake(arguments.run, corners, target("wake"),
                                                 run_label),
             "THD (dBc)": plot_thd(arguments.run, corners, target("thd"), run_label),

@@ -87,9 +87,45 @@ def test_psrr_worst(tmp_path, levels):
     results = datasheet_plots.plot_psrr(tmp_path, [], CORNERS, tmp_path / "psrr.png", "test")
 
     worst = "ss_cold" if levels[0] < levels[1] else "ff_hot"
-    assert list(results) == [CORNERS.label("tt"), CORNERS.label(worst)]
+    other = "ff_hot" if worst == "ss_cold" else "ss_cold"
+    assert list(results) == [CORNERS.label("tt"), CORNERS.label(worst), CORNERS.label(other)]
     assert results[CORNERS.label(worst)][0] == pytest.approx(38.0, abs=0.01)
     assert results[CORNERS.label("tt")][0] == pytest.approx(48.0, abs=0.01)
+
+
+def write_all_pass(folder, fo, weight):
+    """Exact biquad with VIN - weight BP at NOTCH, the all-pass at weight 2."""
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(3, 8, 201)
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * fo * 1e6
+    d = s ** 2 + s * w / 0.82 + w ** 2
+    bp = s * w / 0.82 / d
+    write_wrdata(folder / "ac_ap.dat", frequency, -w ** 2 / d, -bp, -(1 - weight * bp),
+                 np.ones_like(s))
+
+
+@pytest.mark.parametrize("low, high", [("ss_cold_temp_85", "ff_hot_temp_-40"),
+                                       ("ff_hot_temp_-40", "ss_cold_temp_85")])
+def test_allpass_ripple_extremes(tmp_path, low, high):
+    # at fo |1 - w| is 0.9 (-0.92 dB) for w = 1.9 and 1.1 (+0.83 dB) for w = 2.1
+    write_all_pass(tmp_path / "biquad_ac" / "tt", 0.95, 2.0)
+    write_all_pass(tmp_path / "biquad_ac" / low, 0.77, 1.9)
+    write_all_pass(tmp_path / "biquad_ac" / high, 1.22, 2.1)
+    results = datasheet_plots.plot_allpass(tmp_path, CORNERS, tmp_path / "ap.png", "test")
+
+    assert list(results) == [CORNERS.label("tt"), CORNERS.label(low), CORNERS.label(high)]
+    assert results[CORNERS.label(low)][0] == pytest.approx(-0.92, abs=0.05)
+    assert results[CORNERS.label(high)][1] == pytest.approx(0.83, abs=0.05)
+    assert max(abs(v) for v in results[CORNERS.label("tt")]) < 0.01
+    assert (tmp_path / "ap.png").stat().st_size < 150_000
+
+
+def test_allpass_without_its_sweep(tmp_path):
+    write_biquad(tmp_path / "biquad_ac" / "tt", 0.95)
+    (tmp_path / "biquad_ac" / "tt" / "ac_ap.dat").unlink()
+    with pytest.raises(MeasureError, match="ac_ap.dat"):
+        datasheet_plots.plot_allpass(tmp_path, CORNERS, tmp_path / "ap.png", "test")
 
 
 def test_psrr_from_extra_folder(tmp_path):

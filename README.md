@@ -12,13 +12,16 @@ Copquad is a continuous-time universal biquad of four current-feedback op-amps (
           VMID --- Y1 [A1 summer] Z1--r3--VMID                    |    |
                            W1 = HP ---> Y2 [A2 integrator] W2 = BP +--> Y3 [A3 integrator] W3 = LP --+--> 1 pF
                                         X2--R1--VMID               X3--R2--VMID                  |
-                                        Z2--C1--VMID               Z3--C2--VMID                  |
+                                        Z2--RZ1--C1--VMID          Z3--RZ2--C2--VMID             |
                                         +--wake switch-- VMID      +--wake switch-- VMID         |
-          HP --r4--+                                                                             |
-          LP --r5--+--> X4 [A4 notch summer] Y4 = VMID, Z4--r6--VMID, W4 = NOTCH                  |
+          HP --r4||C4--+   mode_gates: AP_L low, r4 and r5 to X4                                 |
+          LP --r5------+   AP_L high, r7 and r8 to X4, the others to a dummy                     |
+          VIN --r7-----+                                                                         |
+          BP --r8||C8--+--> X4 [A4 summer] Y4 = VMID, Z4--r6--VMID, W4 = NOTCH or all-pass       |
 
    bias_gen (constant-gm, start-up, EN, RDY) --> follower_trim (replica servo) --> A1..A4
    copquad_seq (1.2 V, outside the cell) --> EN_L, HOLD_L --> level shifters --> bias EN, wake switches
+   AP_L (1.2 V) --> level shifter --> mode_gates, notch or all-pass at NOTCH
    TRIM_L4..TRIM_L0 (1.2 V, static) --> level shifters --> C1 and C2, binary cap_cmim arrays on one code
 ```
 

@@ -67,3 +67,15 @@ The fix lowered the X stage current by a few percent, so LP fo fell by about 1.1
 ## 4. Open item
 
 Nulling A1's Z-W offset needs its own bias lines for the Z-W followers and a W-stage replica in follower_trim. That is a change of the CFOA's ports and layout and was not made.
+
+## 5. Attempts on the 3 mV row
+
+The balanced notch summer then shortened r3 by 9 % (123.5 to 112.5 um) after A1's gain, and the row missed at ff_wcs. The attempts are listed below, each from `signoff sim` of biquad_ac at every corner.
+
+| # | Change | Offset at ff_wcs, -40 C | Kept |
+|---|---|---|---|
+| 1 | follower_trim as in section 2, r3 = r2 (commit e4d5424) | 2.97 mV | yes |
+| 2 | the follower_trim OTA pairs at L = 4 um and twice the width, VBN OTA loads 80/8 (attempt 5 of the note on the LP offset budget) | 2.42 mV at worst over the corners | no, RDY rose 7 to 48 ns before the trimmed lines settled (bias_rdy_order at ss_bcs and at tt with 3.0 V) |
+| 3 | r3 at 110.4 um (commit 3005d7e) and then 112.5 um (commit d627c2f), the notch summer's values with the phase leads | 3.34 mV, then 3.29 mV | yes, set by the notch |
+
+The row stays pending at 3.29 mV. The offset that is left follows A1's Z-W offset, which follower_trim cannot reach.

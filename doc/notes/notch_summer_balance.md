@@ -12,9 +12,11 @@ Three causes were found in that sweep at tt by dividing the outputs against each
 
 ## Fix
 
-- r3 falls to 110.4 um (from 123.5 um), which sets g1 r3/r1 to unity. That places the zero at fo with r4 = r5 and sets HP's passband in one step. r4 and r5 are left equal, so only r3 places the zero.
-- rppd of 14 um (XRZ1) and 4 um (XRZ2) in series with C1 and C2 lead each integrator by its own lag. XRZ1 takes A1's lag as well, so the loop's damping and HP are flat, and LP then leads HP by that amount at A4. A 20 um cap_cmim (XC4) across r4 leads HP back.
-- r6 falls to 94 um, which sets both notch passbands to unity.
+- r3 falls to 112.5 um (from 123.5 um), which sets g1 r3/r1 to unity. That places the zero at fo with r4 = r5 and sets HP's passband in one step. r4 and r5 are left equal, so only r3 places the zero.
+- rppd of 16.5 um (XRZ1) and 4 um (XRZ2) in series with C1 and C2 lead each integrator by its own lag. XRZ1 takes A1's lag as well, so the loop's damping and HP are flat, and LP then leads HP by that amount at A4. A 21.8 um cap_cmim (XC4) across r4 leads HP back. A larger XC4 deepens the notch at the slow corners but lifts the upper notch passband at 5 fo, so it is set between the two.
+- r6 falls to 94.6 um, which sets both notch passbands to unity.
 - R1 = R2 and rq were re-centred for fo and Q.
+
+The values were first set at commit 71ae56f and set again at commit d627c2f, after the follower_trim change of the systematic offset had lowered the CFOAs' bias a few percent and lengthened their delay.
 
 The leads are ratios of rppd and cap_cmim, so they hold over the passive corners, but the CFOAs' delay is fixed in time while fo moves from 0.76 to 1.22 MHz. The residual phase error at the notch therefore spreads with fo, from -1.8 degrees (fast passives, 85 C) to -3.6 degrees (slow passives, -40 C) before XC4, and the depth is 36 to 80 dB over the corners, with the worst at ff_hot and 85 C. The figures of the final values are in the datasheet, from its named run.
