@@ -1,18 +1,11 @@
 biquad_ac: small-signal response of the whole biquad
 * ----------------------------------------------------------------------------
-* biquad_ac.sp    LP, BP, HP, notch and all-pass response
+* biquad_ac.sp    LP, BP, HP and notch response, enabled and released
 * ----------------------------------------------------------------------------
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 copquad
 
-* A second copy runs in the all-pass mode. Switching the first copy by alter
-* leaves its mode latch where the previous operating point had it at some
-* corners, so the mode is set before the operating point instead.
-RAPA vddl     ap_la  1k
-XDUTA vin vmid lp_a bp_a hp_a ap_a en_l hold_l ap_la trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_la vdd vddl 0 copquad
-CLPA lp_a     0      1p
-CRDA rdy_la   0      5f
 .option num_threads=1 reltol=1e-4
 
 VIN  vin_src  0  dc {vdd/2} ac 1
@@ -26,6 +19,5 @@ let supply_ua = -1e6*i(vdd)
 print lp_offset_mv supply_ua
 ac dec 40 1k 100Meg
 wrdata ac.dat v(lp,vmid) v(bp,vmid) v(hp,vmid) v(notch,vmid) v(vin,vmid)
-wrdata ac_ap.dat v(lp_a,vmid) v(bp_a,vmid) v(ap_a,vmid) v(vin,vmid)
 .endc
 .end

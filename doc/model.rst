@@ -135,7 +135,7 @@ The summer's Z node has a pole on its resistor r_Z (r3 or r6), and its X node la
 6. Verification
 ===============
 
-The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q, the LP DC gain and the wake-up, and runs biquad_ac and a wake transient of the circuit at the same corner, all at the default trim code 17. It then compares fo alone at codes 0 and 31, where the model's tones span 1/1.6 to 1.6 times the fo that 1/C predicts and the circuit runs biquad_ac at that code. In the all-pass mode the model runs tones from fo/1.6 to 1.6 fo and one tone at 1 kHz, and the AP magnitude at its own LP fo over its 1 kHz value is compared with ap_fo_db of the circuit's second biquad_ac sweep, taken the same way. The circuit's wake run takes the model's EN_L and HOLD_L edges and holds VMID with an ideal source, as the model takes it (design note on the model wake against a moving VMID). Each one's LP settling within 3 mV is timed from its own HOLD_L edge, and each one's RDY_L from its own EN_L edge. The rows on the model are listed in the table below. Row model_fo is the locked one.
+The command bench ``model`` of signoff/copquad.toml (scripts/model_bench.py) takes every parameter at the corner, runs the model in Icarus for fo, Q, the LP DC gain and the wake-up, and runs biquad_ac and a wake transient of the circuit at the same corner, all at the default trim code 17. It then compares fo alone at codes 0 and 31, where the model's tones span 1/1.6 to 1.6 times the fo that 1/C predicts and the circuit runs biquad_ac at that code. In the all-pass mode the model runs tones from fo/1.6 to 1.6 fo and one tone at 10 kHz, and the AP magnitude at its own LP fo over its 10 kHz value is compared with ap_fo_db of the all-pass copy of the circuit's biquad_modes bench, which is taken over the 1 kHz value. A 1 kHz tone cost the model about 50 s in Icarus, and the circuit's |AP| at 10 kHz equals its 1 kHz value within 0.0001 dB at every corner (spec folders of a CI run of commit 5b74a21, stopped in its fault runs). The circuit's wake run takes the model's EN_L and HOLD_L edges and holds VMID with an ideal source, as the model takes it (design note on the model wake against a moving VMID). Each one's LP settling within 3 mV is timed from its own HOLD_L edge, and each one's RDY_L from its own EN_L edge. The rows on the model are listed in the table below. Row model_fo is the locked one.
 
 =============== ===================== =========
 Row             Figure                Limit
@@ -151,7 +151,7 @@ model_rdy       rdy_error_ns          40 ns
 model_ap_fo     ap_fo_error_db        0.2 dB
 =============== ===================== =========
 
-The table below gives the results of ``signoff sim signoff/copquad.toml model --corner CORNER`` on the extracted CFOA at commit 09303da (runs build/model_CORNER_09303da). The errors are those of fo at codes 17, 0 and 31, of Q, of the LP DC gain and of the settling from the release, the disagreement in RDY_L and the difference in the AP magnitude at fo. The time is that of the whole bench on one core, of which the 1 kHz tone in the all-pass mode takes about 50 s.
+The table below gives the results of ``signoff sim signoff/copquad.toml model --corner CORNER`` on the extracted CFOA at commit 09303da (runs build/model_CORNER_09303da). The errors are those of fo at codes 17, 0 and 31, of Q, of the LP DC gain and of the settling from the release, the disagreement in RDY_L and the difference in the AP magnitude at fo. The time is that of the whole bench on one core, of which the 1 kHz reference tone that the bench then used in the all-pass mode took about 50 s.
 
 ======= ====== ====== ======= ===== ======= ====== ======= ====== ========
 Corner  fo     code 0 code 31 Q     DC      wake   RDY     AP fo  Time

@@ -102,7 +102,7 @@ def all_pass(folder, notch_fo, notch_q):
     }
 
 
-def measure(folder):
+def measure(folder, all_pass_sweep=False):
     logf, (lp, bp, hp, notch) = sweep(folder, "ac.dat", 5)
 
     log_fo = lp_log_fo(logf, lp)
@@ -145,16 +145,19 @@ def measure(folder):
         "notch_lf_db":    db(notch[0]),
         "notch_hf_db":    np.interp(log_hf, logf, db(notch)),
     }
-    figures.update(all_pass(folder, fo, q))
+    if all_pass_sweep:
+        figures.update(all_pass(folder, fo, q))
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="Filter figures from ac.dat")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--all-pass", action="store_true",
+                        help="also read ac_ap.dat, the all-pass copy of biquad_modes")
     arguments = parser.parse_args()
     try:
-        figures = measure(run_folder(arguments.folder))
+        figures = measure(run_folder(arguments.folder), arguments.all_pass)
     except MeasureError as error:
         sys.exit(f"biquad_ac: {error}")
     print_figures(figures)

@@ -317,7 +317,7 @@ def all_pass_curve(path):
 
 
 def plot_allpass(run, corners, target, source):
-    runs = plain_runs(os.path.join(run, "biquad_ac"), corners, "ac_ap.dat")
+    runs = plain_runs(os.path.join(run, "biquad_modes"), corners, "ac_ap.dat")
     curves = {name: all_pass_curve(path) for name, path in runs.items()}
     band = {name: curve[1][curve[0] <= AP_TOP] for name, curve in curves.items()}
     lowest = min(band, key=lambda name: band[name].min())

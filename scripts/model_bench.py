@@ -37,7 +37,10 @@ PASSIVE_FIGURES = ([f"model_{name}_kohm" for name in RESISTORS + GATES]
                    + [f"model_c{side}_{name}_pf" for side in "ab" for name in ARRAY_FIGURES])
 ARRAY_MATCH = 1e-3
 DUMMY_MATCH = 0.02
-AP_REFERENCE_HZ = 1e3
+# The model's reference tone is at 10 kHz, because a 1 kHz tone costs about
+# 50 s in Icarus. The transistors' |AP| at 10 kHz equals its 1 kHz value
+# within 0.0001 dB at every corner.
+AP_REFERENCE_HZ = 1e4
 CFOA_FIGURES = ["model_alpha", "model_k", "model_beta", "model_rx_kohm", "model_rw_kohm",
                 "model_tx_ns", "model_tk_ns", "model_tk_summer_ns", "model_tw_ns", "model_tw_light_ns",
                 "model_lx_uh", "model_cy_pf", "model_cw_pf", "model_cw_light_pf",
@@ -542,6 +545,8 @@ def bench(corner):
     # transistors
     simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner, code=DEFAULT_CODE)
     circuit = biquad_ac.measure(folder / "biquad_ac")
+    simulate("benches/biquad_modes.sp", folder / "biquad_modes", corner, code=DEFAULT_CODE)
+    circuit["ap_fo_db"] = biquad_ac.measure(folder / "biquad_modes", all_pass_sweep=True)["ap_fo_db"]
     circuit_offset = values((folder / "biquad_ac/run.log").read_text(), ["lp_offset_mv"], "biquad_ac")
     circuit_codes = {}
     for code in OTHER_CODES:

@@ -69,6 +69,17 @@ def test_exact_biquad(tmp_path, fo_mhz, q):
     assert figures["hp_hf_db"] == pytest.approx(hp_at(fo_mhz, q, 5), abs=0.02)
     assert figures["notch_lf_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["notch_hf_db"] == pytest.approx(notch_at(q, 5), abs=0.02)
+    assert not any(name.startswith("ap_") for name in figures)
+
+
+@pytest.mark.parametrize("fo_mhz, q", [(0.96, 0.82), (0.5, 2.0)])
+def test_exact_all_pass(tmp_path, fo_mhz, q):
+    frequency, outputs = sweep(fo_mhz, q)
+    write_ac(tmp_path, frequency, outputs)
+    result = run("biquad_ac", tmp_path, "--all-pass")
+
+    assert result.code == 0, result.stderr
+    figures = result.figures
     assert figures["ap_dc_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["ap_ripple_db"] < 0.01
     assert figures["ap_fo_db"] == pytest.approx(0.0, abs=0.01)
@@ -83,7 +94,7 @@ def test_all_pass_weight_off(tmp_path, bp_weight):
     # read on the 20-a-decade grid, which blunts the dip
     frequency, outputs = sweep(0.96, 0.82)
     write_ac(tmp_path, frequency, outputs, all_pass(outputs, bp_weight))
-    result = run("biquad_ac", tmp_path)
+    result = run("biquad_ac", tmp_path, "--all-pass")
 
     expected = 20 * np.log10(abs(1 - bp_weight))
     assert result.code == 0, result.stderr
@@ -96,7 +107,7 @@ def test_all_pass_mode_moves_fo_and_q(tmp_path, shift):
     frequency, outputs = sweep(0.96, 0.82)
     _, moved = sweep(0.96 * shift, 0.82 / shift)
     write_ac(tmp_path, frequency, outputs, all_pass(moved))
-    result = run("biquad_ac", tmp_path)
+    result = run("biquad_ac", tmp_path, "--all-pass")
 
     assert result.code == 0, result.stderr
     assert result.figures["ap_fo_shift_pct"] == pytest.approx(100 * (shift - 1), abs=0.1)
@@ -108,7 +119,7 @@ def test_all_pass_phase_of_a_low_pass(tmp_path):
     frequency, outputs = sweep(0.96, 0.82)
     wrong = {"lp": outputs["lp"], "bp": outputs["bp"], "ap": outputs["lp"]}
     write_ac(tmp_path, frequency, outputs, wrong)
-    result = run("biquad_ac", tmp_path)
+    result = run("biquad_ac", tmp_path, "--all-pass")
 
     assert result.code == 0, result.stderr
     assert result.figures["ap_phase_deg"] == pytest.approx(90.0, abs=1.0)
@@ -153,7 +164,7 @@ def test_ngspice_rlc_sweep():
     # series RLC of tests/cases/rlc_biquad: 20.2 kOhm, 2.75 mH, 10 pF
     fo = 1 / (2 * np.pi * np.sqrt(2.75e-3 * 10e-12))
     q = np.sqrt(2.75e-3 / 10e-12) / 20.2e3
-    result = run("biquad_ac", CASES / "rlc_biquad")
+    result = run("biquad_ac", CASES / "rlc_biquad", "--all-pass")
 
     assert result.code == 0, result.stderr
     assert result.figures["lp_fo_mhz"] == pytest.approx(fo / 1e6, rel=0.005)
@@ -177,7 +188,7 @@ def test_missing_all_pass_sweep(tmp_path):
     frequency, outputs = sweep(0.96, 0.82)
     write_ac(tmp_path, frequency, outputs)
     (tmp_path / "ac_ap.dat").unlink()
-    assert_fails(run("biquad_ac", tmp_path), "ac_ap.dat")
+    assert_fails(run("biquad_ac", tmp_path, "--all-pass"), "ac_ap.dat")
 
 
 def test_garbled_all_pass_sweep(tmp_path):
@@ -186,7 +197,7 @@ def test_garbled_all_pass_sweep(tmp_path):
     lines = (tmp_path / "ac_ap.dat").read_text().splitlines()
     lines[40] = lines[40][:30]
     (tmp_path / "ac_ap.dat").write_text("\n".join(lines) + "\n")
-    assert_fails(run("biquad_ac", tmp_path), "ac_ap.dat")
+    assert_fails(run("biquad_ac", tmp_path, "--all-pass"), "ac_ap.dat")
 
 
 def test_no_folder():

@@ -109,9 +109,9 @@ def write_all_pass(folder, fo, weight):
                                        ("ff_hot_temp_-40", "ss_cold_temp_85")])
 def test_allpass_ripple_extremes(tmp_path, low, high):
     # at fo |1 - w| is 0.9 (-0.92 dB) for w = 1.9 and 1.1 (+0.83 dB) for w = 2.1
-    write_all_pass(tmp_path / "biquad_ac" / "tt", 0.95, 2.0)
-    write_all_pass(tmp_path / "biquad_ac" / low, 0.77, 1.9)
-    write_all_pass(tmp_path / "biquad_ac" / high, 1.22, 2.1)
+    write_all_pass(tmp_path / "biquad_modes" / "tt", 0.95, 2.0)
+    write_all_pass(tmp_path / "biquad_modes" / low, 0.77, 1.9)
+    write_all_pass(tmp_path / "biquad_modes" / high, 1.22, 2.1)
     results = datasheet_plots.plot_allpass(tmp_path, CORNERS, tmp_path / "ap.png", "test")
 
     assert list(results) == [CORNERS.label("tt"), CORNERS.label(low), CORNERS.label(high)]
@@ -122,8 +122,8 @@ def test_allpass_ripple_extremes(tmp_path, low, high):
 
 
 def test_allpass_without_its_sweep(tmp_path):
-    write_biquad(tmp_path / "biquad_ac" / "tt", 0.95)
-    (tmp_path / "biquad_ac" / "tt" / "ac_ap.dat").unlink()
+    write_biquad(tmp_path / "biquad_modes" / "tt", 0.95)
+    (tmp_path / "biquad_modes" / "tt" / "ac_ap.dat").unlink()
     with pytest.raises(MeasureError, match="ac_ap.dat"):
         datasheet_plots.plot_allpass(tmp_path, CORNERS, tmp_path / "ap.png", "test")
 

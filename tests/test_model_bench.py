@@ -94,7 +94,7 @@ def test_model_ac_garbled_dc(tmp_path):
 # All-pass mode
 # ============================================================================
 
-def write_all_pass(folder, reference, weight, scale=0.8, start=2e5, stop=5e6, reference_hz=1e3):
+def write_all_pass(folder, reference, weight, scale=0.8, start=2e5, stop=5e6, reference_hz=1e4):
     """NOTCH = -scale (1 + weight BPn), with BPn = -(wo/Q) s / D, -1 at fo.
 
     A weight of 2 is the exact all-pass. The LP column carries the biquad
@@ -127,7 +127,7 @@ def test_model_ap_fo_wrong_sign(tmp_path):
 
 
 def test_model_ap_fo_needs_the_reference_tone(tmp_path):
-    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1, reference_hz=1e4)
+    write_all_pass(tmp_path / "sweep", tmp_path / "reference", 2.1, reference_hz=1e3)
     with pytest.raises(MeasureError, match="reference"):
         model_bench.model_ap_fo_db(tmp_path / "sweep", tmp_path / "reference", -1.0)
 
