@@ -8,7 +8,9 @@ loop: stability of the biquad loop, broken at the summer output
 .include spice/copquad.spice
 .include benches/harness.spice
 XDUT vin vmid lp bp hp notch en_l hold_l ap_l trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_l vdd vddl 0 w1 vbn vbp vbn vbp copquad_core
-.option num_threads=1 reltol=1e-4
+* The operating point failed at ff_wcs with the configuration's 10 uV vntol,
+* so this AC-only bench takes 100 uV, which moves no loop figure.
+.option num_threads=1 reltol=1e-4 vntol=1e-4
 
 VIN  vin_src  0  {vdd/2}
 VEN  en_src   0  {vddl}

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import re
@@ -505,53 +506,62 @@ def bench(corner):
     wires = netlist_wires(ROOT / "spice/copquad.spice")
     load = harness_load(ROOT / "benches/harness.spice")
 
-    # block benches
-    text = simulate("benches/model_passives.sp", folder / "passives", corner)
-    passives = values(text, PASSIVE_FIGURES, "passives")
-    text = simulate("benches/model_cfoa.sp", folder / "cfoa", corner)
-    cfoa = values(text, CFOA_FIGURES, "cfoa")
+    # block benches, side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        blocks = {name: pool.submit(simulate, f"benches/model_{name}.sp", folder / name, corner)
+                  for name in ("passives", "cfoa", "bias")}
+        texts = {name: job.result() for name, job in blocks.items()}
+    passives = values(texts["passives"], PASSIVE_FIGURES, "passives")
+    cfoa = values(texts["cfoa"], CFOA_FIGURES, "cfoa")
     swing = swing_limits(folder / "cfoa", vdd)
-    simulate("benches/model_bias.sp", folder / "bias", corner)
     bias = bias_times(folder / "bias", vddl)
     parameters = model_parameters(cfoa, passives, wires, load, swing, bias)
     arrays = array_capacitance(passives)
 
-    # model, fully at the default code and for fo alone at the others. The
-    # tones of the others span their expected fo, from 1/C, by 1.6 each way.
-    image = build_model(folder / "model", parameters, vdd, vddl)
-    run_model(image, folder / "model_ac", "ac", "+f_start=2e5", "+f_stop=5e6", "+per_decade=40",
-              f"+trim={DEFAULT_CODE}")
-    model = model_ac(folder / "model_ac")
-    model_wake, edges = wake_run(image, folder / "model_wake")
-    c_default = trim_capacitance(arrays, DEFAULT_CODE) + parameters["CZ"]
-    model_codes = {}
-    for code in OTHER_CODES:
-        expected = model["fo_mhz"] * 1e6 * c_default / (trim_capacitance(arrays, code) + parameters["CZ"])
-        run_model(image, folder / f"model_ac_code{code}", "ac", f"+f_start={expected / 1.6:.6g}",
-                  f"+f_stop={expected * 1.6:.6g}", "+per_decade=40", "+rest_ns=5000", "+hold_ns=0",
-                  f"+trim={code}")
-        model_codes[code] = model_fo(folder / f"model_ac_code{code}", model["lp_dc_gain"])
+    # The transistors' AC runs go alongside the model's, each one ngspice on
+    # one thread, so that the bench takes about half as long.
+    runs = [("benches/biquad_ac.sp", "biquad_ac", DEFAULT_CODE),
+            ("benches/biquad_modes.sp", "biquad_modes", DEFAULT_CODE)]
+    runs += [("benches/biquad_ac.sp", f"biquad_ac_code{code}", code) for code in OTHER_CODES]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        pending = [pool.submit(simulate, deck, folder / name, corner, code=code)
+                   for deck, name, code in runs]
 
-    # all-pass mode, the tones around fo and the reference tone apart
-    fo = model["fo_mhz"] * 1e6
-    run_model(image, folder / "model_ap", "ac", "+ap=1", f"+f_start={fo / 1.6:.6g}",
-              f"+f_stop={fo * 1.6:.6g}", "+per_decade=40", "+rest_ns=5000", "+hold_ns=0",
-              f"+trim={DEFAULT_CODE}")
-    run_model(image, folder / "model_ap_reference", "ac", "+ap=1", f"+f_start={AP_REFERENCE_HZ:g}",
-              f"+f_stop={AP_REFERENCE_HZ:g}", "+per_decade=1", "+rest_ns=5000", "+hold_ns=0",
-              f"+trim={DEFAULT_CODE}")
-    model_ap = model_ap_fo_db(folder / "model_ap", folder / "model_ap_reference", model["lp_dc_gain"])
+        # model, fully at the default code and for fo alone at the others. The
+        # tones of the others span their expected fo, from 1/C, by 1.6 each way.
+        image = build_model(folder / "model", parameters, vdd, vddl)
+        run_model(image, folder / "model_ac", "ac", "+f_start=2e5", "+f_stop=5e6", "+per_decade=40",
+                  f"+trim={DEFAULT_CODE}")
+        model = model_ac(folder / "model_ac")
+        model_wake, edges = wake_run(image, folder / "model_wake")
+        c_default = trim_capacitance(arrays, DEFAULT_CODE) + parameters["CZ"]
+        model_codes = {}
+        for code in OTHER_CODES:
+            expected = model["fo_mhz"] * 1e6 * c_default / (trim_capacitance(arrays, code) + parameters["CZ"])
+            run_model(image, folder / f"model_ac_code{code}", "ac", f"+f_start={expected / 1.6:.6g}",
+                      f"+f_stop={expected * 1.6:.6g}", "+per_decade=40", "+rest_ns=5000", "+hold_ns=0",
+                      f"+trim={code}")
+            model_codes[code] = model_fo(folder / f"model_ac_code{code}", model["lp_dc_gain"])
+
+        # all-pass mode, the tones around fo and the reference tone apart
+        fo = model["fo_mhz"] * 1e6
+        run_model(image, folder / "model_ap", "ac", "+ap=1", f"+f_start={fo / 1.6:.6g}",
+                  f"+f_stop={fo * 1.6:.6g}", "+per_decade=40", "+rest_ns=5000", "+hold_ns=0",
+                  f"+trim={DEFAULT_CODE}")
+        run_model(image, folder / "model_ap_reference", "ac", "+ap=1", f"+f_start={AP_REFERENCE_HZ:g}",
+                  f"+f_stop={AP_REFERENCE_HZ:g}", "+per_decade=1", "+rest_ns=5000", "+hold_ns=0",
+                  f"+trim={DEFAULT_CODE}")
+        model_ap = model_ap_fo_db(folder / "model_ap", folder / "model_ap_reference", model["lp_dc_gain"])
+
+        for job in pending:
+            job.result()
 
     # transistors
-    simulate("benches/biquad_ac.sp", folder / "biquad_ac", corner, code=DEFAULT_CODE)
     circuit = biquad_ac.measure(folder / "biquad_ac")
-    simulate("benches/biquad_modes.sp", folder / "biquad_modes", corner, code=DEFAULT_CODE)
     circuit["ap_fo_db"] = biquad_ac.measure(folder / "biquad_modes", all_pass_sweep=True)["ap_fo_db"]
     circuit_offset = values((folder / "biquad_ac/run.log").read_text(), ["lp_offset_mv"], "biquad_ac")
-    circuit_codes = {}
-    for code in OTHER_CODES:
-        simulate("benches/biquad_ac.sp", folder / f"biquad_ac_code{code}", corner, code=code)
-        circuit_codes[code] = biquad_ac.measure(folder / f"biquad_ac_code{code}")["lp_fo_mhz"]
+    circuit_codes = {code: biquad_ac.measure(folder / f"biquad_ac_code{code}")["lp_fo_mhz"]
+                     for code in OTHER_CODES}
 
     # The transistor wake takes the model's EN_L and HOLD_L edges, and each
     # one's settling counts from its own release.

@@ -7,3 +7,5 @@ Once the AP_L shifter and mode_gates were added, the operating point of biquad_a
 ## Fix
 
 The biquad's configuration sets rshunt to 100 Gohm instead of 1 Tohm. With it every run of the r8 and XC8 sweep at every corner converged. ap_toggle ramps VDD from zero over its first microsecond, as the wake and start-up benches do, instead of starting from an operating point of three running copies.
+
+The first CI run with these settings (commit e856fa9) still lost the operating point of the loop bench at ff_wcs. That bench is AC alone, so its own deck sets vntol to 100 uV, which converged at every corner with a phase margin of 57.6 to 62.3 degrees (``signoff sim`` of loop at every corner).
