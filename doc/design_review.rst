@@ -437,8 +437,8 @@ notch summer and the all-pass mode, which came after the trim.
        mode_gates steers each far end to X4 or into a dummy of the X4 input
        resistance.
      - rows ap_lp_fo and ap_bp_q at every corner and -40, 27 and 85 C:
-       LP fo within @APFO@ % and BP Q within @APQ@ % of the notch mode
-       (@RUN@).
+       LP fo within 0.08 % and BP Q within 0.32 % of the notch mode
+       (CI run of commit 44235b5).
    * - 30
      - With a 7.7 pF fixed part the slow end kept only 0.35 LSB once the off
        segments' bottom plates and switch junctions (about 66 fF at code 0)
@@ -464,7 +464,7 @@ notch summer and the all-pass mode, which came after the trim.
      - medium
      - Each gate's conductance is scaled with its resistor and r8 is set from
        the measured BP peak. Ron is 1.8 % of r8 at worst.
-     - rows mode_gate_ron (@RON@ % at worst) and ap_flatness, which stays
+     - rows mode_gate_ron (1.77 % at worst) and ap_flatness, which stays
        pending (finding 37).
    * - 33
      - The plan moved the notch zero with A4's gain and with r4/r5 as well as
@@ -473,7 +473,7 @@ notch summer and the all-pass mode, which came after the trim.
      - low
      - r3 alone places the zero, with r4 = r5, and sets HP's gain. HP is
        judged at 5 fo, where the phase leads make it flat (finding 36).
-     - rows notch_position (@RATIO@), hp_passband (@HP@ dB),
+     - rows notch_position (0.985 to 1.018), hp_passband (-0.12 to 0.40 dB),
        notch_passband_low and notch_passband_high at every corner and
        -40, 27 and 85 C.
 
@@ -543,7 +543,7 @@ has a note under doc/notes with its figures.
      - rppd in series with C1 and C2 (XRZ1, XRZ2) and cap_cmim across r4
        (XC4) lead the paths back. The leads are passive ratios, so the
        delay's share still moves with fo over the corners.
-     - row notch_depth_balanced, @DEPTH@ dB at worst (@RUN@); the note on
+     - row notch_depth_balanced, 35.6 dB at worst (CI run of commit 44235b5); the note on
        the notch summer's balance.
    * - 37
      - In the all-pass mode the BP term's phase error grows with fo, which
@@ -553,7 +553,7 @@ has a note under doc/notes with its figures.
      - medium
      - Open. Three recorded attempts on r8 and XC8 reached 0.54 dB at best
        against 0.5 dB.
-     - row ap_flatness, pending at @APR@ dB (@RUN@); the note on the
+     - row ap_flatness, pending at 0.58 dB (CI run of commit 44235b5); the note on the
        all-pass magnitude.
    * - 38
      - Changeover gates switched by fast, simultaneous edges kicked LP by
@@ -562,7 +562,7 @@ has a note under doc/notes with its figures.
      - medium
      - The gate driver ramps AP over about 50 ns and APB after it, so each
        changeover makes its new path before it breaks the old one.
-     - rows ap_toggle_lp (@KICK@ mV) and ap_toggle_settle (@SETTLE@ ns);
+     - rows ap_toggle_lp (2.02 mV) and ap_toggle_settle (174 ns);
        the note on the mode-change kick.
    * - 39
      - With the mode shifter and its gates the operating point failed at
@@ -572,7 +572,7 @@ has a note under doc/notes with its figures.
      - rshunt of 100 Gohm and abstol and vntol of 100 pA and 10 uV in the
        biquad's configuration; biquad_ac runs the all-pass mode in a second
        copy, and ap_toggle ramps VDD from zero.
-     - every biquad_ac and ap_toggle run of @RUN@; the note on the
+     - every biquad_ac and ap_toggle run of CI run of commit 44235b5; the note on the
        operating point with the mode shifter.
    * - 40
      - The LP offset had a systematic part of 9.8 to 13.9 mV at every
@@ -585,7 +585,7 @@ has a note under doc/notes with its figures.
        density. A1's Z-W offset remains and needs a change of the drawn
        CFOA.
      - rows lp_offset_mean and lp_offset_max, and lp_offset_systematic,
-       pending at @OFF@ mV (@RUN@); the note on the systematic LP offset.
+       pending at 3.29 mV (CI run of commit 44235b5); the note on the systematic LP offset.
    * - 41
      - The rejection of VDD at LP at 1 MHz is 29 to 34 dB against 35 dB, and
        about 20 dB at 25 MHz. The largest paths are the P mirror of the LP
@@ -595,4 +595,4 @@ has a note under doc/notes with its figures.
      - Open. Nine recorded attempts outside the CFOA were not enough; the
        follower_trim change raised the 1 kHz figure to 58 dB or more.
      - rows psrr_lp_1k and psrr_lp_1k_45, and psrr_lp_1m, pending at
-       @PSRR@ dB (@RUN@); the note on supply rejection.
+       29.4 to 34.0 dB (CI run of commit 44235b5); the note on supply rejection.
