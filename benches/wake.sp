@@ -27,9 +27,10 @@ VIN  vin_src  0  {vdd/2 + 0.3}
 * ============================================================================
 * Clock, reset, enable and hold count
 * ============================================================================
+* The clock drives only the sequencer, so it reaches the bridge without a
+* buffer, whose edges would cost the transient most of its time steps.
 vclock   clock_src  0  pulse(0 {vddl} 0 1n 1n {period/2 - 1n} {period})
-rclock   clock_src  clock_in  50
-xclock   clock  clock_in  vddl  0  sg13g2_buf_1
+rclock   clock_src  clock  50
 
 vrst     rst_src  0  pwl(0 0 100n 0 101n {vddl})
 rrst     rst_src  rst_n  1k

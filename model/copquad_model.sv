@@ -206,6 +206,23 @@ module copquad_model #(
         return (1.0 - part) * line[newer] + part * line[older];
     endfunction
 
+    // One integrator, A2 or A3. Its array voltage c takes the Z current i_z
+    // with the leak resistor across it, or the hold switch's while held, and
+    // stays where W, of gain beta from Z, keeps inside the follower's swing.
+    task automatic integrate(inout real c, output real z,
+                             input real i_z, input real i_z_old, input real share,
+                             input real tau_leak, input real tau_held, input real beta,
+                             input real low, input real high);
+        if (held) begin
+            c = section(c, i_z, i_z_old, R_HELD, tau_held);
+            z = z_node(c, i_z, share, R_HELD);
+        end else begin
+            c = limit(section(c, i_z, i_z_old, RZ, tau_leak),
+                      (low - W_OFFSET) / beta, (high - W_OFFSET) / beta);
+            z = z_node(c, i_z, share, RZ);
+        end
+    endtask
+
     task automatic fill(input integer which, input real u);
         integer n;
         for (n = 0; n < DEPTH; n++)
@@ -260,7 +277,7 @@ module copquad_model #(
     // ========================================================================
     always begin : run
         real vin, low, high, hp_in, i_z2, bp_in, i_z3, lp_in, notch_in;
-        real c_low, c_high, x1, x4, hp_lp_end, vin_bp_end;
+        real x1, x4, hp_lp_end, vin_bp_end;
 
         #(STEP);
         head = (head + 1) % DEPTH;
@@ -321,16 +338,8 @@ module copquad_model #(
             hp_old = hp;
 
             // A2 integrator, BP
-            c_low  = (low - W_OFFSET) / BETA_BP;
-            c_high = (high - W_OFFSET) / BETA_BP;
             i_z2 = K * (ALPHA * hp + X_OFFSET) / (RI + RX);
-            if (held) begin
-                c1 = section(c1, i_z2, i_z2_old, R_HELD, tau_held_1);
-                z2 = z_node(c1, i_z2, share_1, R_HELD);
-            end else begin
-                c1 = limit(section(c1, i_z2, i_z2_old, RZ, tau_leak_1), c_low, c_high);
-                z2 = z_node(c1, i_z2, share_1, RZ);
-            end
+            integrate(c1, z2, i_z2, i_z2_old, share_1, tau_leak_1, tau_held_1, BETA_BP, low, high);
             i_z2_old = i_z2;
             bp_in = BETA_BP * z2 + W_OFFSET + BP_FROM_1 * x1 + BP_FROM_8 * vin_bp_end;
             bp = limit(delayed(LINE_BP, bp_in, D_BP), low, high);
@@ -338,16 +347,8 @@ module copquad_model #(
             bp_old = bp;
 
             // A3 integrator, LP
-            c_low  = (low - W_OFFSET) / BETA_LP;
-            c_high = (high - W_OFFSET) / BETA_LP;
             i_z3 = K * (ALPHA * bp + X_OFFSET) / (RI + RX);
-            if (held) begin
-                c2 = section(c2, i_z3, i_z3_old, R_HELD, tau_held_2);
-                z3 = z_node(c2, i_z3, share_2, R_HELD);
-            end else begin
-                c2 = limit(section(c2, i_z3, i_z3_old, RZ, tau_leak_2), c_low, c_high);
-                z3 = z_node(c2, i_z3, share_2, RZ);
-            end
+            integrate(c2, z3, i_z3, i_z3_old, share_2, tau_leak_2, tau_held_2, BETA_LP, low, high);
             i_z3_old = i_z3;
             lp_in = BETA_LP * z3 + W_OFFSET + LP_FROM_1 * x1 + LP_FROM_5 * hp_lp_end;
             lp = limit(delayed(LINE_LP, lp_in, D_LP), low, high);

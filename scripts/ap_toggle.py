@@ -11,31 +11,36 @@ import numpy as np
 from wrdata import MeasureError, print_figures, read, run_folder
 
 TOLERANCE = 3e-3
-EDGES = 2
+EDGES = 8
 
 
 def edges(time, control):
-    """Times where the mode control crosses half its swing, rising then falling."""
+    """Times where the mode control crosses half its swing: EDGES of them,
+    rising first and then alternating."""
     level = 0.5 * (control.max() + control.min())
     if control.max() - control.min() < 0.5:
         raise MeasureError("the mode control never toggles")
     high = control > level
     changes = np.nonzero(high[1:] != high[:-1])[0]
-    if len(changes) != EDGES or not high[changes[0] + 1] or high[changes[1] + 1]:
-        raise MeasureError(f"expected one rising and then one falling mode edge, found {len(changes)} edges")
-    return [time[i + 1] for i in changes]
+    if len(changes) != EDGES:
+        raise MeasureError(f"expected {EDGES} mode edges, found {len(changes)}")
+    for number, index in enumerate(changes):
+        if bool(high[index + 1]) != (number % 2 == 0):
+            raise MeasureError("the mode edges do not alternate from a rising one")
+    return [time[index + 1] for index in changes]
 
 
 def settle_ns(time, value, target, start, stop):
-    """Time from start until value stays within TOLERANCE of target up to stop."""
-    window = (time >= start) & (time <= stop)
+    """Time from start until value stays within TOLERANCE of target up to
+    stop, the next edge's first sample, which belongs to that edge."""
+    window = (time >= start) & (time < stop)
     if np.count_nonzero(window) < 10:
         raise MeasureError("fewer than 10 samples between the edges")
     outside = np.nonzero(window & (np.abs(value - target) > TOLERANCE))[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last + 1 >= len(time) or time[last + 1] > stop:
+    if last + 1 >= len(time) or time[last + 1] >= stop:
         raise MeasureError(f"NOTCH does not settle within {TOLERANCE * 1e3:.0f} mV "
                            f"before {stop * 1e6:.3g} us")
     return (time[last + 1] - start) * 1e9
@@ -43,15 +48,18 @@ def settle_ns(time, value, target, start, stop):
 
 def measure(folder):
     time, (notch_t, notch_n, notch_a, lp_t, lp_n, control) = read(folder, "ap_toggle.dat", 6)
-    to_ap, to_notch = edges(time, control)
+    starts = edges(time, control)
+    stops = starts[1:] + [time[-1]]
 
-    into_ap = settle_ns(time, notch_t, notch_a, to_ap, to_notch)
-    into_notch = settle_ns(time, notch_t, notch_n, to_notch, time[-1])
+    into_ap = [settle_ns(time, notch_t, notch_a, start, stop)
+               for start, stop in zip(starts[0::2], stops[0::2])]
+    into_notch = [settle_ns(time, notch_t, notch_n, start, stop)
+                  for start, stop in zip(starts[1::2], stops[1::2])]
 
-    after = time >= to_ap
+    after = time >= starts[0]
     return {
-        "notch_settle_ns":  max(into_ap, into_notch),
-        "ap_settle_ns":     into_ap,
+        "notch_settle_ns":  max(into_ap + into_notch),
+        "ap_settle_ns":     max(into_ap),
         "lp_disturb_mv":    1e3 * np.abs(lp_t - lp_n)[after].max(),
     }
 

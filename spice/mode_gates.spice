@@ -12,10 +12,13 @@
 * resistor so that Ron stays under 2 % of it. The gate into the dummy matches
 * the gate into X4, so the resistor sees the same series Ron in both modes.
 * SEL high, from the mode shifter, selects the all-pass mode. The driver
-* ramps AP over about 50 ns and APB only after it, so that every changeover
-* makes its new path before it breaks the old one, through both NMOS on the
-* way into the all-pass mode and both PMOS on the way back. Faster or
-* simultaneous edges kicked LP by 3.4 to 10 mV through the resistors' ends.
+* ramps AP over about 50 ns and APB, from AP, about three times slower, so
+* that every changeover makes its new path before it breaks the old one:
+* through both NMOS on the way into the all-pass mode and both PMOS on the
+* way back, with AP's gate fully on before APB's gate lets go. Simultaneous
+* edges kicked LP by up to 10 mV, an APB as fast as AP by up to 10 mV with LP
+* near its peak (the resistor end floated toward LP at ss_cold), and a fast
+* AP by 4.5 mV of gate charge.
 
 .subckt mode_gates R4E R5E R7E R8E X4 VMID SEL VDD VSS
 
@@ -24,8 +27,8 @@ xmn1   SELB SEL  VSS  VSS  sg13_hv_nmos  w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68
 xmp1   SELB SEL  VDD  VDD  sg13_hv_pmos  w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmn2   AP   SELB VSS  VSS  sg13_hv_nmos  w=1u  l=6u    as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ about 50 ns edges, see above
 xmp2   AP   SELB VDD  VDD  sg13_hv_pmos  w=2u  l=6u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmn3   APB  AP   VSS  VSS  sg13_hv_nmos  w=1u  l=6u    as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmp3   APB  AP   VDD  VDD  sg13_hv_pmos  w=2u  l=6u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmn3   APB  AP   VSS  VSS  sg13_hv_nmos  w=1u  l=20u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ about 3x AP's ramp, so AP's gates are on before APB's let go
+xmp3   APB  AP   VDD  VDD  sg13_hv_pmos  w=2u  l=20u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * r4 (HP), 16 kohm
 xmn4x  R4E  APB  X4   VSS  sg13_hv_nmos  w=20u l=0.45u ng=4 as=4.5p  ad=4.5p  ps=27.6u  pd=27.6u   $ 5x the wake switch, 1.6 % of r4 at ss, 85 C and fast rppd
