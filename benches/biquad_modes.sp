@@ -13,7 +13,10 @@ RAPA vddl     ap_la  1k
 XDUTA vin vmid lp_a bp_a hp_a ap_a en_l hold_l ap_la trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 rdy_la vdd vddl 0 copquad
 CLPA lp_a     0      1p
 CRDA rdy_la   0      5f
-.option num_threads=1 reltol=1e-4
+* The operating point of the two copies failed at tt and -40 C, every node
+* NaN, with the configuration's 10 uV vntol, so this AC-only bench takes
+* 100 uV, as the loop bench does; the figures at 27 C did not move.
+.option num_threads=1 reltol=1e-4 vntol=1e-4
 
 VIN  vin_src  0  dc {vdd/2} ac 1
 VEN  en_src   0  {vddl}

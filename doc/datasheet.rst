@@ -612,12 +612,13 @@ BP, HP and VIN see the same loads in both modes. The modes are listed below.
      - -(r6/r7) VIN - (r6/r8) BP = -(s^2 - s wo/Q + wo^2)/D VIN, unity
        magnitude and a phase that turns by 360 degrees, 180 at fo
 
-AP_L may change while the filter runs. The changeover gates ramp over about
-50 ns and join each resistor to its new node before they leave the old one.
-In the CI run named in section 4.3, NOTCH settled within 3 mV of the new
-mode's output 174 ns after AP_L changed either way, with a 100 kHz,
-0.6 Vpp input, and LP stayed within 2.02 mV of a copy that did not change
-mode. LP fo and BP Q moved by 0.08 % and 0.32 % at most between the modes,
+AP_L may change while the filter runs. The gate driver ramps AP over about
+50 ns and APB about three times slower, so that each changeover joins its
+resistor to its new node before it leaves the old one. In the CI run named
+in section 4.3, with AP_L changed eight times at phases of a 100 kHz,
+0.6 Vpp input 45 degrees apart, NOTCH settled within 3 mV of the new mode's
+output @SETTLE@ ns after AP_L changed at worst, and LP stayed within
+@KICK@ mV of a copy that did not change mode. LP fo and BP Q moved by 0.08 % and 0.32 % at most between the modes,
 so a trim code searched in one mode holds in the other.
 
 The notch sits at 0.985 to 1.018 times fo and is 35.6 dB deep at worst over the

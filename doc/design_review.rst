@@ -562,8 +562,8 @@ has a note under doc/notes with its figures.
      - medium
      - The gate driver ramps AP over about 50 ns and APB after it, so each
        changeover makes its new path before it breaks the old one.
-     - rows ap_toggle_lp (2.02 mV) and ap_toggle_settle (174 ns);
-       the note on the mode-change kick.
+     - finding 42, which replaced the driver; the note on the
+       mode-change kick.
    * - 39
      - With the mode shifter and its gates the operating point failed at
        some corners at -40 C, and a mode set by alter after the first
@@ -596,3 +596,39 @@ has a note under doc/notes with its figures.
        follower_trim change raised the 1 kHz figure to 58 dB or more.
      - rows psrr_lp_1k and psrr_lp_1k_45, and psrr_lp_1m, pending at
        29.4 to 34.0 dB (CI run of commit 44235b5); the note on supply rejection.
+   * - 42
+     - The toggle bench changed the mode at one phase of its input, with LP
+       near VMID, and read 2.02 mV. At other phases the kick reached
+       10.2 mV at ss_cold: APB began to fall while AP's gates were not yet
+       on, and r5's end floated toward LP for about 5 ns.
+     - high
+     - APB's stage ramps about three times slower than AP, so that every
+       changeover is made before it breaks; the bench changes the mode at
+       eight phases of its input, four each way.
+     - rows ap_toggle_lp (@KICK@ mV) and ap_toggle_settle (@SETTLE@ ns),
+       @RUN@; the note on the mode-change kick.
+   * - 43
+     - The planted fault on the mode gates was not caught, because the
+       configuration reads each leaf from its netlist with wire loads under
+       build/, which the faulted copy did not remake; and CI took 36
+       minutes for copquad alone, against 20 for the whole.
+     - medium
+     - The fault's entry remakes the leaf's netlist. The wake bench's clock
+       reaches the sequencer's bridge without a standard-cell buffer, whose
+       edges held two thirds of the wake runs' time points.
+     - the faults check of @RUN@; the notes on the planted fault in a
+       leaf and on the sign-off time.
+   * - 44
+     - Devices outside the valid range of the kit's HV MOS models (L from
+       0.45 um for NMOS or 0.40 um for PMOS to 10 um, W a finger from 0.3
+       to 10 um): bias_gen's start-up pull-ups and vddl_detector's divider
+       at 16 to 20 um long, and single fingers of 15 to 20 um in bias_gen's
+       mirrors and cascodes and in follower_trim's replica sources and OTA
+       loads. A 20 um channel in the mode gates' driver made an operating
+       point fail.
+     - medium
+     - Open. The mode gates keep to the range. The other cells are split
+       into fingers and stacks within it when each is drawn, and their rows
+       are run again then.
+     - found by a scan of every leaf's device sizes against the range in
+       the model library's header; the note on the mode-change kick.

@@ -27,8 +27,8 @@ xmn1   SELB SEL  VSS  VSS  sg13_hv_nmos  w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68
 xmp1   SELB SEL  VDD  VDD  sg13_hv_pmos  w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmn2   AP   SELB VSS  VSS  sg13_hv_nmos  w=1u  l=6u    as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ about 50 ns edges, see above
 xmp2   AP   SELB VDD  VDD  sg13_hv_pmos  w=2u  l=6u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmn3   APB  AP   VSS  VSS  sg13_hv_nmos  w=1u  l=20u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ about 3x AP's ramp, so AP's gates are on before APB's let go
-xmp3   APB  AP   VDD  VDD  sg13_hv_pmos  w=2u  l=20u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmn3   APB  AP   VSS  VSS  sg13_hv_nmos  w=0.5u l=10u  as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ about 3x AP's ramp, so AP's gates are on before APB's let go; the model's longest L
+xmp3   APB  AP   VDD  VDD  sg13_hv_pmos  w=1u  l=10u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * r4 (HP), 16 kohm
 xmn4x  R4E  APB  X4   VSS  sg13_hv_nmos  w=20u l=0.45u ng=4 as=4.5p  ad=4.5p  ps=27.6u  pd=27.6u   $ 5x the wake switch, 1.6 % of r4 at ss, 85 C and fast rppd

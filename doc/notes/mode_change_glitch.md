@@ -28,4 +28,4 @@ Three attempts at ss_cold with the first edge at 7.25 us, where the kick was lar
 | AP driven fast (2 ns edges, short channels), APB as before | 4.2 to 4.5 mV at every phase: the gates' charge on AP's edge |
 | AP as before, APB's stage with 20 um channels, about three times slower | 0.6 to 1.2 mV at three phases |
 
-mode_gates keeps the third. AP's gates are fully on before APB's start to let go, in both directions. The bench now changes the mode eight times, 1.25 us apart from 5 us, so that the edges fall at eight phases of the input 45 degrees apart, four each way. With it `signoff sim` of ap_toggle at every corner read an LP kick of 1.41 (ss_cold) to 1.94 mV (ff_hot), and NOTCH settled within 3 mV in 302 (ff_wcs) to 424 ns (ss_bcs), slower than before because the old path now lets go later.
+mode_gates keeps the third, with 10 um channels at half the width instead of 20 um ones. 20 um lies outside the kit's valid range for the HV MOS models (0.45 or 0.40 to 10 um), and with it the operating point of biquad_modes failed at ss_bcs and -40 C in the CI run of commit ccfeda7 ("Transient op failed, timestep too small", every node NaN); with 10 um it converged there. AP's gates are fully on before APB's start to let go, in both directions. The bench now changes the mode eight times, 1.25 us apart from 5 us, so that the edges fall at eight phases of the input 45 degrees apart, four each way. With it `signoff sim` of ap_toggle at every corner read an LP kick of 1.41 (ss_cold) to 1.94 mV (ff_hot), and NOTCH settled within 3 mV in 302 (ff_wcs) to 424 ns (ss_bcs), slower than before because the old path now lets go later.
