@@ -16,7 +16,7 @@ about 0.96 MHz with a Q of 0.82, and BP, HP and notch outputs are brought out
 from the same circuit. Every signal is referred to the mid-rail input VMID.
 The filter runs from one 3.0 to 3.6 V supply over -40 to 85 C, draws
 2.6 mW at 3.3 V and 0.12 uA when powered down, and settles within 3 us of
-enable (CI run of commit 44235b5, section 4). A 5-bit trim of both
+enable (CI run of commit 53e8a37, section 4). A 5-bit trim of both
 integrating capacitors sets fo to 1.000 MHz within 0.6 % at 27 C and within
 0.971 to 1.040 MHz from -40 to 85 C at every corner (section 7). The NOTCH
 output carries a notch at fo or, with AP_L high, an all-pass response
@@ -394,7 +394,7 @@ named in this datasheet records them. The THD figure holds at 0.6 Vpp.
 5. Typical curves
 =================
 
-The curves below come from the CI run of commit 44235b5 and are drawn by
+The curves below come from the CI run of commit 53e8a37 and are drawn by
 scripts/datasheet_plots.py (``make datasheet_plots``). The response, wake-up
 and supply-rejection plots show the typical corner beside the worst one for
 their figure. The THD plot shows the worst corner alone, and the noise plot
@@ -440,7 +440,7 @@ VMID comes from the bench and does not follow VDD.
 ==========================
 
 The filter has the power modes listed below. Their figures, and those of
-the wake-up below, come from the CI run of commit 44235b5 unless another run
+the wake-up below, come from the CI run of commit 53e8a37 unless another run
 is named.
 
 .. list-table::
@@ -617,8 +617,8 @@ AP_L may change while the filter runs. The gate driver ramps AP over about
 resistor to its new node before it leaves the old one. In the CI run named
 in section 4.3, with AP_L changed eight times at phases of a 100 kHz,
 0.6 Vpp input 45 degrees apart, NOTCH settled within 3 mV of the new mode's
-output @SETTLE@ ns after AP_L changed at worst, and LP stayed within
-@KICK@ mV of a copy that did not change mode. LP fo and BP Q moved by 0.08 % and 0.32 % at most between the modes,
+output 360 ns after AP_L changed at worst, and LP stayed within
+2.03 mV of a copy that did not change mode. LP fo and BP Q moved by 0.08 % and 0.32 % at most between the modes,
 so a trim code searched in one mode holds in the other.
 
 The notch sits at 0.985 to 1.018 times fo and is 35.6 dB deep at worst over the
@@ -690,7 +690,7 @@ Seven wake-ups and measurements suffice. fo falls by 1.3 to 2.3 % a code
 
 The trim_search bench runs the search above on the transistors at every
 corner of section 4.2, then holds the searched code at -40 and 85 C and runs
-.noise at 85 C. Its results in the CI run of commit 44235b5 are listed
+.noise at 85 C. Its results in the CI run of commit 53e8a37 are listed
 below, with the untrimmed fo at the default code 17 and 27 C from biquad_ac
 in the same run.
 
@@ -809,11 +809,11 @@ overrides. An instance in a chip simulation looks as follows.
 
 The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
 as bias_rdy. The command bench ``model`` compares the model with the
-transistors at every corner. In the CI run of commit 44235b5 its fo agreed
+transistors at every corner. In the CI run of commit 53e8a37 its fo agreed
 within 0.083 % at the default code 17 and within @MC0@ % at codes 0 and 31,
 Q within 0.16 %, the LP DC gain within 0.0009 dB, the settling from the hold
 release within 0.39 %, RDY_L within 1.0 ns and the all-pass magnitude at fo
-within 0.044 dB of the transistors' (model description). The model has no weak
+within 0.043 dB of the transistors' (model description). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (model records).
@@ -825,9 +825,9 @@ CI runs ``make test`` on every landing. It builds everything from source,
 runs the tests of the measurement scripts, the isolated-NMOS match and
 ``make rules``, and then runs ``signoff run`` whole on signoff/cfoa.toml (kind
 analog) and signoff/copquad.toml (kind models), which are the sign-off. In
-the CI run of commit 44235b5 signoff/cfoa.toml ended SIGNOFF PASS and
-signoff/copquad.toml SIGNOFF FAIL, because the planted fault mode_gate_phase was not caught and four rows on the pending list are not met, because four rows on the pending list are
-not met. The checks that the sign-off made in that run are listed below.
+the CI run of commit 53e8a37 signoff/cfoa.toml ended SIGNOFF PASS and
+signoff/copquad.toml SIGNOFF OPEN: every check passed, the planted faults
+were caught, and the rows that failed are on the pending list. The checks that the sign-off made in that run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -966,7 +966,7 @@ the same run.
    * - model_ap_fo
      - the model's AP magnitude at fo against the transistors'
      - 0.2 dB
-     - 0.044 dB
+     - 0.043 dB
    * - logic_bench, logic_reset, logic_reset_state
      - the sequencer's self-checking bench, and its reset test on the outputs
        and on every flop with every input driven
@@ -1013,11 +1013,11 @@ The checks below stand outside the sign-off, each with the run that made it.
      - Result
    * - LU.b tap distance per isolated well, NBulay ring ties to VDD and
        wide-metal spacing on the drawn CFOA
-     - ``make rules`` in the CI run of commit 44235b5
+     - ``make rules`` in the CI run of commit 53e8a37
      - no violation: 6 isolated p-wells and the substrate, 6 NBulay tied to
        VDD, Metal1 to Metal5 and TopMetal2
    * - Isolated-NMOS match
-     - ``make isonmos`` in the CI run of commit 44235b5
+     - ``make isonmos`` in the CI run of commit 53e8a37
      - circuits match uniquely
    * - Block benches at the crossings
      - ``make crossings`` at commit 132eb04

@@ -438,7 +438,7 @@ notch summer and the all-pass mode, which came after the trim.
        resistance.
      - rows ap_lp_fo and ap_bp_q at every corner and -40, 27 and 85 C:
        LP fo within 0.08 % and BP Q within 0.32 % of the notch mode
-       (CI run of commit 44235b5).
+       (CI run of commit 53e8a37).
    * - 30
      - With a 7.7 pF fixed part the slow end kept only 0.35 LSB once the off
        segments' bottom plates and switch junctions (about 66 fF at code 0)
@@ -543,7 +543,7 @@ has a note under doc/notes with its figures.
      - rppd in series with C1 and C2 (XRZ1, XRZ2) and cap_cmim across r4
        (XC4) lead the paths back. The leads are passive ratios, so the
        delay's share still moves with fo over the corners.
-     - row notch_depth_balanced, 35.6 dB at worst (CI run of commit 44235b5); the note on
+     - row notch_depth_balanced, 35.6 dB at worst (CI run of commit 53e8a37); the note on
        the notch summer's balance.
    * - 37
      - In the all-pass mode the BP term's phase error grows with fo, which
@@ -553,7 +553,7 @@ has a note under doc/notes with its figures.
      - medium
      - Open. Three recorded attempts on r8 and XC8 reached 0.54 dB at best
        against 0.5 dB.
-     - row ap_flatness, pending at 0.58 dB (CI run of commit 44235b5); the note on the
+     - row ap_flatness, pending at 0.58 dB (CI run of commit 53e8a37); the note on the
        all-pass magnitude.
    * - 38
      - Changeover gates switched by fast, simultaneous edges kicked LP by
@@ -572,7 +572,7 @@ has a note under doc/notes with its figures.
      - rshunt of 100 Gohm and abstol and vntol of 100 pA and 10 uV in the
        biquad's configuration; biquad_ac runs the all-pass mode in a second
        copy, and ap_toggle ramps VDD from zero.
-     - every biquad_ac and ap_toggle run of CI run of commit 44235b5; the note on the
+     - every biquad_ac and ap_toggle run of CI run of commit 53e8a37; the note on the
        operating point with the mode shifter.
    * - 40
      - The LP offset had a systematic part of 9.8 to 13.9 mV at every
@@ -585,7 +585,7 @@ has a note under doc/notes with its figures.
        density. A1's Z-W offset remains and needs a change of the drawn
        CFOA.
      - rows lp_offset_mean and lp_offset_max, and lp_offset_systematic,
-       pending at 3.29 mV (CI run of commit 44235b5); the note on the systematic LP offset.
+       pending at 3.29 mV (CI run of commit 53e8a37); the note on the systematic LP offset.
    * - 41
      - The rejection of VDD at LP at 1 MHz is 29 to 34 dB against 35 dB, and
        about 20 dB at 25 MHz. The largest paths are the P mirror of the LP
@@ -595,7 +595,7 @@ has a note under doc/notes with its figures.
      - Open. Nine recorded attempts outside the CFOA were not enough; the
        follower_trim change raised the 1 kHz figure to 58 dB or more.
      - rows psrr_lp_1k and psrr_lp_1k_45, and psrr_lp_1m, pending at
-       29.4 to 34.0 dB (CI run of commit 44235b5); the note on supply rejection.
+       29.4 to 34.0 dB (CI run of commit 53e8a37); the note on supply rejection.
    * - 42
      - The toggle bench changed the mode at one phase of its input, with LP
        near VMID, and read 2.02 mV. At other phases the kick reached
@@ -605,8 +605,8 @@ has a note under doc/notes with its figures.
      - APB's stage ramps about three times slower than AP, so that every
        changeover is made before it breaks; the bench changes the mode at
        eight phases of its input, four each way.
-     - rows ap_toggle_lp (@KICK@ mV) and ap_toggle_settle (@SETTLE@ ns),
-       @RUN@; the note on the mode-change kick.
+     - rows ap_toggle_lp (2.03 mV) and ap_toggle_settle (360 ns),
+       CI run of commit 53e8a37; the note on the mode-change kick.
    * - 43
      - The planted fault on the mode gates was not caught, because the
        configuration reads each leaf from its netlist with wire loads under
@@ -616,7 +616,7 @@ has a note under doc/notes with its figures.
      - The fault's entry remakes the leaf's netlist. The wake bench's clock
        reaches the sequencer's bridge without a standard-cell buffer, whose
        edges held two thirds of the wake runs' time points.
-     - the faults check of @RUN@; the notes on the planted fault in a
+     - the faults check of CI run of commit 53e8a37; the notes on the planted fault in a
        leaf and on the sign-off time.
    * - 44
      - Devices outside the valid range of the kit's HV MOS models (L from

@@ -387,7 +387,7 @@ def main():
         }
         has_own = os.path.isdir(os.path.join(arguments.run, "psrr"))
         psrr_label = run_label if has_own or not arguments.psrr_label else arguments.psrr_label
-        results["PSRR at 1 kHz and 1 MHz (dB)"] = plot_psrr(
+        results["PSRR at 1 kHz, 1 MHz and 25 MHz (dB)"] = plot_psrr(
             arguments.run, arguments.psrr, corners, target("psrr"), psrr_label)
     except (MeasureError, TableError) as error:
         sys.exit(f"datasheet_plots: {error}")

@@ -35,7 +35,7 @@ The Copquad datasheet gives the pins, the operating conditions and corners, the 
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 44235b5 (2026-12-24), whose `make test` ran `signoff run signoff/cfoa.toml` to SIGNOFF PASS and `signoff run signoff/copquad.toml` to SIGNOFF FAIL: the planted fault mode_gate_phase was not caught (no item of notch_depth_balanced went from pass to fail), and four rows on the pending list are not met. Only SIGNOFF PASS is signed off, so copquad at this commit is not signed off. The run took 36 minutes. In the biquad the CFOA is the drawn one in all four positions, in Magic's extraction with capacitance only, its parallel fingers merged and the junctions of its wells added. The other cells are schematic netlists with estimated wire loads. Every row runs at the default trim code 17 unless it searches or names a code. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
+The figures below come from `.ci/run` on a clean clone of commit 53e8a37 (2026-12-25), whose `make test` ran `signoff run signoff/cfoa.toml` to SIGNOFF PASS and `signoff run signoff/copquad.toml` to SIGNOFF OPEN: every check passed, the six planted faults were caught, and what failed is on the pending list, where four rows are not met. Only SIGNOFF PASS is signed off, so copquad at this commit is not signed off. The whole of `.ci/run` took 15 minutes 31 s on 8 cores. In the biquad the CFOA is the drawn one in all four positions, in Magic's extraction with capacitance only, its parallel fingers merged and the junctions of its wells added. The other cells are schematic netlists with estimated wire loads. Every row runs at the default trim code 17 unless it searches or names a code. The worst value over the row's corners (tt, ss_cold, ff_hot and the project's ss_bcs and ff_wcs), temperatures or samples is given.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -75,9 +75,9 @@ The notch and all-pass rows of the same run are listed below, each at every corn
 | ap_phase, AP phase change DC to fo | 170 to 190 deg | 181.9 to 182.7 deg | ff_hot 85 C, ff_wcs -40 C |
 | ap_lp_fo, ap_bp_q, fo and Q against the notch mode | +-0.5 %, +-1 % | 0.08 %, -0.32 % | ss_bcs 85 C |
 | mode_gate_ron, gate Ron over its resistor | 2 % | 1.77 % | ss_bcs |
-| ap_toggle_settle, NOTCH after AP_L changes | 1000 ns | @SETTLE@ ns | @SETTLEAT@ |
-| ap_toggle_lp, LP disturbance | 3 mV | @KICK@ mV | @KICKAT@ |
-| model_ap_fo, model AP at fo against the transistors | 0.2 dB | 0.044 dB | ff_wcs |
+| ap_toggle_settle, NOTCH after AP_L changes, eight edges | 1000 ns | 360 ns | ss_bcs |
+| ap_toggle_lp, LP disturbance, eight edges | 3 mV | 2.03 mV | ff_hot |
+| model_ap_fo, model AP at fo against the transistors | 0.2 dB | 0.043 dB | ff_wcs |
 
 The project's other rows were met in the same run, apart from the pending ones below. Among them are power at every corner (3.75 mW at ff_hot, 3.6 V and 85 C), the model against the transistors (fo within 0.27 % at codes 0, 17 and 31, Q within 0.16 %, LP DC gain within 0.001 dB, settling from the hold release within 0.4 % and RDY_L within 1 ns), the LP offset from the offset bench's 30 samples (26.1 mV at most, limit 50 mV), the rejection of VDD at LP at 1 kHz (58.1 dB at ss_cold, limit 45 dB), the CFOA's alpha (0.988 or more), k (1.667 to 1.669) and beta (0.914 or more), the biquad loop's gain margin (18.0 dB), both follower_trim loops (78.2 degrees and 25.2 dB at worst), RDY after every bias line (65 ns or more, at ff_hot and 3.0 V), the supply 10 us after VDDL is lost while enabled (0.098 uA, held), wake settling at hold counts 1 and 15 (2.91 us) and with VDD ramping 2 us after en (2.75 us), and the sequencer's register-to-register slack (38.14 ns setup, 0.127 ns hold), rst_n recovery and removal (30.65 and 0.305 ns), KLayout DRC markers on the routed block (0) and unknown flops after reset (0).
 

@@ -9,3 +9,5 @@ The patch changes spice/mode_gates.spice, but the configuration reads each leaf 
 ## Fix
 
 The fault's entry in signoff/copquad.toml has `build = "make -B build/spice/mode_gates.spice"`, which remakes that netlist from the patched source in the copy. Any later fault on a leaf takes the same key.
+
+In the CI run of commit 53e8a37 the fault was caught: the notch stood 8.8 to 17.1 dB above the passband instead of 35.6 dB or more below it, at all 15 corners and temperatures.
