@@ -810,10 +810,10 @@ overrides. An instance in a chip simulation looks as follows.
 The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
 as bias_rdy. The command bench ``model`` compares the model with the
 transistors at every corner. In the CI run of commit 53e8a37 its fo agreed
-within 0.083 % at the default code 17 and within @MC0@ % at codes 0 and 31,
-Q within 0.16 %, the LP DC gain within 0.0009 dB, the settling from the hold
-release within 0.39 %, RDY_L within 1.0 ns and the all-pass magnitude at fo
-within 0.043 dB of the transistors' (model description). The model has no weak
+within 0.083 % at the default code 17, Q within 0.16 %, the LP DC gain
+within 0.0009 dB, the settling from the hold release within 0.39 %, RDY_L
+within 1.0 ns and the all-pass magnitude at fo within 0.043 dB of the
+transistors' (model description). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (model records).
@@ -942,10 +942,10 @@ the same run.
      - Ron C of the MSB switch
      - 1 ns
      - 0.82 ns at ss_bcs
-   * - model_fo, model_fo_tight, model_fo_code0, model_fo_code31
-     - the model's fo against the transistors' at codes 17, 0 and 31
-     - 3 %, 1 %, 1 %, 1 %
-     - 0.083 %, 0.083 %, @MC0@ %, @MC31@ %
+   * - model_fo, model_fo_tight
+     - the model's fo against the transistors' at code 17
+     - 3 %, 1 %
+     - 0.083 %, 0.083 %
    * - model_q, model_lp_dc, model_wake, model_rdy
      - the model's Q, LP DC gain, settling from the hold release and RDY_L
        time against the transistors'
