@@ -57,6 +57,7 @@ CHARACTERISTICS = {
     "vddl_loss_current":  "Supply current 10 us after VDDL is lost while running",
     "wake_settle":        "Wake time, enable to LP within 1 %",
     "wake_hold_counts":   "Wake time at hold counts 1 and 15",
+    "wake_slow_hot":      "Wake time at ss_cold and 85 C after 40 us powered down",
     "wake_vdd_after_en":  "Wake time with en high before VDD, from VDD",
     "trim_fo":            "LP fo at the searched trim code, 27 C",
     "trim_fo_low":        "Lowest LP fo at the searched code, -40 to 85 C",

@@ -67,13 +67,15 @@ XRQ    REPDEGEN VSS  VSS         rppd         w=1u    l=158u b=0                
 * Cascode bias
 * ============================================================================
 * Self-cascode generators: the top device copies the CFOA cascode at the same
-* current density, the long bottom device sets its source near 0.3 V.
+* current density, the long bottom device sets its source near 0.3 V. VBPC
+* starts from its clamp at VDD, so its generator runs at three units to
+* settle before the trimmed lines and let the ready timer stay short.
 XMCN1  VBNC   VBP    VDD    VDD  sg13_hv_pmos w=40u   l=2u   as=13.6p   ad=13.6p   ps=80.68u pd=80.68u ; 20 uA, two units, slews the cascode gates without a boost
 XMCN2  VBNC   VBNC   CASN   VSS  sg13_hv_nmos w=20u   l=2u   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u ; two unit cascode copies
 XMCN3  CASN   VBNC   VSS    VSS  sg13_hv_nmos w=8u    l=6u   as=2.72p   ad=2.72p   ps=16.68u pd=16.68u ; triode, sets the cascode source near 0.33 V at tt
-XMCP1  VBPC   VBN    VSS    VSS  sg13_hv_nmos w=20u   l=2u   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u ; 20 uA, two units, slews 2.1 pF of cascode gates without a boost
-XMCP2  VBPC   VBPC   CASP   VDD  sg13_hv_pmos w=40u   l=2u   as=13.6p   ad=13.6p   ps=80.68u pd=80.68u ; two unit cascode copies
-XMCP3  CASP   VBPC   VDD    VDD  sg13_hv_pmos w=8u    l=2.5u as=2.72p   ad=2.72p   ps=16.68u pd=16.68u ; triode, sets the cascode source near 0.32 V below VDD at tt
+XMCP1  VBPC   VBN    VSS    VSS  sg13_hv_nmos w=30u   l=2u   ng=3 as=7.2p  ad=7.2p   ps=41.44u pd=41.44u ; 30 uA, three unit fingers, slews 2.1 pF of cascode gates ahead of the trimmed lines
+XMCP2  VBPC   VBPC   CASP   VDD  sg13_hv_pmos w=60u   l=2u   ng=6 as=14.4p ad=11.4p  ps=82.88u pd=62.28u ; three unit cascode copies
+XMCP3  CASP   VBPC   VDD    VDD  sg13_hv_pmos w=12u   l=2.5u ng=2 as=4.08p  ad=2.28p   ps=25.36u pd=12.76u ; triode, sets the cascode source near 0.32 V below VDD at tt
 
 * ============================================================================
 * Power-down clamps
@@ -89,14 +91,15 @@ XMKPC  VBPC   ENBUF  VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p
 * The timer charges from a copy of the bias current, so it slows down with
 * the bias it waits for. It restarts while KICK is high or EN is low. RDY
 * stands for every line that the CFOAs use, so the timer also outlasts the
-* trimmed VBN and VBP of follower_trim and the cascode lines under their
-* full load, which settle last (VBPC at ff, 3.0 V and 85 C).
+* trimmed VBN and VBP of follower_trim, which settle last after an enable,
+* and the cascode lines under their full load, last after a supply ramp
+* (VBPC at 3.0 V and 85 C with bcs passives).
 XMRC1  TIMER  VBP    VDD    VDD  sg13_hv_pmos w=0.5u  l=2u   as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; 0.25 uA, always on
 XMRC2  TIMERSW VBP   VDD    VDD  sg13_hv_pmos w=5u    l=2u   as=1.7p    ad=1.7p    ps=10.68u pd=10.68u ; 2.5 uA, quarter unit
 XMRC3  TIMER  UNDER  TIMERSW VDD sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
 XMRK   TIMER  KICK   VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; reset while kicking
 XMRE   TIMER  ENB    VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; reset while EN is low
-XCR    TIMER  VSS            cap_cmim     w=26.5u l=26.5u                                           ; 1.05 pF, RDY 50 ns or more after the last bias line
+XCR    TIMER  VSS            cap_cmim     w=24.6u l=24.6u                                           ; 0.91 pF, RDY 85 ns or more after the last bias line
 XMRI1  RDYB   TIMER  VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
 XMRI2  RDYB   TIMER  VSS    VSS  sg13_hv_nmos w=0.5u  l=0.5u as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; logic
 XMRO1  RDY    RDYB   VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; drives 20 fF in about 1 ns

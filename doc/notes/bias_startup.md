@@ -47,3 +47,5 @@ The table below gives the startup testbench with the 1.05 pF timer (bias within 
 | ss_bcs | 3.6 V, -40 C | 0.39 us | 174 ns |
 | ff_wcs | 3.6 V, -40 C | 0.46 us | 421 ns |
 | ff_wcs | 3.0 V, 85 C | 0.61 us | 294 ns |
+
+The timer was later cut to 0.91 pF, with VBPC's generator at three units, so that the wake-up meets 3 us at the slow corner and 85 C (note on the wake-up at the slow corner and 85 C).
