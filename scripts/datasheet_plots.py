@@ -63,6 +63,30 @@ class Corners:
         corner, temperature = self.condition(name)
         return f"{corner}, {self.corners[corner]['vdd']:.1f} V, {temperature:g} C"
 
+    def woken_late(self, name):
+        """(corner, temperature, en time in us) of a wake folder woken after a
+        long power-down (CORNER_en_time_Xu or CORNER_en_time_Xu_temp_T), else
+        None. Raises on an en time that is not in microseconds."""
+        for corner, setting in self.corners.items():
+            prefix = corner + "_en_time_"
+            if not name.startswith(prefix):
+                continue
+            en_time, _, temperature = name[len(prefix):].partition("_temp_")
+            try:
+                if not en_time.endswith("u"):
+                    raise ValueError
+                return corner, float(temperature or setting["temp"]), float(en_time[:-1])
+            except ValueError:
+                raise MeasureError(f"wake folder {name} has no en time in us") from None
+        return None
+
+    def wake_label(self, name):
+        late = self.woken_late(name)
+        if late is None:
+            return self.label(name)
+        corner, temperature, en_time = late
+        return f"{corner}, {self.corners[corner]['vdd']:.1f} V, {temperature:g} C, en at {en_time:.3g} us"
+
 
 def plain_runs(bench_folder, corners, data_name):
     """{folder name: path} of the plain corner runs of one bench."""
@@ -77,6 +101,18 @@ def plain_runs(bench_folder, corners, data_name):
             runs[name] = path
     if not runs:
         raise MeasureError(f"{bench_folder} holds no corner run")
+    return runs
+
+
+def wake_runs(bench_folder, corners):
+    """Plain runs of the wake bench and those woken after a long power-down."""
+    runs = plain_runs(bench_folder, corners, "wake.dat")
+    for name in sorted(os.listdir(bench_folder)):
+        path = os.path.join(bench_folder, name)
+        if os.path.isdir(path) and corners.woken_late(name):
+            if not os.path.isfile(os.path.join(path, "wake.dat")):
+                raise MeasureError(f"{path} holds no wake.dat")
+            runs[name] = path
     return runs
 
 
@@ -143,7 +179,7 @@ def plot_response(run, corners, target, source):
 
 
 def plot_wake(run, corners, target, source):
-    runs = plain_runs(os.path.join(run, "wake"), corners, "wake.dat")
+    runs = wake_runs(os.path.join(run, "wake"), corners)
     times = {name: settle.measure(path, SETTLE_TOLERANCE, None)["settle_us"]
              for name, path in runs.items()}
     slowest = max(times, key=times.get)
@@ -157,7 +193,7 @@ def plot_wake(run, corners, target, source):
         edge = np.nonzero((start[:-1] < level) & (start[1:] >= level))[0][0]
         time = (time - time[edge]) * 1e6
         final = lp[time >= time[-1] - 0.02 * (time[-1] - time[0])].mean()
-        label = f"{corners.label(name)}, settled {times[name]:.2f} us"
+        label = f"{corners.wake_label(name)}, settled {times[name]:.2f} us"
         full.plot(time, lp * 1e3, colour, label=label)
         shown.append(lp[(time >= WAKE_SHOWN[0]) & (time <= WAKE_SHOWN[1])] * 1e3)
         zoom.plot(time, (lp - final) * 1e3, colour)
@@ -177,10 +213,10 @@ def plot_wake(run, corners, target, source):
         axis.tick_params(labelsize=8)
     full.legend(loc="upper right", fontsize=7)
     full.set_title(f"Wake-up from enable with VIN 0.3 V above VMID, band of 1 %\n"
-                   f"{corners.label(chosen[0])} and {corners.label(slowest)} (slowest)",
+                   f"{corners.wake_label(chosen[0])} and {corners.wake_label(slowest)} (slowest)",
                    fontsize=9)
     save(figure, target, source, [runs[name] for name in chosen])
-    return {corners.label(name): times[name] for name in chosen}
+    return {corners.wake_label(name): times[name] for name in chosen}
 
 
 def plot_thd(run, corners, target, source):

@@ -43,6 +43,15 @@ def write_wake(folder, tau):
     write_wrdata(folder / "wake.dat", time, lp, start)
 
 
+def write_late_wake(folder, tau, en_time=40.5e-6):
+    """As write_wake, with the start edge at en_time after a long power-down."""
+    folder.mkdir(parents=True)
+    time = np.linspace(0, en_time + 6e-6, 20001)
+    start = np.where(time >= en_time, 1.0, 0.0)
+    lp = np.where(time >= en_time, -0.3 * (1 - np.exp(-(time - en_time) / tau)), 0.0)
+    write_wrdata(folder / "wake.dat", time, lp, start)
+
+
 def write_psrr(folder, rejection_db):
     folder.mkdir(parents=True)
     frequency = np.logspace(3, 8, 201)
@@ -77,6 +86,42 @@ def test_wake_slowest(tmp_path, taus):
     slowest = "ss_cold" if taus[0] > taus[1] else "ff_hot"
     assert list(settle) == [CORNERS.label("tt"), CORNERS.label(slowest)]
     assert settle[CORNERS.label(slowest)] == pytest.approx(0.5 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("taus", [(0.3e-6, 0.5e-6), (0.5e-6, 0.3e-6)])
+def test_wake_slowest_after_long_power_down(tmp_path, taus):
+    write_wake(tmp_path / "wake" / "tt", 0.2e-6)
+    write_wake(tmp_path / "wake" / "ss_cold", taus[0])
+    write_late_wake(tmp_path / "wake" / "ss_cold_en_time_40.5u_temp_85", taus[1])
+    write_wake(tmp_path / "wake" / "ss_cold_hold_cycles_15", 0.9e-6)
+    settle = datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
+
+    late = "ss_cold, 3.0 V, 85 C, en at 40.5 us"
+    slowest = CORNERS.label("ss_cold") if taus[0] > taus[1] else late
+    assert list(settle) == [CORNERS.label("tt"), slowest]
+    assert settle[slowest] == pytest.approx(0.5 * np.log(100), rel=0.01)
+
+
+def test_wake_late_folder_at_own_temperature(tmp_path):
+    write_wake(tmp_path / "wake" / "tt", 0.2e-6)
+    write_late_wake(tmp_path / "wake" / "ff_hot_en_time_20u", 0.4e-6, en_time=20e-6)
+    settle = datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
+
+    assert list(settle)[1] == "ff_hot, 3.6 V, 85 C, en at 20 us"
+
+
+def test_wake_garbled_en_time(tmp_path):
+    write_wake(tmp_path / "wake" / "tt", 0.2e-6)
+    write_late_wake(tmp_path / "wake" / "ss_cold_en_time_40.5x_temp_85", 0.4e-6)
+    with pytest.raises(MeasureError, match="no en time in us"):
+        datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
+
+
+def test_wake_late_folder_without_data(tmp_path):
+    write_wake(tmp_path / "wake" / "tt", 0.2e-6)
+    (tmp_path / "wake" / "ss_cold_en_time_40.5u_temp_85").mkdir()
+    with pytest.raises(MeasureError, match="holds no wake.dat"):
+        datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
 
 
 @pytest.mark.parametrize("levels", [(38.0, 45.0), (45.0, 38.0)])
