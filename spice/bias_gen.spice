@@ -73,7 +73,9 @@ XRQ    REPDEGEN VSS  VSS         rppd         w=1u    l=158u b=0                
 XMCN1  VBNC   VBP    VDD    VDD  sg13_hv_pmos w=40u   l=2u   as=13.6p   ad=13.6p   ps=80.68u pd=80.68u ; 20 uA, two units, slews the cascode gates without a boost
 XMCN2  VBNC   VBNC   CASN   VSS  sg13_hv_nmos w=20u   l=2u   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u ; two unit cascode copies
 XMCN3  CASN   VBNC   VSS    VSS  sg13_hv_nmos w=8u    l=6u   as=2.72p   ad=2.72p   ps=16.68u pd=16.68u ; triode, sets the cascode source near 0.33 V at tt
-XMCP1  VBPC   VBN    VSS    VSS  sg13_hv_nmos w=30u   l=2u   ng=3 as=7.2p  ad=7.2p   ps=41.44u pd=41.44u ; 30 uA, three unit fingers, slews 2.1 pF of cascode gates ahead of the trimmed lines
+XMCP1A VBPC   VBN    VSS    VSS  sg13_hv_nmos w=10u   l=2u   as=3.4p    ad=3.4p    ps=20.68u pd=20.68u ; unit 1 of 3, 30 uA slews 2.1 pF of cascode gates ahead of the trimmed lines
+XMCP1B VBPC   VBN    VSS    VSS  sg13_hv_nmos w=10u   l=2u   as=3.4p    ad=3.4p    ps=20.68u pd=20.68u ; unit 2 of 3
+XMCP1C VBPC   VBN    VSS    VSS  sg13_hv_nmos w=10u   l=2u   as=3.4p    ad=3.4p    ps=20.68u pd=20.68u ; unit 3 of 3
 XMCP2  VBPC   VBPC   CASP   VDD  sg13_hv_pmos w=60u   l=2u   ng=6 as=14.4p ad=11.4p  ps=82.88u pd=62.28u ; three unit cascode copies
 XMCP3  CASP   VBPC   VDD    VDD  sg13_hv_pmos w=12u   l=2.5u ng=2 as=4.08p  ad=2.28p   ps=25.36u pd=12.76u ; triode, sets the cascode source near 0.32 V below VDD at tt
 
