@@ -15,8 +15,9 @@ ADC of a duty-cycled sensor readout. The LP output is a unity-gain low-pass at
 about 0.96 MHz with a Q of 0.82, and BP, HP and notch outputs are brought out
 from the same circuit. Every signal is referred to the mid-rail input VMID.
 The filter runs from one 3.0 to 3.6 V supply over -40 to 85 C, draws
-2.6 mW at 3.3 V and 0.12 uA when powered down, and settles within 3 us of
-enable (CI run of commit 53e8a37, section 4). A 5-bit trim of both
+2.6 mW at 3.3 V and 0.12 uA when powered down, and with the default hold
+count settles within 3 us of enable at every corner (CI run of commit
+a5b7346, sections 4 and 6). A 5-bit trim of both
 integrating capacitors sets fo to 1.000 MHz within 0.6 % at 27 C and within
 0.971 to 1.040 MHz from -40 to 85 C at every corner (section 7). The NOTCH
 output carries a notch at fo or, with AP_L high, an all-pass response
@@ -112,14 +113,14 @@ passives are not counted, so the drawn block will be larger.
      - cap_cmim, two 57.7 um squares
      - 6,660
    * - bias_gen ready timer
-     - cap_cmim, one 26.5 um square
-     - 700
+     - cap_cmim, one 24.6 um square
+     - 610
    * - Resistors
      - rppd bodies, r1 to r6, rq, R1, R2 and two in bias_gen
      - 2,740
    * - Transistors of the other cells
-     - 3,210 um² of gate area times 4.9
-     - 15,730
+     - 3,280 um² of gate area times 4.9
+     - 16,070
    * - Total
      - before routing and spacing
      - about 78,000 (0.078 mm²)
@@ -326,7 +327,7 @@ listed in section 9.
 
 In the same run LP fo at the default code 17 stays 2.1 % inside its window
 at ss_cold and 85 C (0.766 MHz) and 2.0 % at ff_hot and -40 C (1.225 MHz).
-The run's own mismatch samples give a fo sigma of 1.1 % over the 10
+The run's own mismatch samples give a fo sigma of 1.2 % over the 10
 samples of biquad_ac at tt. The CI run of commit 9b7b70c, before the notch
 summer was balanced, gave 1.2 % from its own draw. With about 1.2 % the slow,
 hot end sits under 2 sigma inside its limit, so a few untrimmed parts in a
@@ -335,8 +336,8 @@ section 7 removes this spread, because the code is searched on each part.
 
 The power row holds the specification's condition, tt at 3.3 V and 27 C. The
 row power_every_corner holds the power at every corner and its own supply
-against the same 4 mW. It reads 1.89 mW at ss_cold and 3.75 mW at ff_hot,
-3.6 V and 85 C, which leaves 6 % at that corner.
+against the same 4 mW. It reads 1.91 mW at ss_cold and 3.80 mW at ff_hot,
+3.6 V and 85 C, which leaves 5 % at that corner.
 
 The LP offset has a systematic part of 0.50 to 3.29 mV over the corners,
 largest at ff_wcs and -40 C, against the project's aim of 3 mV. It was 9.8 to
@@ -344,9 +345,9 @@ largest at ff_wcs and -40 C, against the project's aim of 3 mV. It was 9.8 to
 point (cascoded replica current sources that copy the N half's current, and
 OTA loads at the unit devices' density). What is left comes mostly from A1's
 Z-W offset, which reaches LP through r3 and would need a change of the drawn
-CFOA. The random part has a sigma of 12.3 mV over the 30 samples at tt
+CFOA. The random part has a sigma of 11.3 mV over the 30 samples at tt
 against the stretch limit of 5 mV, and the largest of those samples is
-26.1 mV. The notes on the systematic LP offset and on the LP offset budget
+23.5 mV. The notes on the systematic LP offset and on the LP offset budget
 give the causes by device. The noise
 is from .noise, since ngspice has no periodic noise analysis, and the wake
 switches and the sequencer are idle while the filter runs.
@@ -394,7 +395,7 @@ named in this datasheet records them. The THD figure holds at 0.6 Vpp.
 5. Typical curves
 =================
 
-The curves below come from the CI run of commit 53e8a37 and are drawn by
+The curves below come from the CI run of commit a5b7346 and are drawn by
 scripts/datasheet_plots.py (``make datasheet_plots``). The response, wake-up
 and supply-rejection plots show the typical corner beside the worst one for
 their figure. The THD plot shows the worst corner alone, and the noise plot
@@ -409,8 +410,8 @@ notch sits at fo with both passbands at unity (section 6.2).
    :width: 100%
 
 The wake-up from enable, with VIN held 0.3 V above VMID during power-down, is
-shown below at tt (2.19 us to within 1 %) and at ff_wcs, the slowest corner at
-the default hold count (2.66 us).
+shown below at tt (2.11 us to within 1 %) and at ss_cold and 85 C after 40 us
+powered down, the slowest case at the default hold count (2.87 us).
 
 .. image:: plots/datasheet_wake.png
    :width: 80%
@@ -440,7 +441,7 @@ VMID comes from the bench and does not follow VDD.
 ==========================
 
 The filter has the power modes listed below. Their figures, and those of
-the wake-up below, come from the CI run of commit 53e8a37 unless another run
+the wake-up below, come from the CI run of commit a5b7346 unless another run
 is named.
 
 .. list-table::
@@ -463,7 +464,7 @@ is named.
    * - Running
      - high
      - low
-     - filter active, 2.59 mW at tt and 3.3 V
+     - filter active, 2.63 mW at tt and 3.3 V
    * - VDDL lost
      - any
      - any
@@ -477,20 +478,23 @@ as follows.
 
 1. en rises. After two synchroniser clocks the sequencer raises bias_en, which
    drives EN_L, while hold stays high.
-2. bias_gen starts within 0.73 us and raises RDY 115 ns or more after its
-   last line is settled at the corners' own supplies. The least margin, 65 ns
-   at ff, 3.0 V and 85 C where VBPC settles last, is the row
-   bias_rdy_order_ff_hot_low_supply.
+2. bias_gen starts within 0.69 us and raises RDY 89 ns or more after its
+   last line is settled at the corners' own supplies. The least margin,
+   83 ns at ff, 3.0 V and 85 C, where VBPC settles last after a supply ramp,
+   is the row bias_rdy_order_ff_hot_low_supply.
 3. After two synchroniser clocks on RDY_L the sequencer holds the capacitors
    for hold_cycles clocks of 40 ns (a pin setting of 0 means 8), then drops
    hold.
-4. One clock later ready rises. LP is within 1 % of its final value 2.1 to
-   2.7 us after en with the default count of 8, and 2.9 us at worst with 15.
+4. One clock later ready rises. With the default count of 8, LP is within
+   1 % of its final value 2.08 to 2.52 us after en at the five corners, and
+   2.87 us after en at ss_cold and 85 C, woken 40 us after the supply ramp
+   with en just after a clock edge, which is the slowest case.
 
 The sequencer waits in its idle state until a previous ready flag has fallen,
 so a slow-falling RDY_L cannot start a hold count early. Dropping en in any
 state returns it to idle with the bias off and the capacitors held. The wake
-time at the ends of the hold count is given below.
+time at the ends of the hold count is given below, from the CI run and from
+the crossings of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -501,13 +505,21 @@ time at the ends of the hold count is given below.
      - Wake time to LP within 1 %
    * - hold_cycles = 1
      - 40 ns
-     - 2.36 us at ss_cold (row wake_hold_counts)
+     - 2.24 us at ss_cold (row wake_hold_counts)
    * - hold_cycles = 0 (8)
      - 320 ns
-     - 2.12 to 2.66 us over the five corners (row wake_settle)
+     - 2.08 to 2.52 us over the five corners (row wake_settle), 2.87 us at
+       ss_cold and 85 C after 40 us powered down (row wake_slow_hot)
    * - hold_cycles = 15
      - 600 ns
-     - 2.91 us at ss_cold (row wake_hold_counts)
+     - 2.80 us at ss_cold (row wake_hold_counts), 3.11 us at ss_cold and
+       85 C (crossings)
+
+The 3 us wake time holds with the default count at every corner and
+crossing. At ss_cold and 85 C a count of 15 takes 3.11 us, and a wake-up
+with en high while VDD ramps takes 3.10 us counted from VDD, because the
+bias start-up fires only once START has charged through its weak pull-up
+after VDD is up (crossings of section 9). Both stand in signoff/pending.
 
 6.1 Sequencer
 -------------
@@ -617,8 +629,8 @@ AP_L may change while the filter runs. The gate driver ramps AP over about
 resistor to its new node before it leaves the old one. In the CI run named
 in section 4.3, with AP_L changed eight times at phases of a 100 kHz,
 0.6 Vpp input 45 degrees apart, NOTCH settled within 3 mV of the new mode's
-output 360 ns after AP_L changed at worst, and LP stayed within
-2.03 mV of a copy that did not change mode. LP fo and BP Q moved by 0.08 % and 0.32 % at most between the modes,
+output 359 ns after AP_L changed at worst, and LP stayed within
+2.03 mV of a copy that did not change mode. LP fo and BP Q moved by 0.08 % and 0.29 % at most between the modes,
 so a trim code searched in one mode holds in the other.
 
 The notch sits at 0.985 to 1.018 times fo and is 35.6 dB deep at worst over the
@@ -690,7 +702,7 @@ Seven wake-ups and measurements suffice. fo falls by 1.3 to 2.3 % a code
 
 The trim_search bench runs the search above on the transistors at every
 corner of section 4.2, then holds the searched code at -40 and 85 C and runs
-.noise at 85 C. Its results in the CI run of commit 53e8a37 are listed
+.noise at 85 C. Its results in the CI run of commit a5b7346 are listed
 below, with the untrimmed fo at the default code 17 and 27 C from biquad_ac
 in the same run.
 
@@ -730,7 +742,7 @@ in the same run.
      - 1.163
      - 27
      - 1.000
-     - 0.975 to 1.033
+     - 0.975 to 1.032
      - 0.807 to 0.827
      - 219.1
    * - ff_wcs
@@ -799,7 +811,7 @@ overrides. An instance in a chip simulation looks as follows.
 
     copquad_model #(
         .ALPHA (0.98925), .K (1.6679), .BETA (0.91987),
-        .RX (2143.9), .RW (611.23), .T_BIAS (374.0), .T_RDY (640.0)
+        .RX (2143.9), .RW (611.23), .T_BIAS (424.4), .T_RDY (583.8)
     ) filter (
         .VIN (vin), .VMID (vmid), .LP (lp), .BP (bp), .HP (hp), .NOTCH (notch),
         .EN_L (bias_en), .HOLD_L (hold), .AP_L (all_pass), .TRIM_L (trim_code),
@@ -809,11 +821,11 @@ overrides. An instance in a chip simulation looks as follows.
 
 The sequencer drives EN_L from bias_en and HOLD_L from hold, and reads RDY_L
 as bias_rdy. The command bench ``model`` compares the model with the
-transistors at every corner. In the CI run of commit 53e8a37 its fo agreed
-within 0.083 % at the default code 17, Q within 0.16 %, the LP DC gain
-within 0.0009 dB, the settling from the hold release within 0.39 %, RDY_L
-within 1.0 ns and the all-pass magnitude at fo within 0.043 dB of the
-transistors' (model description). The model has no weak
+transistors at every corner. In the CI run of commit a5b7346 its fo agreed
+within 0.084 % at the default code 17, 0.27 % at code 0 and 0.035 % at code
+31, Q within 0.16 %, the LP DC gain within 0.0009 dB, the settling from the
+hold release within 0.42 %, RDY_L within 0.9 ns and the all-pass magnitude
+at fo within 0.043 dB of the transistors' (model description). The model has no weak
 nonlinearity, so its THD below the swing limits is only a numerical floor.
 ``make records`` uses it for the LP response from 1 kHz to 50 MHz, a long
 spectrum and the wake-up over hold counts 0 to 15 (model records).
@@ -825,7 +837,7 @@ CI runs ``make test`` on every landing. It builds everything from source,
 runs the tests of the measurement scripts, the isolated-NMOS match and
 ``make rules``, and then runs ``signoff run`` whole on signoff/cfoa.toml (kind
 analog) and signoff/copquad.toml (kind models), which are the sign-off. In
-the CI run of commit 53e8a37 signoff/cfoa.toml ended SIGNOFF PASS and
+the CI run of commit a5b7346 signoff/cfoa.toml ended SIGNOFF PASS and
 signoff/copquad.toml SIGNOFF OPEN: every check passed, the planted faults
 were caught, and the rows that failed are on the pending list. The checks that the sign-off made in that run are listed below.
 
@@ -850,7 +862,7 @@ were caught, and the rows that failed are on the pending list. The checks that t
      - match
    * - Row x_gain_spread of signoff/cfoa.toml
      - the drawn CFOA alone, extracted
-     - 0.012 at ss_cold, against at most 0.02
+     - 0.013 at ss_cold, against at most 0.02
    * - Planted faults
      - each patch applied to a copy
      - seven, each caught: r4 taken from BP instead of HP (row notch_depth),
@@ -893,21 +905,21 @@ the same run.
    * - bias_startup
      - every bias line within 5 % after enable and after a supply ramp
      - 1 us
-     - 0.73 us
+     - 0.69 us
    * - bias_startup_ss_bcs_cold, bias_startup_ff_wcs_hot
      - the same at the other supply and temperature end of ss_bcs and ff_wcs
      - 1 us
-     - 0.42 us, 0.62 us
+     - 0.39 us, 0.58 us
    * - bias_rdy_order
      - RDY after every bias line that the CFOAs use
      - 0 ns
-     - 115 ns
+     - 89 ns
    * - bias_rdy_order_ss_bcs_cold, bias_rdy_order_ff_wcs_hot,
        bias_rdy_order_ff_hot_low_supply
      - the same at the other end of ss_bcs and ff_wcs, and at ff_hot and
        3.0 V
      - 0 ns
-     - 181 ns, 263 ns, 65 ns
+     - 128 ns, 180 ns, 83 ns
    * - cfoa_alpha, cfoa_beta, cfoa_k
      - the CFOA's gains with real loads
      - 0.98, 0.85, 1.58 to 1.75
@@ -942,15 +954,15 @@ the same run.
      - Ron C of the MSB switch
      - 1 ns
      - 0.82 ns at ss_bcs
-   * - model_fo, model_fo_tight
-     - the model's fo against the transistors' at code 17
-     - 3 %, 1 %
-     - 0.083 %, 0.083 %
+   * - model_fo, model_fo_tight, model_fo_code0, model_fo_code31
+     - the model's fo against the transistors' at codes 17, 0 and 31
+     - 3 %, 1 %, 1 %, 1 %
+     - 0.084 %, 0.084 %, 0.27 %, 0.035 %
    * - model_q, model_lp_dc, model_wake, model_rdy
      - the model's Q, LP DC gain, settling from the hold release and RDY_L
        time against the transistors'
      - 1 %, 0.05 dB, 2 %, 40 ns
-     - 0.16 %, 0.0009 dB, 0.39 %, 1.0 ns
+     - 0.16 %, 0.0009 dB, 0.42 %, 0.9 ns
    * - notch_ratio, notch_depth, hp_gain
      - the first release's looser notch and HP rows, kept
      - 0.9 to 1.1, -20 dB, -1 to 3 dB
@@ -958,7 +970,7 @@ the same run.
    * - ap_lp_fo, ap_bp_q
      - LP fo and BP Q in the all-pass mode against the notch mode
      - 0.5 %, 1 %
-     - 0.08 %, -0.32 %
+     - 0.08 %, -0.29 %
    * - mode_gate_ron
      - Ron of a changeover gate in use over its resistor
      - 2 %
@@ -1013,18 +1025,23 @@ The checks below stand outside the sign-off, each with the run that made it.
      - Result
    * - LU.b tap distance per isolated well, NBulay ring ties to VDD and
        wide-metal spacing on the drawn CFOA
-     - ``make rules`` in the CI run of commit 53e8a37
+     - ``make rules`` in the CI run of commit a5b7346
      - no violation: 6 isolated p-wells and the substrate, 6 NBulay tied to
        VDD, Metal1 to Metal5 and TopMetal2
    * - Isolated-NMOS match
-     - ``make isonmos`` in the CI run of commit 53e8a37
+     - ``make isonmos`` in the CI run of commit a5b7346
      - circuits match uniquely
    * - Block benches at the crossings
-     - ``make crossings`` at commit 132eb04
+     - ``make crossings`` at commit a5b7346
      - cfoa, startup, trim_loop, powerdown, vddl_loss, biquad_ac, loop,
-       trim_step and wake each met every row at the eight crossings of the
-       supply, temperature and passive ranges. The trim array's off segments
-       were still floating in that run.
+       trim_step and wake at the eight crossings of the supply, temperature
+       and passive ranges: 66 of 72 runs met every row. The wake-up with the
+       default hold count met 3 us at every crossing (2.87 us at worst, at
+       ss with wcs passives, 3.0 V and 85 C). It missed 3 us with 15 hold
+       clocks at the two crossings with wcs passives at 3.0 V and 85 C
+       (3.11 and 3.05 us) and with VDD ramping after en at ss with wcs
+       passives, 3.0 V and 85 C (3.10 us). lp_offset_systematic read 3.29 to
+       3.58 mV at the four crossings at -40 C.
    * - Trim code ladder
      - ``make trim_sweep`` at commit e99a317
      - fo monotonic in the code at tt, ss_cold and ff_hot, every step from
@@ -1041,7 +1058,8 @@ The checks below stand outside the sign-off, each with the run that made it.
 Every finding of the design reviews, with its repair and the test or run
 that covers it, is kept in the Copquad design review record.
 
-The item below is not met and stands in signoff/pending.
+The items below are not met and stand in signoff/pending, with their
+figures from the CI run of commit a5b7346 and from the crossings named above.
 
 .. list-table::
    :header-rows: 1
@@ -1050,10 +1068,25 @@ The item below is not met and stands in signoff/pending.
    * - Item
      - State
    * - lp_offset (stretch)
-     - 13.1 mV sigma over 30 samples at tt against 5 mV. Three recorded
+     - 11.3 mV sigma over 30 samples at tt against 5 mV. Three recorded
        attempts reached 10.1 mV at best and cost the biquad loop 4.5 degrees
        of phase margin. With both mirrors of every CFOA free of mismatch the
        budget would still hold 8.2 mV.
+   * - lp_offset_systematic
+     - 3.29 mV at ff_wcs against 3 mV, mostly A1's Z-W offset inside the
+       drawn CFOA.
+   * - ap_flatness
+     - 0.58 dB at ff_wcs and -40 C against 0.5 dB, from the CFOAs' delay.
+   * - psrr_lp_1m
+     - 29.4 to 34.0 dB against 35 dB, from paths inside the drawn CFOA. The
+       rejection at 25 MHz, about 20 dB against an aim of 30 dB, has no row
+       yet.
+   * - wake_hold_15_hot, wake_vdd_after_en_hot
+     - Not CI rows. At the crossings, 15 hold clocks took 3.11 us at ss with
+       wcs passives, 3.0 V and 85 C and 3.05 us at ff with wcs passives,
+       3.0 V and 85 C, and a wake-up with VDD ramping 2 us after en took
+       3.10 us from VDD at the first, against 3 us. The default count of 8
+       met 3 us at every crossing.
 
 10. Changes from the original design
 ====================================

@@ -632,3 +632,27 @@ has a note under doc/notes with its figures.
        are run again then.
      - found by a scan of every leaf's device sizes against the range in
        the model library's header; the note on the mode-change kick.
+
+9. Findings in the wake-up
+==========================
+
+One failing case was found in the wake-up at a crossing of the ranges. It is
+numbered after findings 45 to 67, which come from the review of commit
+1cba3e7 and of the plans for the CFOA revision and the current mode and are
+not yet carried in this record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 68
+     - Woken 40 us after power-up at ss, wcs passives, 3.0 V and 85 C, LP
+       settled 3.041 us after en.
+     - medium
+     - VBPC's generator at three units and a 0.91 pF ready timer.
+     - row wake_slow_hot, 2.87 us (CI run of commit a5b7346).

@@ -73,7 +73,7 @@ HOLD_L high or unknown, or VDDL lost, closes the wake switches, as the level shi
 4. Parameters
 =============
 
-The parameters and their sources are given in the table below. The defaults are the tt values on the extracted CFOA from the model bench at commit 09303da.
+The parameters and their sources are given in the table below. The defaults are the tt values on the extracted CFOA from the model bench at commit 09303da, except T_BIAS and T_RDY, which are those of the model bench at tt in the CI run of commit a5b7346.
 
 ========== ================ ===============================================================
 Parameter  Default          Source
@@ -107,8 +107,8 @@ C_BITi     0.1715, 0.3442,  step that segment i adds, from code 0 to code 2^i, f
            0.6896, 1.3824,
            2.7667 pF
 R_HOLD     662.5            wake switch turned on at VMID (ohm)
-T_BIAS     374 ns           benches/model_bias.sp, every bias line within 5 %
-T_RDY      640 ns           EN_L to RDY_L
+T_BIAS     424.4 ns         benches/model_bias.sp, every bias line within 5 %
+T_RDY      583.8 ns         EN_L to RDY_L
 STEP       1 ns             fixed internal time step, shorter than T_HP
 ========== ================ ===============================================================
 

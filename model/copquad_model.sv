@@ -50,8 +50,8 @@ module copquad_model #(
     parameter real R_HOLD     = 662.5,       // ohm, wake switch on, at VMID
 
     // wake-up, from EN_L high
-    parameter real T_BIAS     = 425.5,       // ns, every bias line within 5 %
-    parameter real T_RDY      = 584.6,       // ns, RDY_L high
+    parameter real T_BIAS     = 424.4,       // ns, every bias line within 5 %
+    parameter real T_RDY      = 583.8,       // ns, RDY_L high
 
     // supplies the model takes as present
     parameter real VDD_MIN    = 2.9,         // V

@@ -19,7 +19,7 @@ VBPC starts from its power-down clamp at VDD and is slewed down by the 20 uA of 
 
 ## Fix
 
-VBPC's generator runs at three units (30 uA), its sink as three unit devices and its diode and triode devices scaled with it in fingers of 10 um or less, so VBPC now settles before the trimmed lines after an enable. The timer capacitor is then cut from 1.05 to 0.91 pF. The same scratch testbench gave RDY 86 ns or more after the last line at every corner and crossing, with the supply ramp at ff_hot and 3.0 V the least, and 662 ns after EN at ss_cold and 85 C. wake_slow_hot then read 2.870 us, with RDY 0.795 us and the release 1.198 us after en (`signoff sim` of wake at ss_cold on the fixed netlists).
+VBPC's generator runs at three units (30 uA), its sink as three unit devices and its diode and triode devices scaled with it in fingers of 10 um or less, so VBPC now settles before the trimmed lines after an enable. The timer capacitor is then cut from 1.05 to 0.91 pF. The same scratch testbench, with the first form of the generator below, gave RDY 86 ns or more after the last line at every corner and crossing, with the supply ramp at ff_hot and 3.0 V the least, and 662 ns after EN at ss_cold and 85 C. In the CI run of commit a5b7346, with the final form of the generator below, wake_slow_hot read 2.870 us, with RDY 0.790 us and the release 1.198 us after en, and the startup rows put RDY 83 ns or more after the last line (ff_hot at 3.0 V). The added 10 uA a unit raised the power at ff_hot, 3.6 V and 85 C from 3.75 to 3.80 mW (CI runs of commits 53e8a37 and a5b7346).
 
 Two steps of the search were not kept.
 
@@ -31,6 +31,6 @@ Two steps of the search were not kept.
 
 The VBPC level moved by 2 to 4 mV over the corners, and the rejection of VDD at LP at 1 MHz at ss_bcs read 29.41 dB with the four-unit generator, as before the change.
 
-The first form of the change split the sink into three fingers of one device (ng=3). With it the operating point of biquad_modes failed at ss_cold and -40 C in the CI run of commit 041feef ("Transient op failed, timestep too small"), which left the all-pass rows and the model bench at ss_cold without figures. The same circuit with the sink as one 30 um finger failed at ff_wcs and -40 C instead, and with three separate unit devices, as the beta multiplier's M2 is drawn, every corner and temperature of biquad_modes converged (`signoff sim` of biquad_modes at every corner). The two-copy biquad_modes bench has converged only narrowly since the note on the operating point with the mode shifter, and a small change anywhere in the circuit can flip it.
+The first form of the change split the sink into three fingers of one device (ng=3). With it the operating point of biquad_modes failed at ss_cold and -40 C in the CI run of commit 041feef ("Transient op failed, timestep too small"), which left the all-pass rows and the model bench at ss_cold without figures. The same circuit with the sink as one 30 um finger failed at ff_wcs and -40 C instead, and with three separate unit devices, as the beta multiplier's M2 units are written, every corner and temperature of biquad_modes converged (`signoff sim` of biquad_modes at every corner). The two-copy biquad_modes bench has converged only narrowly since the note on the operating point with the mode shifter, and a small change anywhere in the circuit can flip it.
 
 The settling script takes LP's final value from the last 2 % of the record. In the 45 us record of wake_slow_hot that window lies 3.6 to 4.5 us after en and holds the third lobe of the ringing, so the final value reads 0.14 mV below the value that LP holds 15 us after en (scratch run of the row's deck, extended). The figure is therefore a little pessimistic, and the script was left as it is.
