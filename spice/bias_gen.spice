@@ -101,7 +101,7 @@ XMRC2  TIMERSW VBP   VDD    VDD  sg13_hv_pmos w=5u    l=2u   as=1.7p    ad=1.7p 
 XMRC3  TIMER  UNDER  TIMERSW VDD sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; switch
 XMRK   TIMER  KICK   VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; reset while kicking
 XMRE   TIMER  ENB    VSS    VSS  sg13_hv_nmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; reset while EN is low
-XCR    TIMER  VSS            cap_cmim     w=24.6u l=24.6u                                           ; 0.91 pF, RDY 85 ns or more after the last bias line
+XCR    TIMER  VSS            cap_cmim     w=24.6u l=24.6u                                           ; 0.91 pF, RDY 80 ns or more after the last bias line
 XMRI1  RDYB   TIMER  VDD    VDD  sg13_hv_pmos w=1u    l=0.5u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; logic
 XMRI2  RDYB   TIMER  VSS    VSS  sg13_hv_nmos w=0.5u  l=0.5u as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u  ; logic
 XMRO1  RDY    RDYB   VDD    VDD  sg13_hv_pmos w=2u    l=0.5u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; drives 20 fF in about 1 ns
