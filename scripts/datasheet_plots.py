@@ -88,31 +88,21 @@ class Corners:
         return f"{corner}, {self.corners[corner]['vdd']:.1f} V, {temperature:g} C, en at {en_time:.3g} us"
 
 
-def plain_runs(bench_folder, corners, data_name):
-    """{folder name: path} of the plain corner runs of one bench."""
+def plain_runs(bench_folder, corners, data_name, keep=None):
+    """{folder name: path} of the plain corner runs of one bench, or of the
+    runs whose folder name keep accepts."""
+    keep = keep or corners.condition
     if not os.path.isdir(bench_folder):
         raise MeasureError(f"no run folder {bench_folder}")
     runs = {}
     for name in sorted(os.listdir(bench_folder)):
         path = os.path.join(bench_folder, name)
-        if os.path.isdir(path) and corners.condition(name):
+        if os.path.isdir(path) and keep(name):
             if not os.path.isfile(os.path.join(path, data_name)):
                 raise MeasureError(f"{path} holds no {data_name}")
             runs[name] = path
     if not runs:
         raise MeasureError(f"{bench_folder} holds no corner run")
-    return runs
-
-
-def wake_runs(bench_folder, corners):
-    """Plain runs of the wake bench and those woken after a long power-down."""
-    runs = plain_runs(bench_folder, corners, "wake.dat")
-    for name in sorted(os.listdir(bench_folder)):
-        path = os.path.join(bench_folder, name)
-        if os.path.isdir(path) and corners.woken_late(name):
-            if not os.path.isfile(os.path.join(path, "wake.dat")):
-                raise MeasureError(f"{path} holds no wake.dat")
-            runs[name] = path
     return runs
 
 
@@ -179,7 +169,8 @@ def plot_response(run, corners, target, source):
 
 
 def plot_wake(run, corners, target, source):
-    runs = wake_runs(os.path.join(run, "wake"), corners)
+    runs = plain_runs(os.path.join(run, "wake"), corners, "wake.dat",
+                      lambda name: corners.condition(name) or corners.woken_late(name))
     times = {name: settle.measure(path, SETTLE_TOLERANCE, None)["settle_us"]
              for name, path in runs.items()}
     slowest = max(times, key=times.get)

@@ -34,21 +34,13 @@ def write_biquad(folder, fo, q=0.82):
                  -(s ** 2 - s * w / q + w ** 2) / d, np.ones_like(s))
 
 
-def write_wake(folder, tau):
-    """LP settling to -0.3 V with time constant tau after a start edge at 1.5 us."""
+def write_wake(folder, tau, edge=1.5e-6):
+    """LP settling to -0.3 V with time constant tau after a start edge, 1 ns
+    steps to 6 us after the edge."""
     folder.mkdir(parents=True)
-    time = np.linspace(0, 7.5e-6, 7501)
-    start = np.where(time >= 1.5e-6, 1.0, 0.0)
-    lp = np.where(time >= 1.5e-6, -0.3 * (1 - np.exp(-(time - 1.5e-6) / tau)), 0.0)
-    write_wrdata(folder / "wake.dat", time, lp, start)
-
-
-def write_late_wake(folder, tau, en_time=40.5e-6):
-    """As write_wake, with the start edge at en_time after a long power-down."""
-    folder.mkdir(parents=True)
-    time = np.linspace(0, en_time + 6e-6, 20001)
-    start = np.where(time >= en_time, 1.0, 0.0)
-    lp = np.where(time >= en_time, -0.3 * (1 - np.exp(-(time - en_time) / tau)), 0.0)
+    time = np.linspace(0, edge + 6e-6, round((edge + 6e-6) / 1e-9) + 1)
+    start = np.where(time >= edge, 1.0, 0.0)
+    lp = np.where(time >= edge, -0.3 * (1 - np.exp(-(time - edge) / tau)), 0.0)
     write_wrdata(folder / "wake.dat", time, lp, start)
 
 
@@ -92,7 +84,7 @@ def test_wake_slowest(tmp_path, taus):
 def test_wake_slowest_after_long_power_down(tmp_path, taus):
     write_wake(tmp_path / "wake" / "tt", 0.2e-6)
     write_wake(tmp_path / "wake" / "ss_cold", taus[0])
-    write_late_wake(tmp_path / "wake" / "ss_cold_en_time_40.5u_temp_85", taus[1])
+    write_wake(tmp_path / "wake" / "ss_cold_en_time_40.5u_temp_85", taus[1], edge=40.5e-6)
     write_wake(tmp_path / "wake" / "ss_cold_hold_cycles_15", 0.9e-6)
     settle = datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
 
@@ -104,7 +96,7 @@ def test_wake_slowest_after_long_power_down(tmp_path, taus):
 
 def test_wake_late_folder_at_own_temperature(tmp_path):
     write_wake(tmp_path / "wake" / "tt", 0.2e-6)
-    write_late_wake(tmp_path / "wake" / "ff_hot_en_time_20u", 0.4e-6, en_time=20e-6)
+    write_wake(tmp_path / "wake" / "ff_hot_en_time_20u", 0.4e-6, edge=20e-6)
     settle = datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
 
     assert list(settle)[1] == "ff_hot, 3.6 V, 85 C, en at 20 us"
@@ -112,7 +104,7 @@ def test_wake_late_folder_at_own_temperature(tmp_path):
 
 def test_wake_garbled_en_time(tmp_path):
     write_wake(tmp_path / "wake" / "tt", 0.2e-6)
-    write_late_wake(tmp_path / "wake" / "ss_cold_en_time_40.5x_temp_85", 0.4e-6)
+    write_wake(tmp_path / "wake" / "ss_cold_en_time_40.5x_temp_85", 0.4e-6, edge=40.5e-6)
     with pytest.raises(MeasureError, match="no en time in us"):
         datasheet_plots.plot_wake(tmp_path, CORNERS, tmp_path / "wake.png", "test")
 
